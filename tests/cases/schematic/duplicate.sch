@@ -1,0 +1,2 @@
+C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=S}
+C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=D}

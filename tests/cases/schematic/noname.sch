@@ -1,0 +1,1 @@
+C {devices/iopin.sym} 0 0 0 0 {lab=S}

@@ -1,0 +1,75 @@
+# Layout script tests
+
+set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+set scratch [file join $::cumsize_root build tests layout]
+file delete -force $scratch
+file mkdir $scratch
+
+# Write a copy of a cell's schematic with one property line changed
+proc edit_schematic {cell name pattern replacement} {
+    set source [file join $::cumsize_root blocks ldo xschem $cell.sch]
+    set channel [open $source r]
+    set text [read $channel]
+    close $channel
+    if {[regsub -line -- $pattern $text $replacement text] != 1} {
+        error "pattern '$pattern' is not in $source exactly once"
+    }
+    set path [file join $::scratch $name.sch]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# Run a cell's layout script on a schematic and return status, output and whether GDS was written
+proc draw_cell {cell schematic name} {
+    set output [file join $::scratch $name.gds]
+    file delete -force $output
+    set script [file join $::cumsize_root blocks ldo magic $cell.tcl]
+    set ::env(SCHEMATIC) $schematic
+    set ::env(OUTPUT) $output
+    set status 0
+    if {[catch {exec magic -dnull -noconsole -rcfile $::magicrc $script <@ [open /dev/null] 2>@1} text options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    unset ::env(SCHEMATIC) ::env(OUTPUT)
+    return [list $status $text [file exists $output]]
+}
+
+test layout-pass-drawn {the pass array is drawn from its schematic} -body {
+    lassign [draw_cell ldo_pass [file join $::cumsize_root blocks ldo xschem ldo_pass.sch] pass_drawn] status text written
+    list $status $written [regexp {Magic DRC errors 0} $text]
+} -result {0 1 1}
+
+foreach property {W L nf} {
+    test layout-pass-missing-$property "the pass array refuses a schematic without $property" -body {
+        set path [edit_schematic ldo_pass pass_no_$property "^$property=\\S+\$" ""]
+        lassign [draw_cell ldo_pass $path pass_no_$property] status text written
+        list $status $written [string match "*instance MP has no property $property*" $text]
+    } -result {1 0 1}
+}
+
+test layout-pass-garbled-width {the pass array refuses a width that is not a number} -body {
+    set path [edit_schematic ldo_pass pass_garbled {^W=\S+$} "W=1O00"]
+    lassign [draw_cell ldo_pass $path pass_garbled] status text written
+    list $status $written [string match "*instance MP property W is '1O00', not a positive number*" $text]
+} -result {1 0 1}
+
+test layout-pass-narrow-finger {a finger just under 1 um is refused} -body {
+    set path [edit_schematic ldo_pass pass_narrow {^W=\S+$} "W=199"]
+    lassign [draw_cell ldo_pass $path pass_narrow] status text written
+    list $status $written [string match "*finger width W/nf = 0.995 um is under the 1 um*" $text]
+} -result {1 0 1}
+
+test layout-pass-finger-at-limit {a finger of exactly 1 um is drawn} -body {
+    set path [edit_schematic ldo_pass pass_at_limit {^W=\S+$} "W=200"]
+    lassign [draw_cell ldo_pass $path pass_at_limit] status text written
+    list $status $written
+} -result {0 1}
+
+test layout-pass-odd-fingers {a finger count that no row split serves is refused} -body {
+    set path [edit_schematic ldo_pass pass_odd {^nf=\S+$} "nf=201"]
+    lassign [draw_cell ldo_pass $path pass_odd] status text written
+    list $status $written [string match "*nf = 201 cannot be split into rows*" $text]
+} -result {1 0 1}
