@@ -1,0 +1,51 @@
+# cumsize
+
+cumsize sizes analog blocks on SKY130 from design equations and gm/ID tables, writes the sizes into xschem schematics, lays the blocks out in Magic through Tcl, and proves each block over corners and mismatch. The first block is a capacitor-less push-pull flipped-voltage-follower LDO (1.4 V to 1.8 V in, 1.2 V out, 50 uA to 10 mA). The second is a bootstrapped sampling switch that the LDO supplies.
+
+The LDO is built up cell by cell. Two of its central cells are drawn and signed off so far:
+
+| Cell | Contents | Schematic | Layout script |
+|---|---|---|---|
+| `ldo_pass` | pass device, pfet_01v8 with L = 0.15 um, in its own n-well with an n-tap ring on VIN and a p-tap ring on GND | `blocks/ldo/xschem/ldo_pass.sch` | `blocks/ldo/magic/ldo_pass.tcl` |
+| `ldo_cgpair` | common-gate pMOS pair of GmH and GmL, common-centroid with dummies | `blocks/ldo/xschem/ldo_cgpair.sch` | `blocks/ldo/magic/ldo_cgpair.tcl` |
+
+Each layout script reads W, L and nf from the instance properties of its schematic, so a resized schematic gives a matching layout. A schematic whose sizes are missing or cannot be read is refused with a message that names the instance and the property.
+
+## What you need
+
+The build runs on a machine that has these on PATH: `tclsh` 8.6 with tcltest, `make`, `xschem`, `magic`, `netgen`, `ngspice`, `klayout`, and `signoff`. The process kit sky130A must lie under `$PDK_ROOT` (default `/opt/pdk`).
+
+`signoff` is the project's sign-off command, installed on the machine. It runs the kit's DRC, LVS and parasitic extraction on the built layouts, simulates the benches on the extracted netlists, and holds every figure against the specification in `signoff/ldo.limits.toml` and `signoff/bootsw.limits.toml`. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the open list, `signoff/pending`, which CI prints at the end of every run.
+
+## Commands
+
+Build every cell and run sign-off on it (the main job):
+
+    make signoff
+
+Run the tests (this is what CI runs):
+
+    make test
+
+`make` alone writes the netlists (`build/ldo/CELL.spice`) and layouts (`build/ldo/CELL.gds`) of every built cell. `make unit` runs only the tcltest suites, which end with a line `N passed, N failed`. GDS, extraction output and logs stay in `build/` and are never committed.
+
+The launcher `bin/cumsize` takes the subcommands `table`, `size`, `datasheet`, `run` and `mc`. None of them is built yet, and each exits non-zero with a message saying so.
+
+## Sign-off results
+
+| Cell | Area (um2) | DRC | LVS |
+|---|---|---|---|
+| `ldo_pass` | 1090.3 | no violation | 1 device and 4 ports match |
+
+The figures come from `signoff run signoff/ldo.toml` on the commit that added each cell.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `bin/cumsize` | launcher |
+| `lib/` | schematic reader, Magic drawing helpers, launcher commands |
+| `blocks/ldo/` | xschem schematics and Magic layout scripts |
+| `signoff/` | sign-off configurations, the locked limits, the open list |
+| `tests/` | tcltest suites and their inputs (`cases/`) |
+| `doc/design_review.rst` | the design review of the plan and the cases that cover each finding |
