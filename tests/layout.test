@@ -5,14 +5,16 @@ set scratch [file join $::cumsize_root build tests layout]
 file delete -force $scratch
 file mkdir $scratch
 
-# Write a copy of a cell's schematic with one property line changed
-proc edit_schematic {cell name pattern replacement} {
+# Write a copy of a cell's schematic with property lines changed
+proc edit_schematic {cell name args} {
     set source [file join $::cumsize_root blocks ldo xschem $cell.sch]
     set channel [open $source r]
     set text [read $channel]
     close $channel
-    if {[regsub -line -- $pattern $text $replacement text] != 1} {
-        error "pattern '$pattern' is not in $source exactly once"
+    foreach {pattern replacement} $args {
+        if {[regsub -line -- $pattern $text $replacement text] != 1} {
+            error "pattern '$pattern' is not in $source exactly once"
+        }
     }
     set path [file join $::scratch $name.sch]
     set channel [open $path w]
@@ -72,4 +74,49 @@ test layout-pass-odd-fingers {a finger count that no row split serves is refused
     set path [edit_schematic ldo_pass pass_odd {^nf=\S+$} "nf=201"]
     lassign [draw_cell ldo_pass $path pass_odd] status text written
     list $status $written [string match "*nf = 201 cannot be split into rows*" $text]
+} -result {1 0 1}
+
+test layout-pair-drawn {the common-gate pair is drawn from its schematic} -body {
+    lassign [draw_cell ldo_cgpair [file join $::cumsize_root blocks ldo xschem ldo_cgpair.sch] pair_drawn] status text written
+    list $status $written [regexp {Magic DRC errors 0} $text]
+} -result {0 1 1}
+
+test layout-pair-missing-width {the pair refuses a schematic without W on MA} -body {
+    set path [edit_schematic ldo_cgpair pair_no_w {(name=MA\n)W=\S+\n} {\1}]
+    lassign [draw_cell ldo_cgpair $path pair_no_w] status text written
+    list $status $written [string match "*instance MA has no property W*" $text]
+} -result {1 0 1}
+
+test layout-pair-garbled-length {the pair refuses a length that is not a number on MB} -body {
+    set path [edit_schematic ldo_cgpair pair_garbled {(name=MB\nW=\S+\n)L=\S+} {\1L=0,5}]
+    lassign [draw_cell ldo_cgpair $path pair_garbled] status text written
+    list $status $written [string match "*instance MB property L is '0,5', not a positive number*" $text]
+} -result {1 0 1}
+
+test layout-pair-unequal {the pair refuses devices of unequal width, either way round} -body {
+    set results {}
+    foreach device {MA MB} {
+        set path [edit_schematic ldo_cgpair pair_unequal_$device "(name=$device\\n)W=\\S+" {\1W=20}]
+        lassign [draw_cell ldo_cgpair $path pair_unequal_$device] status text written
+        lappend results $status $written [string match "*MA and MB must have the same W, L and nf*" $text]
+    }
+    set results
+} -result {1 0 1 1 0 1}
+
+test layout-pair-narrow-finger {a pair finger just under 2.77 um is refused} -body {
+    set path [edit_schematic ldo_cgpair pair_narrow {(name=MA\n)W=\S+} {\1W=11.04} {(name=MB\n)W=\S+} {\1W=11.04}]
+    lassign [draw_cell ldo_cgpair $path pair_narrow] status text written
+    list $status $written [string match "*W/nf = 2.76 um is under the 2.77 um*" $text]
+} -result {1 0 1}
+
+test layout-pair-finger-inside {a pair finger of 2.78 um is drawn clean} -body {
+    set path [edit_schematic ldo_cgpair pair_inside {(name=MA\n)W=\S+} {\1W=11.12} {(name=MB\n)W=\S+} {\1W=11.12}]
+    lassign [draw_cell ldo_cgpair $path pair_inside] status text written
+    list $status $written [regexp {Magic DRC errors 0} $text]
+} -result {0 1 1}
+
+test layout-pair-odd-fingers {an odd finger count is refused} -body {
+    set path [edit_schematic ldo_cgpair pair_odd {(name=MA\n(?:.*\n){2})nf=\S+} {\1nf=3} {(name=MB\n(?:.*\n){2})nf=\S+} {\1nf=3}]
+    lassign [draw_cell ldo_cgpair $path pair_odd] status text written
+    list $status $written [string match "*nf = 3 is odd*" $text]
 } -result {1 0 1}

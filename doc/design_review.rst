@@ -1,0 +1,317 @@
+Design review
+=============
+
+The first block of cumsize is a capacitor-less push-pull flipped-voltage-follower
+LDO on SKY130 that regulates 1.2 V from 1.4 V to 1.8 V for loads of 50 uA to 10 mA
+and 10 pF to 100 pF. It follows Fig. 2 and Fig. 7 of "A push-pull FVF based LDO
+voltage regulator with slew rate enhancement at the gate of power transistor". The
+second block is a bootstrapped nMOS sampling switch on a 2 pF hold capacitor at
+10 MS/s, supplied by the LDO.
+
+The first review of the plan had only the requirements and the plan. It worked
+concrete cases through the plan's equations and through single-device ngspice runs
+on the kit's models. The block itself was not simulated, because none existed. The
+figures of DR1 to DR14 come from that review, whose runs are not recorded in this
+repository. The plan was then corrected, and no limit was eased.
+
+None of the benches, tests and checks named as covering a finding exists yet.
+Each is listed with the step of the order of work that builds it.
+
+.. list-table:: Steps of the order of work
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Step
+     - Work
+   * - 1
+     - Pass-device array in its rings and a common-centroid common-gate pair through
+       layout and sign-off in CI, with the repository skeleton and this table
+   * - 2
+     - gm/ID tables and their check
+   * - 3
+     - LDO schematic and sizer
+   * - 4
+     - LDO testbenches on the schematic, and the prediction check
+   * - 5
+     - Rows closed on the schematic at every corner, and the crossings run
+   * - 6
+     - Whole LDO layout, layout check, and sign-off after extraction
+   * - 7
+     - Faults
+   * - 8
+     - Datasheet, CACE and the own runner, and Monte Carlo
+   * - 9
+     - Views (symbol, LEF, Verilog-A model, datasheet document)
+   * - 10
+     - Bootstrapped switch on the schematic
+   * - 11
+     - Next release (switch layout, pnp_05v5 reference, 1.8 V to 1.5 V variant)
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (step)
+   * - DR1
+     - tt, VIN 1.6 V, 10 pF, 50 uA to 10 mA in 200 ns. VG must fall 0.38 V while
+       the load capacitor allows only 2 pC of deficit. A drive of twice the
+       quiescent current gives 1 uA to 2 uA where about 16 uA is needed at
+       C2 = 1.8 pF, and 0.6 uA of pull-up where the overshoot needs 2.2 uA.
+     - Undershoot and overshoot rows missed
+     - Dynamic class-AB boost with at least 40 uA of peak pull-down and 5 uA of
+       peak pull-up at ss_cold, reached within 100 mV of excursion, with IQ
+       unchanged. The sizer predicts both by charge integration.
+     - ``loadstep`` bench at 10 pF at tt, ss_cold and ff_hot, printing the peak gate
+       currents beside the prediction (4, corners in 5)
+   * - DR2
+     - tt, 2 mm pass device, ΔVG = 0.38 V from 50 uA to 10 mA, gmp·ro = 7.6 at
+       10 mA. A 60 dB loop gain leaves a gain of 132 from SNS to VG, so VOUT moves
+       2.9 mV over 9.95 mA (290 uV/mA, and 213 uV/mA at ss_cold).
+     - Load-regulation row missed
+     - DC gain from SNS to VG of at least ΔVG/0.5 mV at every corner (about 58 dB
+       at tt), which puts the loop gain at 10 mA at 70 dB to 75 dB. The sizer
+       predicts the regulation at every corner.
+     - ``dc`` bench at tt and ss_cold, within a factor of 1.41 of the prediction (3, 4)
+   * - DR3
+     - ss_cold, 10 mA, dropout taken where VOUT is 1% low. 1000 um gives 95 mV to
+       135 mV and 750 um gives 130 mV to 165 mV, so halving a 1.5 mm to 2 mm
+       device stays under 200 mV.
+     - pass_half_width fault cannot fail, and the faults check breaks CI
+     - The pass device is the smallest width that meets dropout with 25% margin
+       (150 mV) at ss_cold with the real gate floor and holds load regulation at
+       1.4 V. The sizer prints dropout at W and W/2. If another row forces twice
+       that width, the fault is listed as a miss. A stricter dropout definition
+       chosen only to catch the fault was rejected.
+     - ``dropout`` bench at ss_cold with and without the patch (4), and the fault's
+       sign-off run (7)
+   * - DR4
+     - ss, VIN 1.4 V. σ(VOUT) = 10 mV puts the 36 mV limit at 3.6σ, so 12% of
+       400-sample runs fail, and 25% with 4 mV of systematic error. The VREF buffer
+       pairs were left out of the budget.
+     - vout_mc row missed in the 400-sample run
+     - Systematic error at most 4 mV at every corner and σ at most 7.5 mV with the
+       buffer pairs included, predicted pair by pair from the kit's mismatch
+       coefficients.
+     - ``cumsize mc ldo -vin 1.4 -runs 40 -seed 11`` printing mean, σ and margin in
+       σ for each ss corner and load, then ``make mc-full`` (8)
+   * - DR5
+     - tt, 10 mA, 10 pF. The open-loop pair has Q near 0.13, while ``.pz`` on the
+       Tian-probed netlist returns the closed-loop pair with Q of 0.8 to 1.2, 6 to
+       9 times off.
+     - Prediction check fails a correct design
+     - Q and the zeros come from a copy opened for AC (1 GH from VOUT to SNS,
+       source through 1 F, SNS input load copied onto VOUT), or from a fit of
+       equation (3) to the Tian loop gain.
+     - Linear three-pole netlist of known Q recovered within 1.41 with a factor of 2
+       flagged, then the sized LDO (4)
+   * - DR6
+     - Track with the input at 1.2 V. VGS of 1.0 V puts the gate at 2.2 V, and with
+       the bulk on the substrate VGB and the discharge device's VDB pass 1.95 V.
+     - vgs_track and stress rows contradict, switch blocked
+     - Switch and every nMOS on a boosted node in isolated p-wells over deep
+       n-well on VDD. The switch p-well follows the input in track and goes to GND
+       in hold, discharge p-wells are tied to their sources, and the discharge path
+       is cascoded.
+     - ``boost`` bench sweeping the input from 0 V to 1.2 V with bulk terminals probed,
+       printing the largest terminal-pair voltage (10)
+   * - DR7
+     - The VG label is dropped or renamed. The check finds no VG shapes, hence no
+       gaps, and exits 0 with no shield drawn.
+     - Silent pass of the layout check
+     - The check passes only after it finds exactly one VG net within 5% of the
+       drawn length, the schematic's finger count and two closed rings, and it
+       prints those counts.
+     - The check's tests on copies with the label removed, the pass cell renamed, a
+       ring cut, the shield cut, an empty top cell and a truncated file, each of
+       which must fail (6)
+   * - DR8
+     - tt, 10 mA, 100 pF, gmp = 99 mS, C2 = 1.85 pF. Equation (1) predicts 120 deg
+       at gm3 = 0.6·gm2 and under 45 deg only near 10·gm2, because gmp is 69 times
+       its value at 50 uA.
+     - gm3_high fault catches nothing
+     - The patch sets gm3 where the sizer predicts under 35 deg at 10 mA (about 15
+       to 20 times gm2), confirmed by ``signoff sim`` on the patched copy. If no
+       drawable size fails, the fault is a listed miss.
+     - The gm3_high fault's sign-off run (7)
+   * - DR9
+     - ff_hot, 50 uA. A weak-inversion reference scales with T/R, 1.95 times there
+       (res_xhigh_po falls from 1990 to 1352 ohm/sq), so IQ is about 8.4 uA, not
+       6.5 uA. A strong-inversion reference would reach 13 uA.
+     - Budget wrong, still under 10 uA
+     - Budget corrected, weak-inversion reference kept.
+     - ``iq`` bench at ff_hot (4, 5)
+   * - DR10
+     - C2 of a 2 mm pass device is 1.8 pF to 1.9 pF, not 3 pF to 5 pF.
+     - Drive and stability estimates off
+     - Plan corrected. C2 is taken from the Cgg/W column of the tables.
+     - C2 in the sizing report, taken from the tables (3), and ω0 and ωz2 in the
+       prediction check (4)
+   * - DR11
+     - ss_cold. A diode-connected common-gate pMOS on SNS with L = 1 um leaves
+       60 mV for its nMOS sink.
+     - Sink leaves saturation
+     - Those devices use L of 0.5 um or less (100 mV at 0.5 um).
+     - Headroom lines of the sizing report at ss_cold and ff_hot (3), ``dc`` bench at
+       ss_cold (4, 5)
+   * - DR12
+     - The dropout sweep with an ideal 10 mA sink has no operating point near
+       VIN = 1.0 V (argued, not run).
+     - Dropout bench cannot converge
+     - 120 ohm load, 10 mA at 1.2 V.
+     - ``dropout`` bench running cleanly at ss_cold (4, 5)
+   * - DR13
+     - The CI budget of about 41 minutes on 2 cores assumes 9 s of CPU a run and is
+       not measured.
+     - CI may run past its 60-minute limit
+     - No design change. The first sign-off run records each bench's time, and the
+       budget is measured again with the whole LDO laid out.
+     - The first sign-off run's report (1), and again after sign-off of the whole
+       LDO (6)
+   * - DR14
+     - 50 uA, 100 pF, RL near 13 kohm, gm2 = 10 uS, gmp = 1.4 mS, C2 = 1 pF give
+       ω0 = 1.2e7 rad/s. Q is about 15 from the coefficients of equation (1) and
+       about 500 from equation (4) as printed. Condition (6) and Q < 0.5 are two
+       decades apart in the published design too.
+     - Q < 0.5 cannot be met at the lightest load
+     - The sizer evaluates Q < 0.5 at 50 uA with 10 pF and 100 pF, reports both
+       expressions and whether the condition is met, and refuses only outside the
+       gm3 window. Stability is judged by the simulated phase margin.
+     - Sizing report (3), and the prediction check of Q against the open-loop
+       simulation (4)
+
+Equations (1), (3), (4) and (6) are those of Section 2.2 of the published design.
+
+Second review
+-------------
+
+A second review read the plan and the specification and found three cases. It
+simulated nothing. Each case was then put to the shortest simulation that can
+decide it, except R3, which no simulation can show before the layout check exists.
+The decks are in ``tests/cases/review``, and you must start them from that
+directory, because its ``.spiceinit`` sets the kit's compatibility mode. The
+commands and everything the runs printed are in ``runs/review/second_review.md``.
+All three cases held.
+
+.. list-table:: Figures of the second review
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Run (deck in ``tests/cases/review``)
+     - Figure
+     - Value
+   * - ``light_load_open_loop.spice``
+     - loop margin at the unity crossings (1.72, 4.31, 5.36 MHz)
+     - 84.6, 53.4, -22.4 deg
+   * - ``light_load_open_loop.spice``
+     - gain where the phase crosses -180 deg (5.09 MHz)
+     - +1.57 dB
+   * - ``light_load_closed_loop.spice``
+     - closed-loop complex pair
+     - +7.36e5 ± j3.22e7 rad/s
+   * - ``light_load_closed_loop.spice``
+     - peak-to-peak output after a 1 mV step (1 us, 5 us, 9 us windows)
+     - 2.34 mV, 44.3 mV, 839 mV
+   * - ``pass_leak_ff_hot.spice``
+     - pass-device current, VSG = 0, 0.10, 0.15, 0.20 V (ff, 125 C)
+     - 9.41, 29.9, 52.4, 92.0 uA
+   * - ``pass_leak_tt.spice``
+     - pass-device current, VSG = 0, 0.10, 0.15, 0.20 V (tt, 27 C)
+     - 0.0032, 0.037, 0.110, 0.289 uA
+
+R1. Phase margin read at the first crossing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: At 50 uA and 10 pF with C2 = 1 pF, gm2 = 10 uS, gmp = 1 mS and
+   RL = 13 kohm, the plan's expressions give ω0 = 32 Mrad/s and Q = 4 (τ1 much
+   larger than τL). This is the complex pair of equation (3) in Section 2.2.1 of
+   the published design. With GBW = 0.3·ω0 the gain first reaches unity with
+   85 deg of margin, then peaks to 0.3·Q = 1.2 at ω0, where the phase is -180 deg.
+   A measurement taken at the first crossing passes the pm row.
+:Result: Held. ``light_load_open_loop.spice`` finds three unity crossings with
+   a least margin of -22.4 deg, and ``light_load_closed_loop.spice`` finds a
+   right-half-plane pair at 5.1 MHz whose swing grows 19 times every 4 us.
+:Severity: Silent pass of the binding pm row on an oscillating regulator. The
+   planned ``gain_margin_db`` would read -1.6 dB here, but no row gates on it.
+:Fix: Define ``pm_deg`` over every crossing and add two failure conditions to the
+   loop bench (rule below). Note that a conditionally stable loop also fails,
+   which is intended because the loop gain moves with load.
+:Covered by: The ``loop`` bench and the test of its measurement, which runs
+   ``light_load_open_loop.spice`` and must report -22.4 deg and fail (4). The row
+   closes at every corner in step 5 and after extraction in step 6.
+
+R2. The switch loads the LDO below its minimum
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: The LDO is specified from 50 uA, but the switch draws about 10 uA
+   at 10 MS/s (1 pC per cycle) and almost nothing with the clock stopped. At
+   ff_hot the gate pull-up only has to reach 150 mV below VIN, where the pass
+   device still conducts about 50 uA. Nothing sinks the difference, so VOUT will
+   charge out of its 3% band.
+:Result: Held, in a stronger form. A 1000 um pass device carries 52.4 uA at
+   ff, 125 C with VG 150 mV below VIN, and 9.4 uA with VG exactly at VIN
+   (``pass_leak_ff_hot.spice``). How far VOUT rises was not simulated, because
+   the LDO does not exist yet.
+:Severity: The supply leaves its band at ff_hot, so the switch's rows, held at
+   1.2 V, do not describe the supplied switch. A stronger pull-up cannot mend it,
+   because the leakage with VG at VIN is already about the switch's whole draw.
+:Fix: A minimum load on the switch's supply and a ``boost`` bench supplied by the
+   LDO netlist (rule below).
+:Covered by: The ``boost`` bench on the LDO netlist at ff_hot, at 10 MS/s and
+   with the clock stopped (10).
+
+R3. A floating shield passes the layout check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+:Failing case: The met3 shield is drawn in full over VG, but its via to VIN is
+   left out. The check as planned tests met3 coverage of VG, the VG length, the
+   finger count and the ring nets, and none of these reads the shield's own net.
+   A floating met3 shape of legal width and spacing breaks no DRC rule, and LVS
+   compares devices, of which the shield has none. The shield then stops holding
+   VG's coupling to VIN while every check passes.
+:Result: Held, by reasoning only. The layout check does not exist, and no netlist
+   run can show what a layout check tests. The case follows from the check's
+   planned tests as listed above.
+:Severity: Silent pass of the layout check. The planned shield_removed fault
+   leaves the shield out entirely, so coverage catches it, but a floating shield
+   is not caught.
+:Fix: A connectivity trace of the shield in the layout check (rule below).
+:Covered by: The layout check and its tests (6), and the shield_removed fault (7).
+
+Rules for the build
+~~~~~~~~~~~~~~~~~~~
+
+Each part must follow its rule when it is built. The listed rows stay in
+``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 68 26
+
+   * - Case
+     - Rule
+     - Open rows
+   * - R1
+     - ``loop.pm_deg`` is the least phase margin over every unity-gain crossing of
+       the loop gain. The loop bench fails when the gain is above 0 dB at any
+       frequency where the phase crosses -180 deg, and when the open-loop copy
+       built for the prediction check has a right-half-plane pole.
+     - ``ldo:spec:pm``
+   * - R2
+     - The switch's supply carries a fixed load, counted as load and not in the
+       LDO's IQ. It is never below 50 uA, and never below the pass device's current
+       at the gate pull-up limit at ff_hot for the sized width (52.4 uA at 1000 um
+       and 150 mV in ``pass_leak_ff_hot.spice``). The boost bench takes the LDO netlist as its supply and runs at
+       ff_hot both at 10 MS/s and with the clock stopped.
+     - ``bootsw:spec:vgs_track``, ``bootsw:spec:stress``
+   * - R3
+     - The layout check traces every met3 shape that covers VG to the net labelled
+       VIN through drawn vias and metal, and counts only met3 on VIN as shield. A
+       test copy with the shield's VIN connection removed must fail.
+     - ``check:layout``, ``fault:shield_removed``
