@@ -120,3 +120,17 @@ proc ::cumsize::magic::drc_count {} {
     }
     return $count
 }
+
+# Check the top cell, report its size, and write the layout
+proc ::cumsize::magic::finish {cell output} {
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set errors [drc_count]
+    puts "$cell: Magic DRC errors $errors"
+    set width [magic::i2u [expr {$x2 - $x1}]]
+    set height [magic::i2u [expr {$y2 - $y1}]]
+    puts "$cell: cell [format %.2f $width] um x [format %.2f $height] um, [format %.1f [expr {$width * $height}]] um2"
+    save $cell
+    gds write $output
+    puts "$cell: wrote $output"
+}

@@ -58,17 +58,17 @@ test layout-pass-garbled-width {the pass array refuses a width that is not a num
     list $status $written [string match "*instance MP property W is '1O00', not a positive number*" $text]
 } -result {1 0 1}
 
-test layout-pass-narrow-finger {a finger just under 1 um is refused} -body {
-    set path [edit_schematic ldo_pass pass_narrow {^W=\S+$} "W=199"]
+test layout-pass-narrow-finger {a finger just under 1.66 um is refused} -body {
+    set path [edit_schematic ldo_pass pass_narrow {^W=\S+$} "W=330"]
     lassign [draw_cell ldo_pass $path pass_narrow] status text written
-    list $status $written [string match "*finger width W/nf = 0.995 um is under the 1 um*" $text]
+    list $status $written [string match "*finger width W/nf = 1.65 um is under the 1.66 um*" $text]
 } -result {1 0 1}
 
-test layout-pass-finger-at-limit {a finger of exactly 1 um is drawn} -body {
-    set path [edit_schematic ldo_pass pass_at_limit {^W=\S+$} "W=200"]
-    lassign [draw_cell ldo_pass $path pass_at_limit] status text written
-    list $status $written
-} -result {0 1}
+test layout-pass-finger-inside {a finger of 1.7 um is drawn clean} -body {
+    set path [edit_schematic ldo_pass pass_inside {^W=\S+$} "W=340"]
+    lassign [draw_cell ldo_pass $path pass_inside] status text written
+    list $status $written [regexp {Magic DRC errors 0} $text]
+} -result {0 1 1}
 
 test layout-pass-odd-fingers {a finger count that no row split serves is refused} -body {
     set path [edit_schematic ldo_pass pass_odd {^nf=\S+$} "nf=201"]

@@ -190,16 +190,7 @@ proc draw {schematic output} {
     cumsize::magic::pin NW metal1 [expr {$ring_left + 1.0}] [expr {$ring_top - 0.17}] [expr {$ring_right - 1.0}] [expr {$ring_top + 0.17}] 6
 
     # Check and write
-    select top cell
-    set bbox [box values]
-    set errors [cumsize::magic::drc_count]
-    puts "ldo_cgpair: Magic DRC errors $errors"
-    set cell_width [expr {([lindex $bbox 2] - [lindex $bbox 0]) * 0.005}]
-    set cell_height [expr {([lindex $bbox 3] - [lindex $bbox 1]) * 0.005}]
-    puts "ldo_cgpair: cell [format %.2f $cell_width] um x [format %.2f $cell_height] um, [format %.1f [expr {$cell_width * $cell_height}]] um2"
-    save ldo_cgpair
-    gds write $output
-    puts "ldo_cgpair: wrote $output"
+    cumsize::magic::finish ldo_cgpair $output
 }
 
 if {[catch {draw $schematic $output} message]} {

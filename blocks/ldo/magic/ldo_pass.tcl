@@ -37,8 +37,9 @@ proc draw {schematic output} {
     set fingers [cumsize::schematic::count $schematic MP nf]
     set finger_width [expr {double($width) / $fingers}]
     puts "ldo_pass: MP W = $width um, L = $length um, nf = $fingers, finger width [format %.3f $finger_width] um"
-    if {$finger_width < 1.0} {
-        error "$schematic: instance MP finger width W/nf = $finger_width um is under the 1 um that the straps need"
+    # Each half finger holds a met2 strap with a via2 region of 0.28 um.
+    if {$finger_width < 1.66 - 1e-9} {
+        error "$schematic: instance MP finger width W/nf = $finger_width um is under the 1.66 um that the straps with via2 need"
     }
 
     # Start from an empty work folder, because load would read an old cell
@@ -60,17 +61,14 @@ proc draw {schematic output} {
 
     set cell [cumsize::magic::device sky130_fd_pr__pfet_01v8 w $finger_width l $length nf $per_row guard 0]
     set contacts [cumsize::magic::shapes $cell pdiffc]
-    set gates [cumsize::magic::shapes $cell polycont]
     set pads [cumsize::magic::shapes $cell metal1]
     set half [expr {$finger_width / 2.0}]
 
-    # Find the gate pad band above and below the diffusion
+    # Find the gate pad band above the diffusion, mirrored below
     set pad_top -1e9
-    set pad_bottom 1e9
     foreach r $pads {
         lassign $r x1 y1 x2 y2
         if {$y1 > $half} {set pad_top [expr {max($pad_top, $y2)}]}
-        if {$y2 < -$half} {set pad_bottom [expr {min($pad_bottom, $y1)}]}
     }
     set pad_inner [expr {$pad_top - 0.23}]
 
@@ -179,16 +177,7 @@ proc draw {schematic output} {
     cumsize::magic::pin GND metal1 [expr {$ring_p_left - 0.17}] [expr {$ring_p_bottom + 1.0}] [expr {$ring_p_left + 0.17}] [expr {$ring_p_top - 1.0}] 4
 
     # Check and write
-    select top cell
-    set bbox [box values]
-    set errors [cumsize::magic::drc_count]
-    puts "ldo_pass: Magic DRC errors $errors"
-    set cell_width [expr {([lindex $bbox 2] - [lindex $bbox 0]) * 0.005}]
-    set cell_height [expr {([lindex $bbox 3] - [lindex $bbox 1]) * 0.005}]
-    puts "ldo_pass: cell [format %.2f $cell_width] um x [format %.2f $cell_height] um"
-    save ldo_pass
-    gds write $output
-    puts "ldo_pass: wrote $output"
+    cumsize::magic::finish ldo_pass $output
 }
 
 if {[catch {draw $schematic $output} message]} {
