@@ -134,3 +134,28 @@ proc ::cumsize::magic::finish {cell output} {
     gds write $output
     puts "$cell: wrote $output"
 }
+
+# Open an empty cell in a fresh work folder beside the output
+proc ::cumsize::magic::start {cell output} {
+    # Empty the folder first, because load would read an old cell
+    set work [file join [file dirname $output] magic $cell]
+    file delete -force $work
+    file mkdir $work
+    cd $work
+    load $cell -silent
+    box 0 0 0 0
+}
+
+# Draw a cell from its schematic, and exit 1 on any error
+#   SCHEMATIC and OUTPUT in the environment replace the default paths
+proc ::cumsize::magic::main {root block cell draw} {
+    set schematic [file join $root blocks $block xschem $cell.sch]
+    set output [file join $root build $block $cell.gds]
+    if {[info exists ::env(SCHEMATIC)]} {set schematic $::env(SCHEMATIC)}
+    if {[info exists ::env(OUTPUT)]} {set output $::env(OUTPUT)}
+    if {[catch {$draw $schematic $output} message]} {
+        puts stderr "$cell: $message"
+        exit 1
+    }
+    quit -noprompt
+}

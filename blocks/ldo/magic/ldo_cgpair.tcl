@@ -5,11 +5,6 @@ source [file join $root lib schematic.tcl]
 source [file join $root lib magic.tcl]
 interp alias {} rect {} ::cumsize::magic::rect
 
-set schematic [file join $root blocks ldo xschem ldo_cgpair.sch]
-set output [file join $root build ldo ldo_cgpair.gds]
-if {[info exists env(SCHEMATIC)]} {set schematic $env(SCHEMATIC)}
-if {[info exists env(OUTPUT)]} {set output $env(OUTPUT)}
-
 # Return the bounding box of a list of rectangles
 proc extent {rects} {
     lassign [lindex $rects 0] left bottom right top
@@ -60,13 +55,7 @@ proc draw {schematic output} {
         error "$schematic: finger width W/nf = $finger_width um is under the 2.77 um that four met2 straps with via2 need"
     }
 
-    # Start from an empty work folder, because load would read an old cell
-    set work [file join [file dirname $output] magic ldo_cgpair]
-    file delete -force $work
-    file mkdir $work
-    cd $work
-    load ldo_cgpair -silent
-    box 0 0 0 0
+    cumsize::magic::start ldo_cgpair $output
 
     # Generate one unit per row with its gate contact towards the centre
     set upper [cumsize::magic::device sky130_fd_pr__pfet_01v8 w $finger_width l $gate_length nf 1 guard 0 topc 0 botc 1]
@@ -193,8 +182,4 @@ proc draw {schematic output} {
     cumsize::magic::finish ldo_cgpair $output
 }
 
-if {[catch {draw $schematic $output} message]} {
-    puts stderr "ldo_cgpair: $message"
-    exit 1
-}
-quit -noprompt
+cumsize::magic::main $root ldo ldo_cgpair draw

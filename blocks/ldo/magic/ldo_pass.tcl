@@ -5,11 +5,6 @@ source [file join $root lib schematic.tcl]
 source [file join $root lib magic.tcl]
 interp alias {} rect {} ::cumsize::magic::rect
 
-set schematic [file join $root blocks ldo xschem ldo_pass.sch]
-set output [file join $root build ldo ldo_pass.gds]
-if {[info exists env(SCHEMATIC)]} {set schematic $env(SCHEMATIC)}
-if {[info exists env(OUTPUT)]} {set output $env(OUTPUT)}
-
 # Choose the number of rows that makes the array nearest to square
 proc row_count {fingers pitch row_pitch} {
     set best 0
@@ -42,13 +37,7 @@ proc draw {schematic output} {
         error "$schematic: instance MP finger width W/nf = $finger_width um is under the 1.66 um that the straps with via2 need"
     }
 
-    # Start from an empty work folder, because load would read an old cell
-    set work [file join [file dirname $output] magic ldo_pass]
-    file delete -force $work
-    file mkdir $work
-    cd $work
-    load ldo_pass -silent
-    box 0 0 0 0
+    cumsize::magic::start ldo_pass $output
 
     # Generate one row device to learn the finger geometry
     set row_pitch [expr {$finger_width + 1.6}]
@@ -180,8 +169,4 @@ proc draw {schematic output} {
     cumsize::magic::finish ldo_pass $output
 }
 
-if {[catch {draw $schematic $output} message]} {
-    puts stderr "ldo_pass: $message"
-    exit 1
-}
-quit -noprompt
+cumsize::magic::main $root ldo ldo_pass draw
