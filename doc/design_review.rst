@@ -173,7 +173,8 @@ First review
      - No design change. The first sign-off run records each bench's time, and the
        budget is measured again with the whole LDO laid out.
      - The first sign-off run's report (1), and again after sign-off of the whole
-       LDO (6)
+       LDO (6). The first CI run with sign-off of the two cells of step 1 took
+       13 s on 2 cores, with no testbench yet.
    * - DR14
      - 50 uA, 100 pF, RL near 13 kohm, gm2 = 10 uS, gmp = 1.4 mS, C2 = 1 pF give
        ω0 = 1.2e7 rad/s. Q is about 15 from the coefficients of equation (1) and
