@@ -38,7 +38,7 @@ The launcher `bin/cumsize` takes the subcommands `table`, `size`, `datasheet`, `
 | `ldo_pass` | W = 1000 um, L = 0.15 um, 200 fingers in 4 rows | 1090.3 | no violation | 1 device and 4 ports match | 448.9 |
 | `ldo_cgpair` | two devices of W = 16 um, L = 0.5 um, 4 fingers each, ABBA over BAAB | 223.1 | no violation | 2 devices and 6 ports match | 58.6 |
 
-The figures come from `signoff run signoff/ldo.toml` on the commit that added this table. DRC covers the kit's KLayout deck and Magic's full rules, without density and antenna rules. The verdict is `SIGNOFF OPEN`, because the LDO's specification rows have no block or testbench yet. A whole CI run (`.ci/run` on a clean clone) took 13 s on the 2-core machine, most of it in sign-off's DRC and extraction.
+The figures come from `signoff run signoff/ldo.toml` on the commit that added this table. DRC covers the kit's KLayout deck and Magic's full rules, without density and antenna rules. The verdict is `SIGNOFF OPEN`, because the LDO's specification rows have no block or testbench yet. A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 13 s on the commit that added `ldo_cgpair` and 15 s on the commit that recorded that time in the design review, most of it in sign-off's DRC (4 s to 5 s) and extraction (4 s).
 
 The drop in the pass array's straps at 10 mA is recorded in `runs/ldo_pass/straps.md`.
 
