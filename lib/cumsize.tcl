@@ -6,11 +6,14 @@ namespace eval ::cumsize {
 }
 
 source [file join $::cumsize::library schematic.tcl]
+source [file join $::cumsize::library toml.tcl]
+source [file join $::cumsize::library limits.tcl]
+source [file join $::cumsize::library table.tcl]
 
 # Subcommands and what each does
 namespace eval ::cumsize {
     variable commands {
-        table     {built 0 about "sweep a device in ngspice and write its gm/ID table"}
+        table     {built 1 about "sweep a device in ngspice and write its gm/ID table"}
         size      {built 0 about "size a block from its spec and write the schematic"}
         datasheet {built 0 about "write the CACE datasheet of a block"}
         run       {built 0 about "characterise a block over corners and temperatures"}
@@ -25,6 +28,32 @@ proc ::cumsize::usage {} {
         append text [format "  %-10s %s\n" $name [dict get $entry about]]
     }
     return $text
+}
+
+# Rejoin a braced list that a shell split into words, as in -L {0.5 1 2}
+proc ::cumsize::join_braces {words} {
+    set result {}
+    set group ""
+    set open 0
+    foreach word $words {
+        if {!$open && [string index $word 0] eq "\{"} {
+            set open 1
+            set group [string range $word 1 end]
+        } elseif {$open} {
+            append group " " $word
+        } else {
+            lappend result $word
+            continue
+        }
+        if {[string index $group end] eq "\}"} {
+            lappend result [string trim [string range $group 0 end-1]]
+            set open 0
+        }
+    }
+    if {$open} {
+        error "the list '\{$group' is not closed with '\}'"
+    }
+    return $result
 }
 
 # Dispatch one command line and return the exit status
@@ -44,7 +73,20 @@ proc ::cumsize::main {arguments} {
         puts stderr "cumsize: '$command' is not built yet"
         return 3
     }
-    return [::cumsize::$command {*}[lrange $arguments 1 end]]
+    if {[catch {join_braces [lrange $arguments 1 end]} words]} {
+        puts stderr "cumsize $command: $words"
+        return 2
+    }
+    return [::cumsize::$command {*}$words]
+}
+
+# Sweep a device into a gm/ID table
+proc ::cumsize::table {args} {
+    if {[catch {::cumsize::table::generate {*}$args} message]} {
+        puts stderr "cumsize table: $message"
+        return 1
+    }
+    return 0
 }
 
 package provide cumsize 0.1

@@ -29,7 +29,27 @@ Run the tests (this is what CI runs):
 
 `make` alone writes the netlists (`build/ldo/CELL.spice`) and layouts (`build/ldo/CELL.gds`) of every built cell. `make unit` runs only the tcltest suites, which end with a line `N passed, N failed`. GDS, extraction output and logs stay in `build/` and are never committed.
 
-The launcher `bin/cumsize` takes the subcommands `table`, `size`, `datasheet`, `run` and `mc`. None of them is built yet, and each exits non-zero with a message saying so.
+The launcher `bin/cumsize` takes the subcommands `table`, `size`, `datasheet`, `run` and `mc`. Only `table` is built so far. Each of the others exits non-zero with a message saying that it is not built yet.
+
+## gm/ID tables
+
+The sizer reads every transconductance, output resistance and capacitance from gm/ID tables, never from square-law formulas. You write a table with
+
+    bin/cumsize table -device sky130_fd_pr__nfet_01v8 -L {0.15 0.5 1 2} -corner ss_cold
+
+which sweeps one device of W = 5 um per L in ngspice (one thread, the kit's compatibility mode) with `libs.tech/combined/sky130.lib.spice`, and writes `tests/cases/tables/DEVICE.CORNER.tsv`. The corner is a process (tt, ss, ff, sf, fs, at 27 C) or a corner name of `signoff/ldo.limits.toml`, which also sets the temperature. `-temp` and `-vds {...}` override the temperature and the |VDS| list, and `-out` names another folder.
+
+| Option | Default |
+|---|---|
+| `-vds` | 0.1 0.15 0.2 0.3 0.45 0.6 0.9 1.2 V |
+| `-temp` | the corner's |
+| `-out` | `tests/cases/tables` |
+
+|VGS| runs from 0 V to 1.8 V in 20 mV steps with the source on the bulk. The header names the device, corner, process, temperature, width, every L and |VDS|, the model file and section, and the command that wrote the file. The columns are L, |VDS|, |VGS|, ID/W, gm/ID, gm/gds and Cgg/W, as magnitudes for pfet_01v8. A failed ngspice run or a short sweep writes no table.
+
+The reader (`::cumsize::table::load` and `lookup`) finds a point by gm/ID or by |VGS| at a tabulated L and |VDS|. It interpolates ID/W geometrically and the other columns linearly between sweep points. A gm/ID is searched from the highest |VGS| down, so the point lies on the branch that runs into strong inversion. Hot short-channel pMOS reach some gm/ID values a second time near |VGS| = 0, where junction leakage sets the current. A missing file, a header or row that cannot be parsed, an L or |VDS| that is not tabulated, and a gm/ID outside the tabulated range are refused with the file and the value.
+
+`make tables` rewrites the committed tables of nfet_01v8 and pfet_01v8 at every corner of the limits, with L of 0.15, 0.5, 1 and 2 um. They are generated files, and each names its command in its first line. `make test` regenerates the tt table of nfet_01v8 and fails when it differs from the committed one. It also runs an `.op` of each device between grid points and holds gm/ID, ID/W, gm/gds and Cgg/W within 2% of the table. The last run of those tests read at most 0.15% (pfet_01v8, ID/W at L = 0.15 um).
 
 ## Sign-off results
 
@@ -47,8 +67,8 @@ The drop in the pass array's straps at 10 mA is recorded in `runs/ldo_pass/strap
 | Path | Contents |
 |---|---|
 | `bin/cumsize` | launcher |
-| `lib/` | schematic reader, Magic drawing helpers, launcher commands |
+| `lib/` | schematic reader, TOML and limits readers, gm/ID tables, Magic drawing helpers, launcher commands |
 | `blocks/ldo/` | xschem schematics and Magic layout scripts |
 | `signoff/` | sign-off configurations, the locked limits, the open list |
-| `tests/` | tcltest suites and their inputs (`cases/`) |
+| `tests/` | tcltest suites and their inputs (`cases/`), the gm/ID tables among them (`cases/tables/`) |
 | `doc/design_review.rst` | the design review of the plan and the cases that cover each finding |
