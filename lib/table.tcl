@@ -393,7 +393,7 @@ proc ::cumsize::table::sweep {table length vds} {
     error "$path: |VDS|=$vds is not in the table (|VDS| [dict get $header vds])"
 }
 
-# Look up a bias point by gm/ID or by |VGS| at a tabulated L and |VDS|
+# Look up a bias point by gm/ID, |VGS| or ID/W at a tabulated L and |VDS|
 #
 # gm/ID is searched from the highest |VGS| down and the first crossing is
 # taken, which keeps the point on the branch that runs into strong inversion.
@@ -437,8 +437,27 @@ proc ::cumsize::table::lookup {table length vds by value} {
                 }
             }
         }
+        idw {
+            set values [lmap row $sweep {lindex $row 1}]
+            set low [lindex $values 0]
+            set high [lindex $values end]
+            if {$value <= 0 || $value < $low || $value > $high} {
+                error "$path: ID/W $value is outside the tabulated range $low to $high at L=$length |VDS|=$vds"
+            }
+            for {set i 0} {$i < [llength $sweep] - 1} {incr i} {
+                set a [lindex $values $i]
+                set b [lindex $values [expr {$i + 1}]]
+                if {$b < $a} {
+                    error "$path: ID/W falls with |VGS| at L=$length |VDS|=$vds, row [expr {$i + 2}] of the sweep"
+                }
+                if {$value >= $a && $value <= $b} {
+                    set fraction [expr {$a == $b ? 0.0 : (log($value) - log($a)) / (log($b) - log($a))}]
+                    return [interpolate [lindex $sweep $i] [lindex $sweep [expr {$i + 1}]] $fraction]
+                }
+            }
+        }
         default {
-            error "lookup by '$by': expected gmid or vgs"
+            error "lookup by '$by': expected gmid, vgs or idw"
         }
     }
 }

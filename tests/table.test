@@ -88,6 +88,15 @@ test table-lookup-vgs {a lookup by |VGS| interpolates ID/W geometrically} -body 
     rounded [cumsize::table::lookup $small 1 0.3 vgs 0.1]
 } -result {vgs 0.1 idw 1e-11 gmid 12.5 gmgds 55 cggw 1.5e-15}
 
+test table-lookup-idw {a lookup by ID/W interpolates in the logarithm of the current} -body {
+    rounded [cumsize::table::lookup $small 1 0.3 idw 1e-11]
+} -result {vgs 0.1 idw 1e-11 gmid 12.5 gmgds 55 cggw 1.5e-15}
+
+test table-lookup-idw-outside {an ID/W past the sweep is refused at both ends} -body {
+    list [catch {cumsize::table::lookup $small 1 0.3 idw 1.01e-6} high] $high \
+        [catch {cumsize::table::lookup $small 1 0.3 idw 0.99e-12} low] $low
+} -match glob -result {1 {*ID/W 1.01e-6 is outside the tabulated range 1e-12 to 1e-06*} 1 {*ID/W 0.99e-12 is outside*}}
+
 test table-lookup-vgs-outside {a |VGS| past the sweep is refused} -body {
     cumsize::table::lookup $small 1 0.3 vgs 0.61
 } -returnCodes error -match glob -result {*|VGS| 0.61 is outside the tabulated range 0.000 to 0.600*}
