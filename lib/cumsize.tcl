@@ -9,12 +9,16 @@ source [file join $::cumsize::library schematic.tcl]
 source [file join $::cumsize::library toml.tcl]
 source [file join $::cumsize::library limits.tcl]
 source [file join $::cumsize::library table.tcl]
+source [file join $::cumsize::library spec.tcl]
+source [file join $::cumsize::library smallsignal.tcl]
+source [file join $::cumsize::library xschem.tcl]
+source [file join $::cumsize::library ldo.tcl]
 
 # Subcommands and what each does
 namespace eval ::cumsize {
     variable commands {
         table     {built 1 about "sweep a device in ngspice and write its gm/ID table"}
-        size      {built 0 about "size a block from its spec and write the schematic"}
+        size      {built 1 about "size a block from its spec and write the schematic"}
         datasheet {built 0 about "write the CACE datasheet of a block"}
         run       {built 0 about "characterise a block over corners and temperatures"}
         mc        {built 0 about "run Monte Carlo mismatch samples of a block"}
@@ -84,6 +88,20 @@ proc ::cumsize::main {arguments} {
 proc ::cumsize::table {args} {
     if {[catch {::cumsize::table::generate {*}$args} message]} {
         puts stderr "cumsize table: $message"
+        return 1
+    }
+    return 0
+}
+
+# Size a block from its spec
+proc ::cumsize::size {args} {
+    set block [lindex $args 0]
+    if {$block ne "ldo"} {
+        puts stderr "cumsize size: unknown block '$block': expected ldo"
+        return 2
+    }
+    if {[catch {::cumsize::ldo::command {*}[lrange $args 1 end]} message]} {
+        puts stderr "cumsize size ldo: $message"
         return 1
     }
     return 0

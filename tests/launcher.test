@@ -25,12 +25,12 @@ test launcher-empty {no subcommand exits non-zero with the usage} -body {
 
 test launcher-unbuilt {a subcommand not built yet exits non-zero and says so} -body {
     set results {}
-    foreach command {size datasheet run mc} {
+    foreach command {datasheet run mc} {
         lassign [run_launcher $command ldo] status output
         lappend results [expr {$status != 0 && [string match "*'$command' is not built yet*" $output]}]
     }
     set results
-} -result {1 1 1 1}
+} -result {1 1 1}
 
 test launcher-braces {a braced list left open is refused} -body {
     lassign [run_launcher table -device sky130_fd_pr__nfet_01v8 -L \{0.5 1 -corner tt] status output
