@@ -289,7 +289,7 @@ proc ::cumsize::ldo::size {spec options} {
         dict set record W [format %.2f [expr {$fingers * $finger}]]
         dict set devices $name $record
     }
-    foreach name {MRN1 MRN2 MRP1 MRP2 MBR M01 M02 M03 M04 MR MBH MBL MHa MHb MLa MLb M3 M4 M5 M6 M7 MBG M12 MP MS1 MS2 MS3} {
+    foreach name {MRN1 MRN2 MRP1 MRP2 MBR M01 M02 M03 M04 MR MBH MBL MHa MHb MLa MLb M3 M4 M5 M6 M7 MBG M12 MP MS1 MS2 MS3 MS4} {
         if {![dict exists $devices $name]} {
             error "the spec has no device $name"
         }
@@ -505,7 +505,7 @@ proc ::cumsize::ldo::device_currents {design unit iload {tables ""} {points ""} 
     foreach name [dict get $spec order] {
         set entry [dict get $spec devices $name]
         # start-up devices carry no current once the reference runs
-        if {$name in {MS1 MS2 MS3 MP M5 M6 M7}} continue
+        if {$name in {MS1 MS2 MS3 MS4 MP M5 M6 M7}} continue
         if {[dict exists $entry current]} {
             dict set result $name [expr {[dict get $entry current] * $unit}]
         } elseif {[dict exists $entry mirror]} {
@@ -1091,8 +1091,15 @@ proc ::cumsize::ldo::report {design} {
             dict for {device point} [dict get $design points $name $iload] {
                 append text [format "| %s | %.3f | %.3f | %.3f |\n" $device [dict get $point vds] [dict get $point vdsat] [dict get $point margin]]
             }
-            set least [worst [lmap {device point} [dict get $design points $name $iload] {dict create device $device margin [dict get $point margin]}] margin]
-            append text [format "\nLeast margin: %s, %.3f V.\n\n" [dict get $least device] [dict get $least margin]]
+            set records {}
+            dict for {device point} [dict get $design points $name $iload] {
+                if {$device ne "MP"} {
+                    lappend records [dict create device $device margin [dict get $point margin]]
+                }
+            }
+            set least [worst $records margin]
+            append text [format "\nLeast margin apart from MP: %s, %.3f V. MP may run in triode near dropout, which the dropout table covers.\n\n" \
+                [dict get $least device] [dict get $least margin]]
         }
     }
     set u [dict get $design predictions ff_hot pullup]

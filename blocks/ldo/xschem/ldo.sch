@@ -27,14 +27,18 @@ N 20 750 20 770 {lab=VBP}
 N -40 800 -20 800 {lab=ST}
 N 20 830 20 850 {lab=GND}
 N 20 800 40 800 {lab=GND}
-N 20 990 20 1010 {lab=ST}
-N -40 960 -20 960 {lab=VBP}
+N 20 990 20 1010 {lab=STM}
+N -40 960 -20 960 {lab=VBN}
 N 20 910 20 930 {lab=VIN}
 N 20 960 40 960 {lab=VIN}
-N 20 1070 20 1090 {lab=ST}
+N 20 1150 20 1170 {lab=ST}
 N -40 1120 -20 1120 {lab=VBN}
-N 20 1150 20 1170 {lab=GND}
-N 20 1120 40 1120 {lab=GND}
+N 20 1070 20 1090 {lab=STM}
+N 20 1120 40 1120 {lab=VIN}
+N 20 1230 20 1250 {lab=ST}
+N -40 1280 -20 1280 {lab=VBN}
+N 20 1310 20 1330 {lab=GND}
+N 20 1280 40 1280 {lab=GND}
 N 300 -50 300 -30 {lab=NT}
 N 240 0 260 0 {lab=VBN}
 N 300 30 300 50 {lab=GND}
@@ -119,9 +123,9 @@ N 1700 190 1700 210 {lab=GND}
 N 1700 160 1720 160 {lab=GND}
 N 1680 270 1680 290 {lab=VG}
 N 1680 350 1680 370 {lab=ND}
-N 1640 320 1660 320 {lab=GND}
 N 1680 430 1680 450 {lab=ND}
 N 1680 510 1680 530 {lab=VIN}
+N 1640 480 1660 480 {lab=GND}
 N 1980 30 1980 50 {lab=VOUT}
 N 1920 0 1940 0 {lab=VG}
 N 1980 -50 1980 -30 {lab=VIN}
@@ -132,7 +136,7 @@ C {devices/ipin.sym} -400 -220 0 0 {name=p3 lab=SNS}
 C {devices/ipin.sym} -400 -180 0 0 {name=p4 lab=VREF}
 C {devices/iopin.sym} -400 -140 0 0 {name=p5 lab=GND}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MRN1
-W=1.57
+W=2.06
 L=2
 nf=1
 mult=1
@@ -150,7 +154,7 @@ C {devices/lab_pin.sym} -40 0 0 0 {name=l7 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 50 3 0 {name=l8 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 40 0 2 0 {name=l9 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MRN2
-W=12.56
+W=16.48
 L=2
 nf=8
 mult=1
@@ -168,7 +172,7 @@ C {devices/lab_pin.sym} -40 160 0 0 {name=l11 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 210 3 0 {name=l12 sig_type=std_logic lab=NR}
 C {devices/lab_pin.sym} 40 160 2 0 {name=l13 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 320 0 0 {name=RREF
-L=74.25
+L=73.44
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
@@ -176,7 +180,7 @@ C {devices/lab_pin.sym} 0 270 1 0 {name=l14 sig_type=std_logic lab=NR}
 C {devices/lab_pin.sym} 0 370 3 0 {name=l15 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} -40 320 0 0 {name=l16 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MRP1
-W=1.06
+W=4.82
 L=0.5
 nf=1
 mult=1
@@ -194,7 +198,7 @@ C {devices/lab_pin.sym} -40 480 0 0 {name=l18 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 430 1 0 {name=l19 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 40 480 2 0 {name=l20 sig_type=std_logic lab=VIN}
 C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=MRP2
-W=1.06
+W=4.82
 L=0.5
 nf=1
 mult=1
@@ -231,7 +235,7 @@ C {devices/lab_pin.sym} 20 850 3 0 {name=l27 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 40 800 2 0 {name=l28 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/pfet_01v8.sym} 0 960 0 0 {name=MS2
 W=0.42
-L=4
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -243,13 +247,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1010 3 0 {name=l29 sig_type=std_logic lab=ST}
-C {devices/lab_pin.sym} -40 960 0 0 {name=l30 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 20 1010 3 0 {name=l29 sig_type=std_logic lab=STM}
+C {devices/lab_pin.sym} -40 960 0 0 {name=l30 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 20 910 1 0 {name=l31 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 40 960 2 0 {name=l32 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1120 0 0 {name=MS3
-W=1.57
-L=2
+C {sky130_fd_pr/pfet_01v8.sym} 0 1120 0 0 {name=MS4
+W=0.42
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -258,15 +262,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 1070 1 0 {name=l33 sig_type=std_logic lab=ST}
+C {devices/lab_pin.sym} 20 1170 3 0 {name=l33 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} -40 1120 0 0 {name=l34 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 20 1170 3 0 {name=l35 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 40 1120 2 0 {name=l36 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/nfet_01v8.sym} 280 0 0 0 {name=MBR
-W=1.57
+C {devices/lab_pin.sym} 20 1070 1 0 {name=l35 sig_type=std_logic lab=STM}
+C {devices/lab_pin.sym} 40 1120 2 0 {name=l36 sig_type=std_logic lab=VIN}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=MS3
+W=2.06
 L=2
 nf=1
 mult=1
@@ -279,10 +283,28 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 300 -50 1 0 {name=l37 sig_type=std_logic lab=NT}
-C {devices/lab_pin.sym} 240 0 0 0 {name=l38 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 300 50 3 0 {name=l39 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 320 0 2 0 {name=l40 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 20 1230 1 0 {name=l37 sig_type=std_logic lab=ST}
+C {devices/lab_pin.sym} -40 1280 0 0 {name=l38 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 20 1330 3 0 {name=l39 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 40 1280 2 0 {name=l40 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_01v8.sym} 280 0 0 0 {name=MBR
+W=2.06
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 300 -50 1 0 {name=l41 sig_type=std_logic lab=NT}
+C {devices/lab_pin.sym} 240 0 0 0 {name=l42 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 300 50 3 0 {name=l43 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 320 0 2 0 {name=l44 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/nfet_01v8.sym} 280 160 0 0 {name=M01
 W=0.42
 L=10
@@ -297,10 +319,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 300 110 1 0 {name=l41 sig_type=std_logic lab=VRG}
-C {devices/lab_pin.sym} 240 160 0 0 {name=l42 sig_type=std_logic lab=VREF}
-C {devices/lab_pin.sym} 300 210 3 0 {name=l43 sig_type=std_logic lab=NT}
-C {devices/lab_pin.sym} 320 160 2 0 {name=l44 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 300 110 1 0 {name=l45 sig_type=std_logic lab=VRG}
+C {devices/lab_pin.sym} 240 160 0 0 {name=l46 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 300 210 3 0 {name=l47 sig_type=std_logic lab=NT}
+C {devices/lab_pin.sym} 320 160 2 0 {name=l48 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/nfet_01v8.sym} 280 320 0 0 {name=M02
 W=0.42
 L=10
@@ -315,14 +337,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 300 270 1 0 {name=l45 sig_type=std_logic lab=N03}
-C {devices/lab_pin.sym} 240 320 0 0 {name=l46 sig_type=std_logic lab=VR}
-C {devices/lab_pin.sym} 300 370 3 0 {name=l47 sig_type=std_logic lab=NT}
-C {devices/lab_pin.sym} 320 320 2 0 {name=l48 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 300 270 1 0 {name=l49 sig_type=std_logic lab=N03}
+C {devices/lab_pin.sym} 240 320 0 0 {name=l50 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 300 370 3 0 {name=l51 sig_type=std_logic lab=NT}
+C {devices/lab_pin.sym} 320 320 2 0 {name=l52 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/pfet_01v8.sym} 280 480 0 0 {name=M03
-W=4.16
+W=23.64
 L=0.25
-nf=1
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -333,14 +355,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 300 530 3 0 {name=l49 sig_type=std_logic lab=N03}
-C {devices/lab_pin.sym} 240 480 0 0 {name=l50 sig_type=std_logic lab=N03}
-C {devices/lab_pin.sym} 300 430 1 0 {name=l51 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 320 480 2 0 {name=l52 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 300 530 3 0 {name=l53 sig_type=std_logic lab=N03}
+C {devices/lab_pin.sym} 240 480 0 0 {name=l54 sig_type=std_logic lab=N03}
+C {devices/lab_pin.sym} 300 430 1 0 {name=l55 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 320 480 2 0 {name=l56 sig_type=std_logic lab=VIN}
 C {sky130_fd_pr/pfet_01v8.sym} 280 640 0 0 {name=M04
-W=4.16
+W=23.64
 L=0.25
-nf=1
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -351,13 +373,55 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 300 690 3 0 {name=l53 sig_type=std_logic lab=VRG}
-C {devices/lab_pin.sym} 240 640 0 0 {name=l54 sig_type=std_logic lab=N03}
-C {devices/lab_pin.sym} 300 590 1 0 {name=l55 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 320 640 2 0 {name=l56 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 300 690 3 0 {name=l57 sig_type=std_logic lab=VRG}
+C {devices/lab_pin.sym} 240 640 0 0 {name=l58 sig_type=std_logic lab=N03}
+C {devices/lab_pin.sym} 300 590 1 0 {name=l59 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 320 640 2 0 {name=l60 sig_type=std_logic lab=VIN}
 C {sky130_fd_pr/pfet_01v8.sym} 280 800 0 0 {name=MR
-W=16.64
+W=94.56
 L=0.25
+nf=24
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 300 850 3 0 {name=l61 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 240 800 0 0 {name=l62 sig_type=std_logic lab=VRG}
+C {devices/lab_pin.sym} 300 750 1 0 {name=l63 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 320 800 2 0 {name=l64 sig_type=std_logic lab=VIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 960 0 0 {name=CB model=cap_mim_m3_1 W=31.43 L=31.43 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 910 1 0 {name=l65 sig_type=std_logic lab=VRG}
+C {devices/lab_pin.sym} 280 1010 3 0 {name=l66 sig_type=std_logic lab=VR}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 1120 0 0 {name=CR model=cap_mim_m3_1 W=31.43 L=31.43 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 280 1070 1 0 {name=l67 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 280 1170 3 0 {name=l68 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_01v8.sym} 560 0 0 0 {name=MBH
+W=2.06
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 580 -50 1 0 {name=l69 sig_type=std_logic lab=VGH}
+C {devices/lab_pin.sym} 520 0 0 0 {name=l70 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 580 50 3 0 {name=l71 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 600 0 2 0 {name=l72 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pfet_01v8.sym} 560 160 0 0 {name=MHa
+W=16.32
+L=0.5
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -369,56 +433,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 300 850 3 0 {name=l57 sig_type=std_logic lab=VR}
-C {devices/lab_pin.sym} 240 800 0 0 {name=l58 sig_type=std_logic lab=VRG}
-C {devices/lab_pin.sym} 300 750 1 0 {name=l59 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 320 800 2 0 {name=l60 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 960 0 0 {name=CB model=cap_mim_m3_1 W=31.43 L=31.43 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 280 910 1 0 {name=l61 sig_type=std_logic lab=VRG}
-C {devices/lab_pin.sym} 280 1010 3 0 {name=l62 sig_type=std_logic lab=VR}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 1120 0 0 {name=CR model=cap_mim_m3_1 W=31.43 L=31.43 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 280 1070 1 0 {name=l63 sig_type=std_logic lab=VR}
-C {devices/lab_pin.sym} 280 1170 3 0 {name=l64 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/nfet_01v8.sym} 560 0 0 0 {name=MBH
-W=1.57
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 580 -50 1 0 {name=l65 sig_type=std_logic lab=VGH}
-C {devices/lab_pin.sym} 520 0 0 0 {name=l66 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 580 50 3 0 {name=l67 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 600 0 2 0 {name=l68 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/pfet_01v8.sym} 560 160 0 0 {name=MHa
-W=11.94
-L=0.5
-nf=3
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 580 210 3 0 {name=l69 sig_type=std_logic lab=VGH}
-C {devices/lab_pin.sym} 520 160 0 0 {name=l70 sig_type=std_logic lab=VGH}
-C {devices/lab_pin.sym} 580 110 1 0 {name=l71 sig_type=std_logic lab=VR}
-C {devices/lab_pin.sym} 600 160 2 0 {name=l72 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 580 210 3 0 {name=l73 sig_type=std_logic lab=VGH}
+C {devices/lab_pin.sym} 520 160 0 0 {name=l74 sig_type=std_logic lab=VGH}
+C {devices/lab_pin.sym} 580 110 1 0 {name=l75 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 600 160 2 0 {name=l76 sig_type=std_logic lab=VR}
 C {sky130_fd_pr/pfet_01v8.sym} 560 320 0 0 {name=MHb
-W=11.94
+W=16.32
 L=0.5
-nf=3
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -429,12 +451,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 580 370 3 0 {name=l73 sig_type=std_logic lab=VO1}
-C {devices/lab_pin.sym} 520 320 0 0 {name=l74 sig_type=std_logic lab=VGH}
-C {devices/lab_pin.sym} 580 270 1 0 {name=l75 sig_type=std_logic lab=SNS}
-C {devices/lab_pin.sym} 600 320 2 0 {name=l76 sig_type=std_logic lab=SNS}
+C {devices/lab_pin.sym} 580 370 3 0 {name=l77 sig_type=std_logic lab=VO1}
+C {devices/lab_pin.sym} 520 320 0 0 {name=l78 sig_type=std_logic lab=VGH}
+C {devices/lab_pin.sym} 580 270 1 0 {name=l79 sig_type=std_logic lab=SNS}
+C {devices/lab_pin.sym} 600 320 2 0 {name=l80 sig_type=std_logic lab=SNS}
 C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=MBL
-W=1.57
+W=2.06
 L=2
 nf=1
 mult=1
@@ -447,14 +469,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 -50 1 0 {name=l77 sig_type=std_logic lab=VGL}
-C {devices/lab_pin.sym} 800 0 0 0 {name=l78 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 860 50 3 0 {name=l79 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 880 0 2 0 {name=l80 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 860 -50 1 0 {name=l81 sig_type=std_logic lab=VGL}
+C {devices/lab_pin.sym} 800 0 0 0 {name=l82 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 860 50 3 0 {name=l83 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 880 0 2 0 {name=l84 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/pfet_01v8.sym} 840 160 0 0 {name=MLa
-W=11.94
+W=16.32
 L=0.5
-nf=3
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -465,14 +487,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 210 3 0 {name=l81 sig_type=std_logic lab=VGL}
-C {devices/lab_pin.sym} 800 160 0 0 {name=l82 sig_type=std_logic lab=VGL}
-C {devices/lab_pin.sym} 860 110 1 0 {name=l83 sig_type=std_logic lab=SNS}
-C {devices/lab_pin.sym} 880 160 2 0 {name=l84 sig_type=std_logic lab=SNS}
+C {devices/lab_pin.sym} 860 210 3 0 {name=l85 sig_type=std_logic lab=VGL}
+C {devices/lab_pin.sym} 800 160 0 0 {name=l86 sig_type=std_logic lab=VGL}
+C {devices/lab_pin.sym} 860 110 1 0 {name=l87 sig_type=std_logic lab=SNS}
+C {devices/lab_pin.sym} 880 160 2 0 {name=l88 sig_type=std_logic lab=SNS}
 C {sky130_fd_pr/pfet_01v8.sym} 840 320 0 0 {name=MLb
-W=11.94
+W=16.32
 L=0.5
-nf=3
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -483,51 +505,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 370 3 0 {name=l85 sig_type=std_logic lab=N3}
-C {devices/lab_pin.sym} 800 320 0 0 {name=l86 sig_type=std_logic lab=VGL}
-C {devices/lab_pin.sym} 860 270 1 0 {name=l87 sig_type=std_logic lab=VR}
-C {devices/lab_pin.sym} 880 320 2 0 {name=l88 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 860 370 3 0 {name=l89 sig_type=std_logic lab=N3}
+C {devices/lab_pin.sym} 800 320 0 0 {name=l90 sig_type=std_logic lab=VGL}
+C {devices/lab_pin.sym} 860 270 1 0 {name=l91 sig_type=std_logic lab=VR}
+C {devices/lab_pin.sym} 880 320 2 0 {name=l92 sig_type=std_logic lab=VR}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 0 0 0 {name=M3
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1140 -50 1 0 {name=l89 sig_type=std_logic lab=N3}
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l90 sig_type=std_logic lab=N3}
-C {devices/lab_pin.sym} 1140 50 3 0 {name=l91 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 1160 0 2 0 {name=l92 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 160 0 0 {name=M4
-W=0.42
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1140 110 1 0 {name=l93 sig_type=std_logic lab=VO1}
-C {devices/lab_pin.sym} 1080 160 0 0 {name=l94 sig_type=std_logic lab=N3}
-C {devices/lab_pin.sym} 1140 210 3 0 {name=l95 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 1160 160 2 0 {name=l96 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 320 0 0 {name=CM model=cap_mim_m3_1 W=31.43 L=31.43 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 270 1 0 {name=l97 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 1120 370 3 0 {name=l98 sig_type=std_logic lab=VO1}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M5
-W=0.57
+W=1.94
 L=1
 nf=1
 mult=1
@@ -540,12 +523,51 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -50 1 0 {name=l99 sig_type=std_logic lab=N6}
-C {devices/lab_pin.sym} 1360 0 0 0 {name=l100 sig_type=std_logic lab=VO1}
-C {devices/lab_pin.sym} 1420 50 3 0 {name=l101 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 1440 0 2 0 {name=l102 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 1140 -50 1 0 {name=l93 sig_type=std_logic lab=N3}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l94 sig_type=std_logic lab=N3}
+C {devices/lab_pin.sym} 1140 50 3 0 {name=l95 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 1160 0 2 0 {name=l96 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 160 0 0 {name=M4
+W=1.94
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1140 110 1 0 {name=l97 sig_type=std_logic lab=VO1}
+C {devices/lab_pin.sym} 1080 160 0 0 {name=l98 sig_type=std_logic lab=N3}
+C {devices/lab_pin.sym} 1140 210 3 0 {name=l99 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 1160 160 2 0 {name=l100 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 320 0 0 {name=CM model=cap_mim_m3_1 W=31.43 L=31.43 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 270 1 0 {name=l101 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 1120 370 3 0 {name=l102 sig_type=std_logic lab=VO1}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M5
+W=0.91
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -50 1 0 {name=l103 sig_type=std_logic lab=N6}
+C {devices/lab_pin.sym} 1360 0 0 0 {name=l104 sig_type=std_logic lab=VO1}
+C {devices/lab_pin.sym} 1420 50 3 0 {name=l105 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 1440 0 2 0 {name=l106 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 160 0 0 {name=M6
-W=1.11
+W=1.65
 L=0.25
 nf=1
 mult=1
@@ -558,12 +580,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 210 3 0 {name=l103 sig_type=std_logic lab=N6}
-C {devices/lab_pin.sym} 1360 160 0 0 {name=l104 sig_type=std_logic lab=N6}
-C {devices/lab_pin.sym} 1420 110 1 0 {name=l105 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 1440 160 2 0 {name=l106 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1420 210 3 0 {name=l107 sig_type=std_logic lab=N6}
+C {devices/lab_pin.sym} 1360 160 0 0 {name=l108 sig_type=std_logic lab=N6}
+C {devices/lab_pin.sym} 1420 110 1 0 {name=l109 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1440 160 2 0 {name=l110 sig_type=std_logic lab=VIN}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 320 0 0 {name=M7
-W=5.55
+W=8.25
 L=0.25
 nf=5
 mult=1
@@ -576,12 +598,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 370 3 0 {name=l107 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 1360 320 0 0 {name=l108 sig_type=std_logic lab=N6}
-C {devices/lab_pin.sym} 1420 270 1 0 {name=l109 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 1440 320 2 0 {name=l110 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1420 370 3 0 {name=l111 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 1360 320 0 0 {name=l112 sig_type=std_logic lab=N6}
+C {devices/lab_pin.sym} 1420 270 1 0 {name=l113 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1440 320 2 0 {name=l114 sig_type=std_logic lab=VIN}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=MBG
-W=10.99
+W=14.42
 L=2
 nf=7
 mult=1
@@ -594,13 +616,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1700 -50 1 0 {name=l111 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 1640 0 0 0 {name=l112 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1700 50 3 0 {name=l113 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 1720 0 2 0 {name=l114 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 1700 -50 1 0 {name=l115 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 1640 0 0 0 {name=l116 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1700 50 3 0 {name=l117 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 1720 0 2 0 {name=l118 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 160 0 0 {name=M12
-W=1.26
-L=0.5
+W=5.82
+L=1
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -612,21 +634,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1700 110 1 0 {name=l115 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 1640 160 0 0 {name=l116 sig_type=std_logic lab=N3}
-C {devices/lab_pin.sym} 1700 210 3 0 {name=l117 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 1720 160 2 0 {name=l118 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 320 0 0 {name=RD
+C {devices/lab_pin.sym} 1700 110 1 0 {name=l119 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 1640 160 0 0 {name=l120 sig_type=std_logic lab=N3}
+C {devices/lab_pin.sym} 1700 210 3 0 {name=l121 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 1720 160 2 0 {name=l122 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 320 0 0 {name=CD model=cap_mim_m3_1 W=45.09 L=45.09 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 270 1 0 {name=l123 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 1680 370 3 0 {name=l124 sig_type=std_logic lab=ND}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 480 0 0 {name=RD
 L=4.1
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1680 270 1 0 {name=l119 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 1680 370 3 0 {name=l120 sig_type=std_logic lab=ND}
-C {devices/lab_pin.sym} 1640 320 0 0 {name=l121 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 480 0 0 {name=CD model=cap_mim_m3_1 W=49.81 L=49.81 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 430 1 0 {name=l122 sig_type=std_logic lab=ND}
-C {devices/lab_pin.sym} 1680 530 3 0 {name=l123 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1680 430 1 0 {name=l125 sig_type=std_logic lab=ND}
+C {devices/lab_pin.sym} 1680 530 3 0 {name=l126 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1640 480 0 0 {name=l127 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 0 0 0 {name=MP
 W=600.00
 L=0.15
@@ -641,7 +663,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1980 50 3 0 {name=l124 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 1920 0 0 0 {name=l125 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 1980 -50 1 0 {name=l126 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 2000 0 2 0 {name=l127 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1980 50 3 0 {name=l128 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 1920 0 0 0 {name=l129 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 1980 -50 1 0 {name=l130 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 2000 0 2 0 {name=l131 sig_type=std_logic lab=VIN}

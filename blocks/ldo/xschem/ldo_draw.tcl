@@ -18,7 +18,8 @@ set groups {
         MRP1 pfet {D VBN G VBP S VIN B VIN}
         MRP2 pfet {D VBP G VBP S VIN B VIN}
         MS1 nfet {D VBP G ST S GND B GND}
-        MS2 pfet {D ST G VBP S VIN B VIN}
+        MS2 pfet {D STM G VBN S VIN B VIN}
+        MS4 pfet {D ST G VBN S STM B VIN}
         MS3 nfet {D ST G VBN S GND B GND}
     }
     buffer {
@@ -54,8 +55,8 @@ set groups {
     gate {
         MBG nfet {D VG G VBN S GND B GND}
         M12 nfet {D VG G N3 S GND B GND}
-        RD res {P VG M ND B GND}
-        CD cap {c0 ND c1 VIN}
+        CD cap {c0 VG c1 ND}
+        RD res {P ND M VIN B GND}
     }
     pass {
         MP pfet {D VOUT G VG S VIN B VIN}
