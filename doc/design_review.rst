@@ -14,8 +14,13 @@ on the kit's models. The block itself was not simulated, because none existed. T
 figures of DR1 to DR14 come from that review, whose runs are not recorded in this
 repository. The plan was then corrected, and no limit was eased.
 
-None of the benches, tests and checks named as covering a finding exists yet.
-Each is listed with the step of the order of work that builds it.
+Each finding is listed with the step of the order of work that builds what covers
+it. Steps 1 to 3 are built: the two central cells, the gm/ID tables and the LDO
+schematic with its sizer. The findings that the sizer now covers name its report,
+``doc/ldo_sizing.md``, which ``make size`` writes and ``make test`` rebuilds
+(``make check-sizing``), and the operating-point test ``tests/ldo.test``, which
+runs an ``.op`` of the sized schematic at tt and ss_cold. The benches of step 4
+do not exist yet.
 
 .. list-table:: Steps of the order of work
    :header-rows: 1
@@ -68,8 +73,12 @@ First review
      - Dynamic class-AB boost with at least 40 uA of peak pull-down and 5 uA of
        peak pull-up at ss_cold, reached within 100 mV of excursion, with IQ
        unchanged. The sizer predicts both by charge integration.
-     - ``loadstep`` bench at 10 pF at tt, ss_cold and ff_hot, printing the peak gate
-       currents beside the prediction (4, corners in 5)
+     - Sizing report, table Load step: the peak pull-down (MBG and M12) and pull-up
+       (M7) at 100 mV of excursion and the charge-integrated excursions at every
+       corner (3). Not met: the report predicts a few uA of pull-down at ss_cold,
+       an order below 40 uA, and the topology study outside the project measured
+       15 uA to 23 uA (``runs/ldo/topology_study.md``). Open in ``ldo:spec:undershoot``.
+       Then the ``loadstep`` bench at 10 pF at tt, ss_cold and ff_hot (4, corners in 5)
    * - DR2
      - tt, 2 mm pass device, ΔVG = 0.38 V from 50 uA to 10 mA, gmp·ro = 7.6 at
        10 mA. A 60 dB loop gain leaves a gain of 132 from SNS to VG, so VOUT moves
@@ -78,7 +87,8 @@ First review
      - DC gain from SNS to VG of at least ΔVG/0.5 mV at every corner (about 58 dB
        at tt), which puts the loop gain at 10 mA at 70 dB to 75 dB. The sizer
        predicts the regulation at every corner.
-     - ``dc`` bench at tt and ss_cold, within a factor of 1.41 of the prediction (3, 4)
+     - Sizing report, table Load regulation, at every corner (3). Then the ``dc``
+       bench at tt and ss_cold, within a factor of 1.41 of the prediction (4)
    * - DR3
      - ss_cold, 10 mA, dropout taken where VOUT is 1% low. 1000 um gives 95 mV to
        135 mV and 750 um gives 130 mV to 165 mV, so halving a 1.5 mm to 2 mm
@@ -89,8 +99,9 @@ First review
        1.4 V. The sizer prints dropout at W and W/2. If another row forces twice
        that width, the fault is listed as a miss. A stricter dropout definition
        chosen only to catch the fault was rejected.
-     - ``dropout`` bench at ss_cold with and without the patch (4), and the fault's
-       sign-off run (7)
+     - Sizing report, table Pass device and dropout, at W and W/2 at every corner,
+       with the gate floor (3). Then the ``dropout`` bench at ss_cold with and
+       without the patch (4), and the fault's sign-off run (7)
    * - DR4
      - ss, VIN 1.4 V. σ(VOUT) = 10 mV puts the 36 mV limit at 3.6σ, so 12% of
        400-sample runs fail, and 25% with 4 mV of systematic error. The VREF buffer
@@ -99,8 +110,10 @@ First review
      - Systematic error at most 4 mV at every corner and σ at most 7.5 mV with the
        buffer pairs included, predicted pair by pair from the kit's mismatch
        coefficients.
-     - ``cumsize mc ldo -vin 1.4 -runs 40 -seed 11`` printing mean, σ and margin in
-       σ for each ss corner and load, then ``make mc-full`` (8)
+     - Sizing report, table Output accuracy, σ(VOUT) pair by pair at every corner,
+       the buffer pairs included (3). Then ``cumsize mc ldo -vin 1.4 -runs 40
+       -seed 11`` printing mean, σ and margin in σ for each ss corner and load, and
+       ``make mc-full`` (8)
    * - DR5
      - tt, 10 mA, 10 pF. The open-loop pair has Q near 0.13, while ``.pz`` on the
        Tian-probed netlist returns the closed-loop pair with Q of 0.8 to 1.2, 6 to
@@ -146,7 +159,9 @@ First review
        6.5 uA. A strong-inversion reference would reach 13 uA.
      - Budget wrong, still under 10 uA
      - Budget corrected, weak-inversion reference kept.
-     - ``iq`` bench at ff_hot (4, 5)
+     - Sizing report, table Bias and quiescent current: the unit current and IQ at
+       every corner, from the reference solved on the tables and the kit's resistor
+       model (3). Then the ``iq`` bench at ff_hot (4, 5)
    * - DR10
      - C2 of a 2 mm pass device is 1.8 pF to 1.9 pF, not 3 pF to 5 pF.
      - Drive and stability estimates off
@@ -158,8 +173,9 @@ First review
        60 mV for its nMOS sink.
      - Sink leaves saturation
      - Those devices use L of 0.5 um or less (100 mV at 0.5 um).
-     - Headroom lines of the sizing report at ss_cold and ff_hot (3), ``dc`` bench at
-       ss_cold (4, 5)
+     - Headroom lines of the sizing report at ss_cold and ff_hot, at 50 uA and
+       10 mA (3), and the test ``ldo-op-ss-cold``, which prints each device's region
+       from ngspice at ss_cold (3). Then the ``dc`` bench at ss_cold (4, 5)
    * - DR12
      - The dropout sweep with an ideal 10 mA sink has no operating point near
        VIN = 1.0 V (argued, not run).
@@ -184,8 +200,9 @@ First review
      - The sizer evaluates Q < 0.5 at 50 uA with 10 pF and 100 pF, reports both
        expressions and whether the condition is met, and refuses only outside the
        gm3 window. Stability is judged by the simulated phase margin.
-     - Sizing report (3), and the prediction check of Q against the open-loop
-       simulation (4)
+     - Sizing report, section Loop: Q by both expressions at 50 uA with 10 pF and
+       100 pF, reported as missed (3). Then the prediction check of Q against the
+       open-loop simulation (4)
 
 Equations (1), (3), (4) and (6) are those of Section 2.2 of the published design.
 
@@ -316,3 +333,75 @@ Each part must follow its rule when it is built. The listed rows stay in
        VIN through drawn vias and metal, and counts only met3 on VIN as shield. A
        test copy with the shield's VIN connection removed must fail.
      - ``check:layout``, ``fault:shield_removed``
+
+Third review
+------------
+
+A third reviewer, given the requirements and the plan after the second review,
+worked the sizer, the benches and the new rows through a five-node small-signal
+model built from single-device runs of a 1000 um pass device at tt, with
+gm1 = gm2 = 10 uS, R1 = R2 = 20 Mohm, C2 = 1 pF and C1 = 50 fF assumed. Its runs
+are not recorded in this repository. All five findings were accepted and the plan
+carries the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (step)
+   * - R4
+     - 50 uA, 100 pF, RL = 9.7 kohm puts the output pole near 164 kHz while 2 pF
+       of CM gives GBW = 796 kHz. The loop gain near ω0 is about GBW·RL·CL = 4.9,
+       and the model reads -66 deg and -13 dB with a closed-loop pair in the right
+       half-plane.
+     - pm and gain_margin rows missed at the lightest load
+     - The sizer's model carries the real compensation path and prints GBW·RL·CL,
+       its margins at every load and CL, and the gm3 bound that 45 deg sets at
+       50 uA. The area budget carries CM at up to 12000 um2.
+     - Sizing report, section Loop: GBW·RL·CL, phase and gain margin and
+       closed-loop right-half-plane poles of the model at every corner, load and
+       CL, and the gm3 bound at tt and ss_cold (3). The drawn regulator damps
+       the pair with CD and RD instead (topology change 1 below). Then the
+       ``loop`` bench at 50 uA with 10 pF and 100 pF (4)
+   * - R5
+     - At 10 mA the sizer's resistive RL was 53 ohm against 95 ohm on a bench
+       with a current sink, so Q read 0.14 against 0.26.
+     - Prediction check fails a correct design
+     - RL is the pass device's ro in parallel with the common-gate input
+       resistance, the load form of the benches.
+     - The model in ``lib/ldo.tcl`` loads VOUT with the pass device's gds and the
+       sense pin's gm(MHb) + gm(MLa), with no VOUT/IL term, and the report's
+       GBW·RL·CL uses the same RL (3). Then the prediction check at 1 mA and
+       10 mA (4)
+   * - R6
+     - 50 uA, 100 pF, CM 22 pF, gm3 0.5 uS. ngspice finds zeros at -7.5e6 and
+       +4.39e7 rad/s where the published forms give -9.1e6 and +7.26e8.
+     - Prediction check fails on the zeros
+     - Predictions come from the roots of the full model's numerator, the
+       published forms beside them.
+     - Sizing report, section Loop: published zeros beside the model's (3). Then
+       the fit proved on the linear three-node model with gm3 and the CM
+       feed-forward (4)
+   * - R7
+     - ngspice stops the ``.pz`` of the copy opened by 1 GH and 1 F with
+       "Pole-zero iteration limit reached", and with 1 H the inductor closes an
+       unstable DC loop.
+     - Prediction check checks nothing or fails a correct design
+     - Q and the zeros come from a rational fit to the Tian loop gain only.
+     - The fit's tests on linear netlists (4)
+   * - R8
+     - 50 uA, 100 pF, CM 25 pF, a second-stage pole at 8 MHz. The inner CM loop
+       has an open-loop pair at +0.16e6 ± j8.4e6 rad/s, the Bode plot reads
+       92.5 deg and 134 dB, and the closed loop rings at 1.37 MHz.
+     - pm and gain_margin pass an oscillating regulator
+     - Binding stability row ``loop.ring_ratio`` at most 0.5, from a small load
+       kick at every load, CL and corner.
+     - The sizer's model keeps the CM loop closed and counts closed-loop
+       right-half-plane poles (3). The topology study outside the project met
+       this case with the current-buffer compensation and dropped it
+       (``runs/ldo/topology_study.md``). Then the ``loop`` bench's ring ratio,
+       proved on the linear model of this case (4)
