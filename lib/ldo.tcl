@@ -314,7 +314,7 @@ proc ::cumsize::ldo::size {spec options} {
     # pass device from dropout at the slowest corner
     dict set design devices $devices
     dict set design capacitors [dict create \
-        CM [choice $spec cm] CD [choice $spec cd] CB [choice $spec buffer_cc] CR [choice $spec buffer_cr]]
+        CM [choice $spec cm] CD [choice $spec cd] CF [choice $spec cf] CB [choice $spec buffer_cc] CR [choice $spec buffer_cr]]
     dict set design rd_length [choice $spec rd_length]
     set design [size_pass $design $directory]
 
@@ -631,7 +631,7 @@ proc ::cumsize::ldo::model {design corner iload cload {gm3_scale 1.0}} {
         [list c VGH VR $cgg(MHa)] [list c VGH SNS $cgg(MHb)] \
         [list gm VO1 0 SNS VGH $gm(MHb)] [list g VO1 SNS $gds(MHb)] \
         [list gm VGL SNS SNS VGL $gm(MLa)] [list g VGL SNS $gds(MLa)] [list g VGL 0 $gds(MBL)] \
-        [list c VGL SNS $cgg(MLa)] [list c VGL VR $cgg(MLb)] \
+        [list c VGL SNS [expr {$cgg(MLa) + [dict get $capacitors CF]}]] [list c VGL VR $cgg(MLb)] \
         [list gm N3 VR VR VGL $gm(MLb)] [list g N3 VR $gds(MLb)] [list g N3 0 [expr {$gm(M3) + $gds(M3)}]] \
         [list c N3 0 [expr {$cgg(M3) + $cgg(M4) + $cgg(M3) * $k12}]] \
         [list gm 0 VO1 N3 0 $gm(M4)] [list g VO1 0 $gds(M4)] \
@@ -821,7 +821,7 @@ proc ::cumsize::ldo::holds {design name iload scale} {
 # Peak gate currents at 100 mV of output excursion, and the excursions by charge integration
 #
 # A fast excursion of VOUT moves VO1 by about as much through CM, and VGL
-# follows SNS through the diode MLa. Pull-down is MBG plus M12, which mirrors
+# follows SNS through CF and the diode MLa. Pull-down is MBG plus M12, which mirrors
 # the surge of MLb, less what M7 still sources. Pull-up is M7, driven by M5,
 # less the two sinks.
 proc ::cumsize::ldo::step {design directory corner} {

@@ -12,12 +12,13 @@ choose pass_finger 5
 choose pass_rows 4
 
 # Compensation and damping
-choose cm 2p
-choose cd 4.1p
+choose cm 2.07p
+choose cd 6.09p
 choose rd_length 4.1
-choose buffer_cc 2p
-choose buffer_cr 2p
-choose gm3_fraction 0.25
+choose cf 0.524p
+choose buffer_cc 2.07p
+choose buffer_cr 6.09p
+choose gm3_fraction 0.2
 
 # Output
 choose vref 1.2

@@ -101,22 +101,22 @@ test ldo-spec-missing {a missing spec is refused} -body {
 } -result {1 1 0}
 
 test ldo-spec-garbled {a spec that does not parse is refused with its line} -body {
-    lassign [size_into garbled [edit_spec garbled {^choose cm 2p$} "choose cm \{2p"]] status output written
+    lassign [size_into garbled [edit_spec garbled {^choose cm .*$} "choose cm \{2p"]] status output written
     list $status [string match "*garbled.tcl:*" $output] $written
 } -result {1 1 0}
 
 test ldo-spec-unknown-command {a spec that calls a command outside the spec language is refused} -body {
-    lassign [size_into command [edit_spec command {^choose cm 2p$} {exec rm -rf /tmp/nothing}]] status output written
+    lassign [size_into command [edit_spec command {^choose cm .*$} {exec rm -rf /tmp/nothing}]] status output written
     list $status [string match {*invalid command name "exec"*} $output] $written
 } -result {1 1 0}
 
 test ldo-spec-limit {a spec that restates a limit is refused} -body {
-    lassign [size_into limit [edit_spec limit {^choose cm 2p$} "choose cm 2p\nchoose iq 10u"]] status output written
+    lassign [size_into limit [edit_spec limit {^choose cm .*$} "choose cm 2p\nchoose iq 10u"]] status output written
     list $status [string match "*'iq' is a row of ldo.limits.toml; a spec never restates a limit*" $output] $written
 } -result {1 1 0}
 
 test ldo-spec-number {a choice that is not a number is refused} -body {
-    lassign [size_into number [edit_spec number {^choose cm 2p$} {choose cm two}]] status output written
+    lassign [size_into number [edit_spec number {^choose cm .*$} {choose cm two}]] status output written
     list $status [string match "*cm 'two' is not a number*" $output] $written
 } -result {1 1 0}
 

@@ -91,6 +91,8 @@ N 860 350 860 370 {lab=N3}
 N 800 320 820 320 {lab=VGL}
 N 860 270 860 290 {lab=VR}
 N 860 320 880 320 {lab=VR}
+N 840 430 840 450 {lab=SNS}
+N 840 510 840 530 {lab=VGL}
 N 1140 -50 1140 -30 {lab=N3}
 N 1080 0 1100 0 {lab=N3}
 N 1140 30 1140 50 {lab=GND}
@@ -395,10 +397,10 @@ C {devices/lab_pin.sym} 300 850 3 0 {name=l61 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 240 800 0 0 {name=l62 sig_type=std_logic lab=VRG}
 C {devices/lab_pin.sym} 300 750 1 0 {name=l63 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 320 800 2 0 {name=l64 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 960 0 0 {name=CB model=cap_mim_m3_1 W=31.43 L=31.43 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 960 0 0 {name=CB model=cap_mim_m3_1 W=31.98 L=31.98 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 280 910 1 0 {name=l65 sig_type=std_logic lab=VRG}
 C {devices/lab_pin.sym} 280 1010 3 0 {name=l66 sig_type=std_logic lab=VR}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 1120 0 0 {name=CR model=cap_mim_m3_1 W=31.43 L=31.43 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 1120 0 0 {name=CR model=cap_mim_m3_1 W=54.99 L=54.99 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1070 1 0 {name=l67 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 280 1170 3 0 {name=l68 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/nfet_01v8.sym} 560 0 0 0 {name=MBH
@@ -509,6 +511,9 @@ C {devices/lab_pin.sym} 860 370 3 0 {name=l89 sig_type=std_logic lab=N3}
 C {devices/lab_pin.sym} 800 320 0 0 {name=l90 sig_type=std_logic lab=VGL}
 C {devices/lab_pin.sym} 860 270 1 0 {name=l91 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 880 320 2 0 {name=l92 sig_type=std_logic lab=VR}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 480 0 0 {name=CF model=cap_mim_m3_1 W=16.00 L=16.00 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 840 430 1 0 {name=l93 sig_type=std_logic lab=SNS}
+C {devices/lab_pin.sym} 840 530 3 0 {name=l94 sig_type=std_logic lab=VGL}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 0 0 0 {name=M3
 W=1.94
 L=1
@@ -523,10 +528,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 -50 1 0 {name=l93 sig_type=std_logic lab=N3}
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l94 sig_type=std_logic lab=N3}
-C {devices/lab_pin.sym} 1140 50 3 0 {name=l95 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 1160 0 2 0 {name=l96 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 1140 -50 1 0 {name=l95 sig_type=std_logic lab=N3}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l96 sig_type=std_logic lab=N3}
+C {devices/lab_pin.sym} 1140 50 3 0 {name=l97 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 1160 0 2 0 {name=l98 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 160 0 0 {name=M4
 W=1.94
 L=1
@@ -541,15 +546,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1140 110 1 0 {name=l97 sig_type=std_logic lab=VO1}
-C {devices/lab_pin.sym} 1080 160 0 0 {name=l98 sig_type=std_logic lab=N3}
-C {devices/lab_pin.sym} 1140 210 3 0 {name=l99 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 1160 160 2 0 {name=l100 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 320 0 0 {name=CM model=cap_mim_m3_1 W=31.43 L=31.43 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 270 1 0 {name=l101 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 1120 370 3 0 {name=l102 sig_type=std_logic lab=VO1}
+C {devices/lab_pin.sym} 1140 110 1 0 {name=l99 sig_type=std_logic lab=VO1}
+C {devices/lab_pin.sym} 1080 160 0 0 {name=l100 sig_type=std_logic lab=N3}
+C {devices/lab_pin.sym} 1140 210 3 0 {name=l101 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 1160 160 2 0 {name=l102 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 320 0 0 {name=CM model=cap_mim_m3_1 W=31.98 L=31.98 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 270 1 0 {name=l103 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 1120 370 3 0 {name=l104 sig_type=std_logic lab=VO1}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M5
-W=0.91
+W=0.84
 L=1
 nf=1
 mult=1
@@ -562,12 +567,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -50 1 0 {name=l103 sig_type=std_logic lab=N6}
-C {devices/lab_pin.sym} 1360 0 0 0 {name=l104 sig_type=std_logic lab=VO1}
-C {devices/lab_pin.sym} 1420 50 3 0 {name=l105 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 1440 0 2 0 {name=l106 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 1420 -50 1 0 {name=l105 sig_type=std_logic lab=N6}
+C {devices/lab_pin.sym} 1360 0 0 0 {name=l106 sig_type=std_logic lab=VO1}
+C {devices/lab_pin.sym} 1420 50 3 0 {name=l107 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 1440 0 2 0 {name=l108 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 160 0 0 {name=M6
-W=1.65
+W=1.53
 L=0.25
 nf=1
 mult=1
@@ -580,12 +585,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 210 3 0 {name=l107 sig_type=std_logic lab=N6}
-C {devices/lab_pin.sym} 1360 160 0 0 {name=l108 sig_type=std_logic lab=N6}
-C {devices/lab_pin.sym} 1420 110 1 0 {name=l109 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 1440 160 2 0 {name=l110 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1420 210 3 0 {name=l109 sig_type=std_logic lab=N6}
+C {devices/lab_pin.sym} 1360 160 0 0 {name=l110 sig_type=std_logic lab=N6}
+C {devices/lab_pin.sym} 1420 110 1 0 {name=l111 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1440 160 2 0 {name=l112 sig_type=std_logic lab=VIN}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 320 0 0 {name=M7
-W=8.25
+W=7.65
 L=0.25
 nf=5
 mult=1
@@ -598,10 +603,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 370 3 0 {name=l111 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 1360 320 0 0 {name=l112 sig_type=std_logic lab=N6}
-C {devices/lab_pin.sym} 1420 270 1 0 {name=l113 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 1440 320 2 0 {name=l114 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1420 370 3 0 {name=l113 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 1360 320 0 0 {name=l114 sig_type=std_logic lab=N6}
+C {devices/lab_pin.sym} 1420 270 1 0 {name=l115 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1440 320 2 0 {name=l116 sig_type=std_logic lab=VIN}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=MBG
 W=14.42
 L=2
@@ -616,14 +621,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1700 -50 1 0 {name=l115 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 1640 0 0 0 {name=l116 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1700 50 3 0 {name=l117 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 1720 0 2 0 {name=l118 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 1700 -50 1 0 {name=l117 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 1640 0 0 0 {name=l118 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1700 50 3 0 {name=l119 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 1720 0 2 0 {name=l120 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 160 0 0 {name=M12
-W=5.82
+W=3.88
 L=1
-nf=3
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -634,21 +639,21 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1700 110 1 0 {name=l119 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 1640 160 0 0 {name=l120 sig_type=std_logic lab=N3}
-C {devices/lab_pin.sym} 1700 210 3 0 {name=l121 sig_type=std_logic lab=GND}
-C {devices/lab_pin.sym} 1720 160 2 0 {name=l122 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 320 0 0 {name=CD model=cap_mim_m3_1 W=45.09 L=45.09 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 270 1 0 {name=l123 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 1680 370 3 0 {name=l124 sig_type=std_logic lab=ND}
+C {devices/lab_pin.sym} 1700 110 1 0 {name=l121 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 1640 160 0 0 {name=l122 sig_type=std_logic lab=N3}
+C {devices/lab_pin.sym} 1700 210 3 0 {name=l123 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 1720 160 2 0 {name=l124 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 320 0 0 {name=CD model=cap_mim_m3_1 W=54.99 L=54.99 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 270 1 0 {name=l125 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 1680 370 3 0 {name=l126 sig_type=std_logic lab=ND}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 480 0 0 {name=RD
 L=4.1
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1680 430 1 0 {name=l125 sig_type=std_logic lab=ND}
-C {devices/lab_pin.sym} 1680 530 3 0 {name=l126 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 1640 480 0 0 {name=l127 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 1680 430 1 0 {name=l127 sig_type=std_logic lab=ND}
+C {devices/lab_pin.sym} 1680 530 3 0 {name=l128 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1640 480 0 0 {name=l129 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 0 0 0 {name=MP
 W=600.00
 L=0.15
@@ -663,7 +668,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1980 50 3 0 {name=l128 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 1920 0 0 0 {name=l129 sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 1980 -50 1 0 {name=l130 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 2000 0 2 0 {name=l131 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1980 50 3 0 {name=l130 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 1920 0 0 0 {name=l131 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 1980 -50 1 0 {name=l132 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 2000 0 2 0 {name=l133 sig_type=std_logic lab=VIN}

@@ -41,6 +41,7 @@ set groups {
         MBL nfet {D VGL G VBN S GND B GND}
         MLa pfet {D VGL G VGL S SNS B SNS}
         MLb pfet {D N3 G VGL S VR B VR}
+        CF cap {c0 SNS c1 VGL}
     }
     first {
         M3 nfet {D N3 G N3 S GND B GND}

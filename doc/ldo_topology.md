@@ -1,6 +1,6 @@
 # LDO topology as drawn
 
-The regulator in `blocks/ldo/xschem/ldo.sch` follows the plan's push-pull FVF structure with four changes, each made because the plan's form failed in transistor-level decks at the corners of the specification. This page describes the circuit as drawn. The sizes come from `cumsize size ldo` and are listed in `doc/ldo_sizing.md`.
+The regulator in `blocks/ldo/xschem/ldo.sch` follows the plan's push-pull FVF structure with five changes, each made because the plan's form failed in transistor-level decks at the corners of the specification. This page describes the circuit as drawn. The sizes come from `cumsize size ldo` and are listed in `doc/ldo_sizing.md`.
 
 ## Signal path
 
@@ -10,20 +10,21 @@ The regulator in `blocks/ldo/xschem/ldo.sch` follows the plan's push-pull FVF st
 | Start-up | MS1 to MS4 | MS2 and MS4 (pfet, L = 20 um, gates on VBN) pull ST high while the reference is off, MS1 then pulls VBP down; MS3 holds ST low once VBN rises |
 | VREF buffer | MBR, M01, M02, M03, M04, MR, CB, CR | two-stage amplifier in unity gain: nMOS pair M01 (VREF) and M02 (VR), pMOS mirror M03 and M04, output pMOS MR from VIN to VR, CB from VRG to VR as its Miller capacitor, CR from VR to GND |
 | GmH | MBH, MHa, MHb | MHa is a diode from VR to VGH with sink MBH; MHb has its source on SNS and its gate on VGH and sources iH into VO1 |
-| GmL | MBL, MLa, MLb | MLa is a diode from SNS to VGL with sink MBL; MLb has its source on VR and its gate on VGL and sources iL into the diode M3 |
+| GmL | MBL, MLa, MLb, CF | MLa is a diode from SNS to VGL with sink MBL; MLb has its source on VR and its gate on VGL and sources iL into the diode M3; CF (about 0.5 pF) from SNS to VGL makes VGL follow a fast step of SNS |
 | First stage | M3, M4, CM | M4 mirrors iL out of VO1, so VO1 rises with VOUT through both iH and iL; CM is the Miller capacitor from VOUT to VO1 |
 | Second stage | M5, M6, M7 | non-inverting: M5 (gate VO1) draws through the diode M6, and M7 sources five times that current into VG |
 | Gate sinks | MBG, M12 | MBG is a bias sink on VG; M12 mirrors iL from M3, so a falling VOUT pulls VG down through it (gm3) |
-| Gate damping | CD, RD | series CD and RD from VG to VIN, with RD on the VIN side |
+| Gate damping | CD, RD | series CD (about 6 pF) and RD (about 30 kohm) from VG to VIN, with RD on the VIN side |
 | Pass device | MP | pfet_01v8, L = 0.15 um, in fingers of 5 um |
 
 VOUT regulates to VR, which the buffer holds at VREF. The loop is broken for the loop-gain bench between VOUT and SNS. The CM loop, the buffer loop and the damping network stay closed under that break.
 
 ## Changes from the plan
 
-1. **Gate damping.** With a plain Miller CM into a high-impedance VO1, the VG and VOUT pair had almost no damping at light load (third review, R4). A series RC from VG to VIN (CD about 4 pF, RD about 30 kohm) damps it. It is a second capacitor in the block, though not a Miller capacitor. The requirements ask for a single Miller capacitor, and CM remains the only one.
+1. **Gate damping.** With a plain Miller CM into a high-impedance VO1, the VG and VOUT pair had almost no damping at light load (third review, R4). A series RC from VG to VIN (CD about 6 pF, RD about 30 kohm) damps it. It is a second capacitor in the block, though not a Miller capacitor. The requirements ask for a single Miller capacitor, and CM remains the only one.
 2. **Slew path.** The plan's branch M8 to M12 is reduced to M12, a mirror of the GmL current into VG. It supplies gm3 and the class-AB pull-down. A separate pull-up branch is not drawn, because the pull-up through M5 to M7 grows with VO1, which CM couples to VOUT. A class-B pull-down booster was tried in the study and set up a limit cycle after the 10 mA to 50 uA step, so it was left out.
 3. **VREF buffer.** M01 to M04 form a two-stage amplifier with an output device MR and two capacitors, CB across MR and CR on VR, because the common-gate cells make VR a high-impedance node at low frequency while the main loop holds VOUT to it.
 4. **Start-up.** The reference carries a start-up (MS1 to MS4) that the plan did not list. Its running current is about 90 nA at ff_hot.
+5. **Feed-forward into GmL.** CF from SNS to VGL lets the GmL current, and with it M12's pull-down, surge as soon as VOUT falls, where the diode MLa alone would let VGL follow only at the rate that MBL discharges it.
 
-The compensation path through a common-gate source (current buffer into node X), which the plan's third review found feasible on the Bode plot, oscillated in closed loop at about 1.3 MHz, because the inner CM loop holds three integrating nodes against one differentiator (third review, R8). It was not kept.
+The compensation path through a common-gate source (current buffer into node X), which the plan's third review found feasible on the Bode plot, oscillated in closed loop at about 1.3 MHz, because the inner CM loop holds three integrating nodes against one differentiator (third review, R8). It was not kept. The runs behind these changes are summarised in `runs/ldo/topology_study.md`.
