@@ -997,7 +997,7 @@ proc ::cumsize::ldo::report {design} {
         [expr {[dict get $design capacitors CM] * 1e12}] [expr {[mim_side [dict get $design capacitors CM]] ** 2}] $area]
 
     # bias and quiescent current
-    append text "## Bias and quiescent current\n\n| Corner | Unit current (nA) | RREF (Mohm) | IQ at $light A (uA) |\n|---|---|---|---|\n"
+    append text "## Bias and quiescent current\n\n| Corner | Unit current (nA) | RREF (Mohm) | IQ at [engineering $light A] (uA) |\n|---|---|---|---|\n"
     foreach name $corners {
         append text [format "| %s | %.1f | %.3f | %.2f |\n" $name [expr {[dict get $design unit $name] * 1e9}] \
             [expr {[dict get $design resistance $name] * 1e-6}] [expr {[dict get $design predictions $name iq] * 1e6}]]
@@ -1019,7 +1019,7 @@ proc ::cumsize::ldo::report {design} {
     # loop
     append text "\n## Loop\n\n"
     append text "GBW is gm1/CM by equation (2). The margins come from the small-signal model of VGL, N3, VO1, N6, VG, ND and VOUT with every transconductance, CM, the gate damping RD and CD, and the sense pin's load on VOUT. The phase margin is the least over every unity-gain crossing, the gain margin the least over every -180 deg crossing, and RHP counts closed-loop poles in the right half-plane.\n\n"
-    append text "| Corner | gm1 (uS) | gm2 (uS) | gm3 (uS) | R1 (Mohm) | R2 (Mohm) | C2 (pF) | GBW = gm1/CM (kHz) | Window low (uS) | Window high (uS) | gm3 bound at $light A (uS) |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
+    append text "| Corner | gm1 (uS) | gm2 (uS) | gm3 (uS) | R1 (Mohm) | R2 (Mohm) | C2 (pF) | GBW = gm1/CM (kHz) | Window low (uS) | Window high (uS) | gm3 bound at [engineering $light A] (uS) |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach name $corners {
         set pub [dict get $design predictions $name published]
         set window [dict get $design predictions $name window]
@@ -1049,10 +1049,24 @@ proc ::cumsize::ldo::report {design} {
             }
         }
     }
+    append text "\n| Corner | Least phase margin (deg) | at | Least gain margin (dB) | at |\n|---|---|---|---|---|\n"
+    foreach name $corners {
+        set records {}
+        foreach iload [dict get $design iload] {
+            foreach cload [dict get $design cload] {
+                set r [dict get $design predictions $name loop $iload $cload]
+                lappend records [dict create pm [dict get $r phase_margin] gm [dict get $r gain_margin] \
+                    at "[engineering $iload A], [engineering $cload F]"]
+            }
+        }
+        set pm [worst $records pm]
+        set gm [worst $records gm]
+        append text [format "| %s | %.1f | %s | %.1f | %s |\n" $name [dict get $pm pm] [dict get $pm at] [dict get $gm gm] [dict get $gm at]]
+    }
     set q10 [dict get $design predictions tt loop $light [lindex [dict get $design cload] 0]]
     set q100 [dict get $design predictions tt loop $light [lindex [dict get $design cload] end]]
-    append text [format "\nThe low-load condition Q < 0.5 at %s A and tt reads %.3g (10 pF) and %.3g (100 pF) by equation (1), and %.3g and %.3g by equation (4), so it is %s. Stability is judged by the margins and the closed-loop poles above.\n" \
-        $light [dict get $q10 q1] [dict get $q100 q1] [dict get $q10 q4] [dict get $q100 q4] \
+    append text [format "\nThe low-load condition Q < 0.5 at %s and tt reads %.3g (10 pF) and %.3g (100 pF) by equation (1), and %.3g and %.3g by equation (4), so it is %s. Stability is judged by the margins and the closed-loop poles above.\n" \
+        [engineering $light A] [dict get $q10 q1] [dict get $q100 q1] [dict get $q10 q4] [dict get $q100 q4] \
         [expr {max([dict get $q10 q1], [dict get $q100 q1]) < 0.5 ? "met" : "missed"}]]
 
     # regulation, step, mismatch
@@ -1076,6 +1090,10 @@ proc ::cumsize::ldo::report {design} {
         }
         append text "\n"
     }
+    set s [dict get $design predictions ss_cold step]
+    append text [format "\nAt ss_cold the plan's load-step budget (DR1) asks for 40 uA of pull-down and 5 uA of pull-up within 100 mV. The prediction is %.1f uA (%s) and %.1f uA (%s).\n" \
+        [expr {[dict get $s pull_down] * 1e6}] [expr {[dict get $s pull_down] >= 40e-6 ? "met" : "missed"}] \
+        [expr {[dict get $s pull_up] * 1e6}] [expr {[dict get $s pull_up] >= 5e-6 ? "met" : "missed"}]]
     append text "\n## Output accuracy\n\nsigma(VOUT) from the kit's threshold mismatch (pfet 5.856 mV um, nfet 3.356 mV um), pair by pair, referred to the output.\n\n| Corner | sigma (mV) | Parts (mV) |\n|---|---|---|\n"
     foreach name $corners {
         set s [dict get $design predictions $name sigma]
@@ -1103,8 +1121,9 @@ proc ::cumsize::ldo::report {design} {
         }
     }
     set u [dict get $design predictions ff_hot pullup]
-    append text [format "At %s A and ff_hot the pass device needs VSG = %.3f V, so VG at %.3f V. M7 lifts VG to %.3f V below VIN against the 150 mV allowed, a margin of %.0f mV.\n" \
-        $light [dict get $u vsg] [dict get $u needed] [dict get $u from_vin] [expr {[dict get $u margin] * 1e3}]]
+    append text [format "At %s and ff_hot the pass device needs VSG = %.3f V, so VG at %.3f V. M7 lifts VG to %.3f V below VIN, taking its VDSsat as 2/(gm/ID). That is %.0f mV inside the plan's 150 mV (negative when short of it) and %.0f mV above what the pass device needs.\n" \
+        [engineering $light A] [dict get $u vsg] [dict get $u needed] [dict get $u from_vin] [expr {[dict get $u margin] * 1e3}] \
+        [expr {([dict get $u reach] - [dict get $u needed]) * 1e3}]]
     return $text
 }
 

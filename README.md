@@ -67,12 +67,14 @@ The report holds, at every corner, the quiescent current, dropout at W and W/2, 
 
 `make test` sizes from the spec into a copy and fails when it differs from the committed schematic. The test `tests/ldo.test` runs an `.op` of the sized schematic with an ideal 1.2 V VREF at tt and ss_cold, at 50 uA and 10 mA (`tests/cases/ldo_op/`), prints VOUT and the region of each device, and holds every predicted current and gm within a factor of 1.41 of ngspice. The planted fault `gm3_refused` (`tests/faults/gm3_refused.patch`) makes the spec ask for gm3 = 0.6 gm2, and sign-off's faults check confirms that the sizer refuses it.
 
-| Figure at tt, from the run of `tests/ldo.test` on the commit that added this table | 50 uA | 10 mA |
+| Figure, from the run of `tests/ldo.test` on the commit that added this table | 50 uA | 10 mA |
 |---|---|---|
-| VOUT, tt (V) | 1.2005 | 1.2004 |
-| VOUT, ss_cold (V) | 1.2002 | 1.2001 |
+| VOUT at tt (V) | 1.2005 | 1.2004 |
+| VOUT at ss_cold (V) | 1.2002 | 1.2000 |
 
-The sizer's predictions still miss two budgets of the plan. The peak pull-down into VG at 100 mV of undershoot is about 3 uA at ss_cold against the 40 uA of DR1, and the charge-integrated undershoot at 10 pF is about 0.5 V against the 200 mV row. Both stay open in `signoff/pending` under the undershoot row.
+On the same run every predicted device current and gm lay between 0.82 and 1.28 times ngspice's.
+
+The sizer's predictions still miss two budgets of the plan. The peak pull-down into VG at 100 mV of undershoot is about 2 uA at ss_cold against the 40 uA of DR1, and the charge-integrated undershoot at 10 pF is about 0.8 V against the 200 mV row. The transistor-level study behind the topology measured 264 mV to 407 mV of undershoot (`runs/ldo/topology_study.md`). Both stay open in `signoff/pending` under the undershoot row until the benches measure them.
 
 ## Sign-off results
 

@@ -51,7 +51,7 @@ CM is 2.07 pF in 1023 um2. All capacitors together take 8349 um2.
 
 ## Bias and quiescent current
 
-| Corner | Unit current (nA) | RREF (Mohm) | IQ at 5e-05 A (uA) |
+| Corner | Unit current (nA) | RREF (Mohm) | IQ at 50 uA (uA) |
 |---|---|---|---|
 | tt | 165.0 | 0.539 | 3.06 |
 | ss_hot | 247.0 | 0.476 | 4.54 |
@@ -79,7 +79,7 @@ MP is W = 600.00 um in 120 fingers of 5 um, L = 0.15 um, the least width that me
 
 GBW is gm1/CM by equation (2). The margins come from the small-signal model of VGL, N3, VO1, N6, VG, ND and VOUT with every transconductance, CM, the gate damping RD and CD, and the sense pin's load on VOUT. The phase margin is the least over every unity-gain crossing, the gain margin the least over every -180 deg crossing, and RHP counts closed-loop poles in the right half-plane.
 
-| Corner | gm1 (uS) | gm2 (uS) | gm3 (uS) | R1 (Mohm) | R2 (Mohm) | C2 (pF) | GBW = gm1/CM (kHz) | Window low (uS) | Window high (uS) | gm3 bound at 5e-05 A (uS) |
+| Corner | gm1 (uS) | gm2 (uS) | gm3 (uS) | R1 (Mohm) | R2 (Mohm) | C2 (pF) | GBW = gm1/CM (kHz) | Window low (uS) | Window high (uS) | gm3 bound at 50 uA (uS) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 5.95 | 35 | 5.98 | 18.8 | 1.03 | 0.401 | 457.5 | 0.00779 | 17.5 | 87 |
 | ss_hot | 8.4 | 39.8 | 8.44 | 14.8 | 0.834 | 0.376 | 645.8 | 0.017 | 19.9 | - |
@@ -134,7 +134,17 @@ GBW is gm1/CM by equation (2). The margins come from the small-signal model of V
 | fs_cold | 10 mA | 10 pF | 307.4 | 103.4 | 42.6 | 0 | 0.00244 | 0.779 | 3.35e+04 | 1.41e+07, -1.57e+11 | 6.04e+09, -2.87e+05-5.1e+05j, -2.87e+05+5.1e+05j, -4.13e+06, -4.67e+06, -1.26e+07, -4.82e+07, -3.83e+08, -6.46e+09 |
 | fs_cold | 10 mA | 100 pF | 307.8 | 103.4 | 27.8 | 0 | 0.0244 | 2.46 | 1.06e+04 | 1.41e+07, -1.57e+11 | 6.04e+09, -2.87e+05-5.1e+05j, -2.87e+05+5.1e+05j, -4.13e+06, -4.67e+06, -1.26e+07, -4.82e+07, -3.83e+08, -6.46e+09 |
 
-The low-load condition Q < 0.5 at 5e-05 A and tt reads 8.36 (10 pF) and 25.8 (100 pF) by equation (1), and 3.13e+03 and 1.01e+03 by equation (4), so it is missed. Stability is judged by the margins and the closed-loop poles above.
+| Corner | Least phase margin (deg) | at | Least gain margin (dB) | at |
+|---|---|---|---|---|
+| tt | 91.9 | 50 uA, 100 pF | 23.9 | 1 mA, 100 pF |
+| ss_hot | 63.1 | 50 uA, 100 pF | 23.3 | 1 mA, 100 pF |
+| ss_cold | 94.0 | 10 mA, 100 pF | 23.8 | 1 mA, 100 pF |
+| ff_hot | 49.5 | 50 uA, 100 pF | 23.8 | 10 mA, 100 pF |
+| ff_cold | 96.8 | 50 uA, 100 pF | 25.9 | 1 mA, 100 pF |
+| sf_hot | 56.6 | 50 uA, 100 pF | 24.3 | 1 mA, 100 pF |
+| fs_cold | 99.5 | 50 uA, 100 pF | 24.4 | 1 mA, 100 pF |
+
+The low-load condition Q < 0.5 at 50 uA and tt reads 8.36 (10 pF) and 25.8 (100 pF) by equation (1), and 3.13e+03 and 1.01e+03 by equation (4), so it is missed. Stability is judged by the margins and the closed-loop poles above.
 
 ## Load regulation
 
@@ -161,6 +171,8 @@ Pull-down into VG comes from MBG and M12, which mirrors the surge of MLb through
 | ff_cold | 3.0 | 7.5 | 357 | 80 | 210 | 44 |
 | sf_hot | 4.2 | 6.7 | 629 | 114 | 265 | 63 |
 | fs_cold | 2.5 | 6.6 | 559 | 87 | 293 | 48 |
+
+At ss_cold the plan's load-step budget (DR1) asks for 40 uA of pull-down and 5 uA of pull-up within 100 mV. The prediction is 2.1 uA (missed) and 5.4 uA (met).
 
 ## Output accuracy
 
@@ -296,4 +308,4 @@ Least margin apart from MP: M7, 0.034 V. MP may run in triode near dropout, whic
 
 Least margin apart from MP: M03, 0.259 V. MP may run in triode near dropout, which the dropout table covers.
 
-At 5e-05 A and ff_hot the pass device needs VSG = 0.190 V, so VG at 1.610 V. M7 lifts VG to 0.156 V below VIN against the 150 mV allowed, a margin of -6 mV.
+At 50 uA and ff_hot the pass device needs VSG = 0.190 V, so VG at 1.610 V. M7 lifts VG to 0.156 V below VIN, taking its VDSsat as 2/(gm/ID). That is -6 mV inside the plan's 150 mV (negative when short of it) and 34 mV above what the pass device needs.
