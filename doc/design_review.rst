@@ -405,3 +405,76 @@ carries the fixes.
        this case with the current-buffer compensation and dropped it
        (``runs/ldo/topology_study.md``). Then the ``loop`` bench's ring ratio,
        proved on the linear model of this case (4)
+
+Review of the drawn topology
+----------------------------
+
+The schematic departs from the plan in the five ways that ``doc/ldo_topology.md``
+lists (gate damping, the slew path reduced to M12, the two-stage VREF buffer, the
+start-up, and CF into GmL). One reviewer, given only the requirements, the plan,
+that page, the sizing report and the limits, worked cases through single-device
+ngspice decks and hand calculations at ss_cold and ff_hot. The reviewer read the
+page before CF was added to it, and proposed the same coupling in C2. The decks
+are not recorded in this repository. No finding eased a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by (step)
+   * - C1
+     - ss_cold: MLb runs at gm/ID = 20.8, so its current rises ten times per
+       109 mV of gate drive. With gm3 at its ceiling gm2/2 = 12.4 uS, M12 idles at
+       0.60 uA and reaches about 5 uA at 100 mV of undershoot (deck). 40 uA needs
+       242 mV of drive, plus 218 mV of VR droop for MR to supply it.
+     - DR1 budget missed, which causes C2
+     - None in the drawn topology: any pull-down that adds gm at rest is capped by
+       the gm3 window. A boost branch with no quiescent gm (a deadband) is the
+       proposed fix. The study's class-B booster set up a limit cycle, so the fix
+       is open.
+     - Sizing report, Predicted misses (3); ``loadstep`` bench (4); rows closed in
+       step 5. Open in ``ldo:spec:undershoot``
+   * - C2
+     - ss_cold, 50 uA to 10 mA, real MP with CD and RD and a behavioural drive:
+       220 mV at 10 pF with ideal VR and VGL, 223 mV with VR as a node, 431 mV
+       with VGL pulled down only by MBL; 103 mV with the plan's 40 uA drive.
+     - Undershoot row missed at 10 pF and 100 pF
+     - Fix C1. VGL is now coupled to SNS by CF, which the study measured at
+       307 mV (10 pF) and 264 mV (100 pF) at ss_cold.
+     - ``loadstep`` bench (4, 5). Open in ``ldo:spec:undershoot``
+   * - C3
+     - ff_hot, 10 pF: moving VG by 0.58 V in 200 ns takes about 12 uA into CD
+       (hand). Overshoot 182 mV with CD and RD against 124 mV without (deck).
+     - Overshoot row at ff_hot keeps about 18 mV in an optimistic model
+     - Not changed yet. RD on the VG side of CD reopens the floating DC node that
+       the study found; a shorter RD·CD or more pull-up is the fix to try.
+     - ``loadstep`` bench at ff_hot (4, 5). Open in ``ldo:spec:overshoot``
+   * - C4
+     - ss_cold, 10 pF: the GmL surge drains VR by 92 mV during the step (deck),
+       halving the pull-down's gain, and VR recovers at 47 mV/us (hand).
+     - Undershoot row and settling
+     - Not changed yet. Supply MLb from a lower-impedance node or give MR a
+       class-AB drive; CR would need more than 10 pF (hand).
+     - ``loadstep`` bench printing the VR dip (4, 5)
+   * - C5
+     - The sizing report showed predictions that miss the undershoot row at every
+       corner, the DR1 and DR4 budgets and the 150 mV pull-up item, and flagged
+       none of them.
+     - Misses hidden in a long report
+     - Fixed: the report now opens with a table of predicted misses against the
+       rows and budgets. The rows stay in ``signoff/pending``; the sizer refuses
+       only outside the gm3 window, as the requirements state.
+     - Sizing report, Predicted misses (3)
+   * - C6
+     - ss_cold: the report gives M01 0.093 V of VDS and -14 mV of margin. With the
+       body effect the source sits at 0.416 V and VDS is 0.210 V against 0.098 V of
+       saturation voltage (deck).
+     - Report accuracy only
+     - Not fixed: the tables hold VBS = 0, so devices whose source sits above
+       their bulk (M01, M02, MRN2) read too little VGS. Listed as a known error of
+       the headroom lines; tables at a second VBS would mend it.
+     - Listed here; the ``dc`` bench's regions at ss_cold (4)
