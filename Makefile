@@ -8,7 +8,8 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set l
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 LDO_CELLS := ldo_pass ldo_cgpair
-NETLISTS := $(LDO_CELLS:%=build/ldo/%.spice) build/ldo/ldo.spice
+LDO_BENCHES := loop dc iq dropout loadstep linestep psr startup
+NETLISTS := $(LDO_CELLS:%=build/ldo/%.spice) build/ldo/ldo.spice $(LDO_BENCHES:%=build/ldo/benches/%.spice)
 LAYOUTS := $(LDO_CELLS:%=build/ldo/%.gds)
 LIBRARY := lib/schematic.tcl lib/magic.tcl
 
@@ -16,7 +17,7 @@ TABLE_DEVICES := sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8
 TABLE_CORNERS := tt ss_hot ss_cold ff_hot ff_cold sf_hot fs_cold
 TABLE_LENGTHS := 0.15 0.25 0.5 1 2 4 10
 
-.PHONY: all netlists layout tables check-tables size check-sizing signoff test unit clean
+.PHONY: all netlists layout tables check-tables size check-sizing benches signoff test unit clean
 
 all: netlists layout
 
@@ -29,6 +30,16 @@ build/ldo/%.spice: blocks/ldo/xschem/%.sch
 	@mkdir -p $(@D)
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# Netlist each testbench with the regulator's symbol on the library path
+build/ldo/benches/%.spice: blocks/ldo/xschem/tb_%.sch blocks/ldo/xschem/ldo.sym blocks/ldo/xschem/ldo.sch
+	@mkdir -p $(@D)
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/blocks/ldo/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	@grep -q '^\.control' $@ || { echo "xschem wrote no measurements into $@"; rm -f $@; exit 1; }
+
+# Rewrite the testbench schematics from their writer and the shared measurements
+benches:
+	tclsh blocks/ldo/xschem/tb_draw.tcl
 
 # Draw each cell from its sized schematic
 build/ldo/%.gds: blocks/ldo/magic/%.tcl blocks/ldo/xschem/%.sch $(LIBRARY)

@@ -11,6 +11,7 @@ source [file join $::cumsize::library limits.tcl]
 source [file join $::cumsize::library table.tcl]
 source [file join $::cumsize::library spec.tcl]
 source [file join $::cumsize::library smallsignal.tcl]
+source [file join $::cumsize::library fit.tcl]
 source [file join $::cumsize::library xschem.tcl]
 source [file join $::cumsize::library ldo.tcl]
 

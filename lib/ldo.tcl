@@ -48,6 +48,9 @@ proc ::cumsize::ldo::command {args} {
     set channel [open [file rootname [dict get $options -report]].tsv w]
     puts -nonewline $channel [operating_points $design]
     close $channel
+    set channel [open [file rootname [dict get $options -report]]_predictions.tsv w]
+    puts -nonewline $channel [prediction_table $design]
+    close $channel
     puts "size ldo: wrote [dict get $options -out] and [dict get $options -report]"
     return $design
 }
@@ -942,6 +945,42 @@ proc ::cumsize::ldo::write_schematic {design input output} {
     set temporary $output.sizing.sch
     ::cumsize::xschem::set_properties $input $temporary $changes
     file rename -force $temporary $output
+}
+
+# Machine-readable predictions for the prediction check
+#
+# One row a corner, load and load capacitance; poles and zeros in rad/s as
+# re:im pairs, the lowest complex pair's w0 and Q, and the corner's regulation
+# and peak gate currents on every row of that corner.
+proc ::cumsize::ldo::prediction_table {design} {
+    set text "# predictions of cumsize size ldo\ncorner\tiload\tcload\tunity_hz\tgbw_published_hz\tpm_deg\tgain_margin_db\tgain_db\tq_eq1\tq_eq4\tpair_w0\tpair_q\tload_reg_uv_ma\tpull_down_ua\tpull_up_ua\tpoles\tzeros\n"
+    foreach corner [dict get $design corners] {
+        set name [dict get $corner name]
+        set p [dict get $design predictions $name]
+        foreach iload [dict get $design iload] {
+            foreach cload [dict get $design cload] {
+                set r [dict get $p loop $iload $cload]
+                set w0 ""
+                set q ""
+                foreach pole [dict get $r poles] {
+                    lassign $pole re im
+                    if {$im > 0 && ($w0 eq "" || hypot($re, $im) < $w0)} {
+                        set w0 [expr {hypot($re, $im)}]
+                        set q [expr {$w0 / (-2.0 * $re)}]
+                    }
+                }
+                set poles [join [lmap z [dict get $r poles] {format %.6g:%.6g {*}$z}] " "]
+                set zeros [join [lmap z [dict get $r zeros] {format %.6g:%.6g {*}$z}] " "]
+                append text [format "%s\t%g\t%g\t%.6g\t%.6g\t%.4f\t%.4f\t%.4f\t%.6g\t%.6g\t%s\t%s\t%.6g\t%.6g\t%.6g\t%s\t%s\n" \
+                    $name $iload $cload [dict get $r unity_hz] [dict get $p published gbw] [dict get $r phase_margin] \
+                    [dict get $r gain_margin] [dict get $r dc_gain_db] [dict get $r q1] [dict get $r q4] \
+                    [expr {$w0 eq "" ? "none" : [format %.6g $w0]}] [expr {$q eq "" ? "none" : [format %.6g $q]}] \
+                    [dict get $p regulation uv_ma] [expr {[dict get $p step pull_down] * 1e6}] \
+                    [expr {[dict get $p step pull_up] * 1e6}] $poles $zeros]
+            }
+        }
+    }
+    return $text
 }
 
 # Machine-readable operating points for the second simulation

@@ -46,9 +46,17 @@ proc ::cumsize::schematic::parse_properties {text} {
                 incr i
             }
         } else {
-            set start $i
-            while {$i < $length && ![string is space [string index $text $i]]} {incr i}
-            set value [string range $text $start [expr {$i - 1}]]
+            # xschem escapes braces in bare values
+            set value ""
+            while {$i < $length && ![string is space [string index $text $i]]} {
+                set char [string index $text $i]
+                if {$char eq "\\" && $i + 1 < $length} {
+                    incr i
+                    set char [string index $text $i]
+                }
+                append value $char
+                incr i
+            }
         }
         dict set properties $key $value
     }

@@ -1,0 +1,82 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 0 -100 0 -80 {lab=vin}
+N 100 0 120 0 {lab=vout}
+N -120 20 -100 20 {lab=vout}
+N -120 -20 -100 -20 {lab=vref}
+N 0 80 0 100 {lab=0}
+N -400 250 -400 270 {lab=vref}
+N -400 330 -400 350 {lab=0}
+N -240 250 -240 270 {lab=vin}
+N -240 330 -240 350 {lab=0}
+N -80 250 -80 270 {lab=vout}
+N -80 330 -80 350 {lab=0}
+N 80 250 80 270 {lab=vout}
+N 80 330 80 350 {lab=0}
+C {ldo.sym} 0 0 0 0 {name=x1}
+C {devices/lab_pin.sym} 0 -100 2 0 {name=l1 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 120 0 2 0 {name=l2 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} -120 20 0 0 {name=l3 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} -120 -20 0 0 {name=l4 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 0 100 2 0 {name=l5 sig_type=std_logic lab=0}
+C {devices/vsource.sym} -400 300 0 0 {name=VREF value=1.2}
+C {devices/lab_pin.sym} -400 250 1 0 {name=l6 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} -400 350 3 0 {name=l7 sig_type=std_logic lab=0}
+C {devices/vsource.sym} -240 300 0 0 {name=VIN value=\{vdd\}}
+C {devices/lab_pin.sym} -240 250 1 0 {name=l8 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} -240 350 3 0 {name=l9 sig_type=std_logic lab=0}
+C {devices/isource.sym} -80 300 0 0 {name=ILOAD value="dc \{iload\}"}
+C {devices/lab_pin.sym} -80 250 1 0 {name=l10 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} -80 350 3 0 {name=l11 sig_type=std_logic lab=0}
+C {devices/capa.sym} 80 300 0 0 {name=CL m=1 value=\{cload\}}
+C {devices/lab_pin.sym} 80 250 1 0 {name=l12 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 80 350 3 0 {name=l13 sig_type=std_logic lab=0}
+C {devices/code_shown.sym} 300 -300 0 0 {name=MEASURE only_toplevel=false value=".param iload=50u cload=10p
+.control
+set num_threads=1
+
+* Measure VOUT at both loads, at the corner's VIN and at both ends of the range
+alter ILOAD dc = 50u
+op
+let value = v(vout)
+set light = $&value
+alter ILOAD dc = 10m
+op
+let value = v(vout)
+set heavy = $&value
+alter VIN dc = 1.4
+op
+let value = v(vout)
+set heavy_low = $&value
+alter ILOAD dc = 50u
+op
+let value = v(vout)
+set light_low = $&value
+alter VIN dc = 1.8
+op
+let value = v(vout)
+set light_high = $&value
+alter ILOAD dc = 10m
+op
+let value = v(vout)
+set heavy_high = $&value
+echo VOUT at the corner: $light V at 50 uA, $heavy V at 10 mA
+echo VOUT at 1.4 V: $light_low V and $heavy_low V, at 1.8 V: $light_high V and $heavy_high V
+
+* Work out the figures
+let error_light = 100*abs($light/1.2 - 1)
+let error_heavy = 100*abs($heavy/1.2 - 1)
+let vout_error = max(error_light, error_heavy)
+let load_reg = ($light - $heavy)/9.95e-3*1e3
+let line_light = abs($light_high - $light_low)/0.4*1e3
+let line_heavy = abs($heavy_high - $heavy_low)/0.4*1e3
+let line_reg = max(line_light, line_heavy)
+echo vout_error_pct = $&vout_error
+echo load_reg_uv_ma = $&load_reg
+echo line_reg_mv_v = $&line_reg
+quit
+.endc"}

@@ -1,0 +1,365 @@
+#!/usr/bin/env tclsh
+# LDO testbench writer
+
+# Types out tb_NAME.sch for every bench below: the regulator's symbol, the
+# sources as kit-free xschem devices, and a code block with the bench's
+# parameters and .control measurements. The measurement lines shared with the
+# tests (margins.ngspice, ring.ngspice) are read from blocks/ldo/benches.
+
+set here [file dirname [file normalize [info script]]]
+set shared [file join [file dirname $here] benches]
+set root [file dirname [file dirname [file dirname $here]]]
+source [file join $root lib schematic.tcl]
+source [file join $root lib xschem.tcl]
+set output [expr {$argc > 0 ? [lindex $argv 0] : $here}]
+
+# Read one shared measurement file
+proc shared {name} {
+    set channel [open [file join $::shared $name.ngspice] r]
+    set text [read $channel]
+    close $channel
+    return [string trimright $text \n]
+}
+
+# Sources and loads of each bench: name symbol value {pin net ...}
+set common {
+    VREF vsource 1.2 {p vref m 0}
+}
+set load_sink {
+    ILOAD isource {dc {iload}} {p vout m 0}
+    CL capa {{cload}} {p vout m 0}
+}
+
+set benches [dict create]
+
+# loop: Tian probe between VOUT and SNS, then a small load kick
+dict set benches loop sns sns
+dict set benches loop devices [concat $common {
+    VIN vsource {{vdd}} {p vin m 0}
+    ILOAD isource {dc {iload} pwl(0 {iload} 2u {iload} 2.01u {1.1*iload})} {p vout m 0}
+    CL capa {{cload}} {p vout m 0}
+    Vtian vsource {dc 0 ac 0} {p sns m vout}
+    Itian isource {dc 0 ac 0} {p 0 m sns}
+}]
+dict set benches loop control "set num_threads=1
+
+* Run the Tian probe: voltage injection, then current injection
+alter @vtian\[acmag\] = 1
+alter @itian\[acmag\] = 0
+ac dec 100 1 10g
+set voltage_plot = \$curplot
+alter @vtian\[acmag\] = 0
+alter @itian\[acmag\] = 1
+ac dec 100 1 10g
+let vx1 = {\$voltage_plot}.v(sns)
+let ix1 = {\$voltage_plot}.i(vtian)
+let vx2 = v(sns)
+let ix2 = i(vtian)
+let tl = -1/(1 - 1/(2*(ix1*vx2 - vx1*ix2) + vx1 + ix2))
+
+[shared margins]
+
+* Kick the load by 10% and time the window from the lowest crossing
+set window = 20e-6
+if unity_count > 0
+  let window_guess = max(20e-6, 10/unity_first)
+  set window = \$&window_guess
+end
+let window_s = \$window
+let kick_s = 2e-6
+let tran_stop = kick_s + window_s
+let tran_step = window_s/4000
+tran \$&tran_step \$&tran_stop
+let window_s = \$window
+let kick_s = 2e-6
+let ring_v = v(vout)
+
+[shared ring]"
+
+# dc: VOUT at both loads and at both ends of VIN
+dict set benches dc sns vout
+dict set benches dc devices [concat $common {VIN vsource {{vdd}} {p vin m 0}} $load_sink]
+dict set benches dc control {set num_threads=1
+
+* Measure VOUT at both loads, at the corner's VIN and at both ends of the range
+alter ILOAD dc = 50u
+op
+let value = v(vout)
+set light = $&value
+alter ILOAD dc = 10m
+op
+let value = v(vout)
+set heavy = $&value
+alter VIN dc = 1.4
+op
+let value = v(vout)
+set heavy_low = $&value
+alter ILOAD dc = 50u
+op
+let value = v(vout)
+set light_low = $&value
+alter VIN dc = 1.8
+op
+let value = v(vout)
+set light_high = $&value
+alter ILOAD dc = 10m
+op
+let value = v(vout)
+set heavy_high = $&value
+echo VOUT at the corner: $light V at 50 uA, $heavy V at 10 mA
+echo VOUT at 1.4 V: $light_low V and $heavy_low V, at 1.8 V: $light_high V and $heavy_high V
+
+* Work out the figures
+let error_light = 100*abs($light/1.2 - 1)
+let error_heavy = 100*abs($heavy/1.2 - 1)
+let vout_error = max(error_light, error_heavy)
+let load_reg = ($light - $heavy)/9.95e-3*1e3
+let line_light = abs($light_high - $light_low)/0.4*1e3
+let line_heavy = abs($heavy_high - $heavy_low)/0.4*1e3
+let line_reg = max(line_light, line_heavy)
+echo vout_error_pct = $&vout_error
+echo load_reg_uv_ma = $&load_reg
+echo line_reg_mv_v = $&line_reg}
+
+# iq: current from VIN and VREF less the load
+dict set benches iq sns vout
+dict set benches iq devices [concat $common {VIN vsource {{vdd}} {p vin m 0}} $load_sink]
+dict set benches iq control {set num_threads=1
+
+* Measure the quiescent current at the load
+op
+let iq = (-i(vin) - i(vref) - @iload[dc])*1e6
+let iref = @m.x1.xmrn1.msky130_fd_pr__nfet_01v8[id]*1e9
+echo iq_ua = $&iq
+echo iref_na = $&iref}
+
+# dropout: VIN swept down into a resistor that draws iload at 1.2 V (120 ohm at 10 mA)
+dict set benches dropout sns vout
+dict set benches dropout devices [concat $common {
+    VIN vsource {{vdd}} {p vin m 0}
+    RLOAD res {{1.2/iload}} {p vout m 0}
+    CL capa {{cload}} {p vout m 0}
+}]
+dict set benches dropout control {set num_threads=1
+
+* Sweep VIN down from 1.8 V
+dc VIN 1.8 1.0 -0.002
+let sweep_vin = v(vin)
+let sweep_vout = v(vout)
+let points = length(sweep_vin)
+let target = 0.99*sweep_vout[0]
+let found = 0
+let i = 1
+while i < points
+  if found = 0
+    if sweep_vout[i] < target
+      let frac = (sweep_vout[i-1] - target)/(sweep_vout[i-1] - sweep_vout[i])
+      let vin_drop = sweep_vin[i-1] + frac*(sweep_vin[i] - sweep_vin[i-1])
+      let found = 1
+    end
+  end
+  let i = i + 1
+end
+if found = 1
+  let dropout = (vin_drop - target)*1e3
+  let vout_top = sweep_vout[0]
+  echo VOUT at 1.8 V is $&vout_top V, and it is 1% low at VIN = $&vin_drop V
+  echo dropout_mv = $&dropout
+else
+  echo VOUT never fell 1% below its value at 1.8 V: no dropout can be read
+end}
+
+# loadstep: 50 uA to 10 mA and back with 200 ns edges
+dict set benches loadstep sns vout
+dict set benches loadstep devices [concat $common {
+    VIN vsource {{vdd}} {p vin m 0}
+    ILOAD isource {dc 50u pwl(0 50u 10u 50u 10.2u 10m 30u 10m 30.2u 50u)} {p vout m 0}
+    CL capa {{cload}} {p vout m 0}
+}]
+dict set benches loadstep control {set num_threads=1
+
+* Step the load and keep the currents of the gate drivers, pMOS currents read positive
+save v(vout) v(x1.vg) @m.x1.xm7.msky130_fd_pr__pfet_01v8[id] @m.x1.xmbg.msky130_fd_pr__nfet_01v8[id] @m.x1.xm12.msky130_fd_pr__nfet_01v8[id]
+tran 1n 50u
+let drive = @m.x1.xmbg.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm12.msky130_fd_pr__nfet_01v8[id] - @m.x1.xm7.msky130_fd_pr__pfet_01v8[id]
+meas tran before find v(vout) at=9.9u
+meas tran heavy find v(vout) at=29.9u
+meas tran after find v(vout) at=49.9u
+meas tran lowest min v(vout) from=10u to=30u
+meas tran highest max v(vout) from=30u to=50u
+meas tran down_peak max drive from=10u to=30u
+meas tran up_peak min drive from=30u to=50u
+let undershoot = (before - lowest)*1e3
+let overshoot = (highest - after)*1e3
+let pull_down = down_peak*1e6
+let pull_up = -up_peak*1e6
+
+* Time the last excursion beyond 1% after each edge
+let out = v(vout)
+let stamp = time
+let points = length(stamp)
+let rise_settle = 0
+let fall_settle = 0
+let i = 1
+while i < points
+  if stamp[i] > 10u
+    if stamp[i] < 30u
+      if abs(out[i] - heavy) > 0.012
+        let rise_settle = stamp[i] - 10u
+      end
+    else
+      if abs(out[i] - after) > 0.012
+        let fall_settle = stamp[i] - 30u
+      end
+    end
+  end
+  let i = i + 1
+end
+let settle = max(rise_settle, fall_settle)*1e6
+echo undershoot_mv = $&undershoot
+echo overshoot_mv = $&overshoot
+if fall_settle < 19.5u
+  if rise_settle < 19.5u
+    echo settle_us = $&settle
+  else
+    echo VOUT never settled within 1% at 10 mA
+  end
+else
+  echo VOUT never settled within 1% after the load fell
+end
+echo gate_pull_down_ua = $&pull_down
+echo gate_pull_up_ua = $&pull_up}
+
+# linestep: VIN 1.4 V to 1.8 V and back with 1 us edges
+dict set benches linestep sns vout
+dict set benches linestep devices [concat $common {
+    VIN vsource {pwl(0 1.4 10u 1.4 11u 1.8 30u 1.8 31u 1.4)} {p vin m 0}
+} $load_sink]
+dict set benches linestep control {set num_threads=1
+
+* Step VIN and read the largest deviation
+tran 2n 50u
+meas tran before find v(vout) at=9.9u
+meas tran highest max v(vout) from=10u to=50u
+meas tran lowest min v(vout) from=10u to=50u
+let deviation = max(highest - before, before - lowest)*1e3
+echo dv_mv = $&deviation}
+
+# psr: AC on VIN
+dict set benches psr sns vout
+dict set benches psr devices [concat $common {VIN vsource {dc {vdd} ac 1} {p vin m 0}} $load_sink]
+dict set benches psr control {set num_threads=1
+
+* Sweep the supply ripple
+ac dec 50 10 100meg
+let ripple = db(v(vout))
+meas ac psr_1k find ripple at=1k
+meas ac psr_100k find ripple at=100k
+echo psr_1k_db = $&psr_1k
+echo psr_100k_db = $&psr_100k}
+
+# startup: VIN ramped from 0 V in 10 us into a resistive load
+dict set benches startup sns vout
+dict set benches startup devices [concat $common {
+    VIN vsource {pwl(0 0 10u {vdd})} {p vin m 0}
+    RLOAD res {{rload}} {p vout m 0}
+    CL capa {{cload}} {p vout m 0}
+}]
+dict set benches startup control {set num_threads=1
+
+* Ramp VIN and time the settling within 1%
+tran 5n 150u
+meas tran final find v(vout) at=149u
+meas tran peak max v(vout) from=0 to=150u
+let out = v(vout)
+let stamp = time
+let points = length(stamp)
+let settle = 0
+let i = 0
+while i < points
+  if abs(out[i] - final) > 0.01*final
+    let settle = stamp[i]
+  end
+  let i = i + 1
+end
+let settle_us = settle*1e6
+if settle < 140u
+  echo VOUT settles to $&final V
+  echo settle_us = $&settle_us
+  echo peak_v = $&peak
+else
+  echo VOUT never settled within 1% before the end of the run
+end}
+
+# Parameters of each bench, with their defaults
+dict set benches loop params {iload=50u cload=10p}
+dict set benches dc params {iload=50u cload=10p}
+dict set benches iq params {iload=50u cload=10p}
+dict set benches dropout params {iload=10m cload=10p}
+dict set benches loadstep params {cload=10p}
+dict set benches linestep params {iload=50u cload=10p}
+dict set benches psr params {iload=50u cload=10p}
+dict set benches startup params {rload=120 cload=10p}
+
+# Pin offsets of the symbols
+set pins {
+    vsource {p {0 -30} m {0 30}}
+    isource {p {0 -30} m {0 30}}
+    capa {p {0 -30} m {0 30}}
+    res {p {0 -30} m {0 30}}
+}
+
+# Write one bench
+#
+# The skeleton carries placeholder values, and xschem itself then sets the
+# sources' values and the code block, so that its own quoting holds the
+# braces and quotes of the SPICE text.
+proc write_bench {name bench path} {
+    set lines [list "v {xschem version=3.4.7 file_version=1.2}" "G {}" "K {}" "V {}" "S {}" "E {}"]
+    set label 0
+    set values [dict create]
+
+    # the regulator
+    lappend lines "C {ldo.sym} 0 0 0 0 {name=x1}"
+    foreach {pin x y dx dy net} [list VIN 0 -80 0 -1 vin VOUT 100 0 1 0 vout SNS -100 20 -1 0 [dict get $bench sns] \
+            VREF -100 -20 -1 0 vref GND 0 80 0 1 0] {
+        set x1 [expr {$x + 20 * $dx}]
+        set y1 [expr {$y + 20 * $dy}]
+        incr label
+        lappend lines "N $x $y $x1 $y1 {lab=$net}"
+        lappend lines "C {devices/lab_pin.sym} $x1 $y1 [expr {$dx < 0 ? 0 : 2}] 0 {name=l$label sig_type=std_logic lab=$net}"
+    }
+
+    # sources and loads in a row below
+    set x -400
+    foreach {device symbol value connections} [dict get $bench devices] {
+        set properties [expr {$symbol in {capa res} ? "name=$device m=1 value=0" : "name=$device value=0"}]
+        lappend lines "C {devices/$symbol.sym} $x 300 0 0 {$properties}"
+        dict set values $device [dict create value $value]
+        dict for {pin net} $connections {
+            lassign [dict get $::pins $symbol $pin] dx dy
+            set y0 [expr {300 + $dy}]
+            set y1 [expr {$y0 + ($dy < 0 ? -20 : 20)}]
+            incr label
+            lappend lines "N $x $y0 $x $y1 {lab=$net}"
+            lappend lines "C {devices/lab_pin.sym} $x $y1 [expr {$dy < 0 ? 1 : 3}] 0 {name=l$label sig_type=std_logic lab=$net}"
+        }
+        incr x 160
+    }
+
+    # parameters and measurements
+    lappend lines "C {devices/code_shown.sym} 300 -300 0 0 {name=MEASURE only_toplevel=false value=0}"
+    dict set values MEASURE [dict create value ".param [dict get $bench params]\n.control\n[dict get $bench control]\nquit\n.endc"]
+
+    set skeleton $path.skeleton
+    set channel [open $skeleton w]
+    puts $channel [join $lines \n]
+    close $channel
+    ::cumsize::xschem::set_properties $skeleton $path $values
+    file delete $skeleton
+    puts "tb_draw: wrote $path"
+}
+
+dict for {name bench} $benches {
+    write_bench $name $bench [file join $output tb_$name.sch]
+}

@@ -1,0 +1,69 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 0 -100 0 -80 {lab=vin}
+N 100 0 120 0 {lab=vout}
+N -120 20 -100 20 {lab=vout}
+N -120 -20 -100 -20 {lab=vref}
+N 0 80 0 100 {lab=0}
+N -400 250 -400 270 {lab=vref}
+N -400 330 -400 350 {lab=0}
+N -240 250 -240 270 {lab=vin}
+N -240 330 -240 350 {lab=0}
+N -80 250 -80 270 {lab=vout}
+N -80 330 -80 350 {lab=0}
+N 80 250 80 270 {lab=vout}
+N 80 330 80 350 {lab=0}
+C {ldo.sym} 0 0 0 0 {name=x1}
+C {devices/lab_pin.sym} 0 -100 2 0 {name=l1 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 120 0 2 0 {name=l2 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} -120 20 0 0 {name=l3 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} -120 -20 0 0 {name=l4 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 0 100 2 0 {name=l5 sig_type=std_logic lab=0}
+C {devices/vsource.sym} -400 300 0 0 {name=VREF value=1.2}
+C {devices/lab_pin.sym} -400 250 1 0 {name=l6 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} -400 350 3 0 {name=l7 sig_type=std_logic lab=0}
+C {devices/vsource.sym} -240 300 0 0 {name=VIN value=\{vdd\}}
+C {devices/lab_pin.sym} -240 250 1 0 {name=l8 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} -240 350 3 0 {name=l9 sig_type=std_logic lab=0}
+C {devices/res.sym} -80 300 0 0 {name=RLOAD m=1 value=\{1.2/iload\}}
+C {devices/lab_pin.sym} -80 250 1 0 {name=l10 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} -80 350 3 0 {name=l11 sig_type=std_logic lab=0}
+C {devices/capa.sym} 80 300 0 0 {name=CL m=1 value=\{cload\}}
+C {devices/lab_pin.sym} 80 250 1 0 {name=l12 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 80 350 3 0 {name=l13 sig_type=std_logic lab=0}
+C {devices/code_shown.sym} 300 -300 0 0 {name=MEASURE only_toplevel=false value=".param iload=10m cload=10p
+.control
+set num_threads=1
+
+* Sweep VIN down from 1.8 V
+dc VIN 1.8 1.0 -0.002
+let sweep_vin = v(vin)
+let sweep_vout = v(vout)
+let points = length(sweep_vin)
+let target = 0.99*sweep_vout[0]
+let found = 0
+let i = 1
+while i < points
+  if found = 0
+    if sweep_vout[i] < target
+      let frac = (sweep_vout[i-1] - target)/(sweep_vout[i-1] - sweep_vout[i])
+      let vin_drop = sweep_vin[i-1] + frac*(sweep_vin[i] - sweep_vin[i-1])
+      let found = 1
+    end
+  end
+  let i = i + 1
+end
+if found = 1
+  let dropout = (vin_drop - target)*1e3
+  let vout_top = sweep_vout[0]
+  echo VOUT at 1.8 V is $&vout_top V, and it is 1% low at VIN = $&vin_drop V
+  echo dropout_mv = $&dropout
+else
+  echo VOUT never fell 1% below its value at 1.8 V: no dropout can be read
+end
+quit
+.endc"}

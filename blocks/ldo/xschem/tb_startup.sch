@@ -1,0 +1,66 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+N 0 -100 0 -80 {lab=vin}
+N 100 0 120 0 {lab=vout}
+N -120 20 -100 20 {lab=vout}
+N -120 -20 -100 -20 {lab=vref}
+N 0 80 0 100 {lab=0}
+N -400 250 -400 270 {lab=vref}
+N -400 330 -400 350 {lab=0}
+N -240 250 -240 270 {lab=vin}
+N -240 330 -240 350 {lab=0}
+N -80 250 -80 270 {lab=vout}
+N -80 330 -80 350 {lab=0}
+N 80 250 80 270 {lab=vout}
+N 80 330 80 350 {lab=0}
+C {ldo.sym} 0 0 0 0 {name=x1}
+C {devices/lab_pin.sym} 0 -100 2 0 {name=l1 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} 120 0 2 0 {name=l2 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} -120 20 0 0 {name=l3 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} -120 -20 0 0 {name=l4 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 0 100 2 0 {name=l5 sig_type=std_logic lab=0}
+C {devices/vsource.sym} -400 300 0 0 {name=VREF value=1.2}
+C {devices/lab_pin.sym} -400 250 1 0 {name=l6 sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} -400 350 3 0 {name=l7 sig_type=std_logic lab=0}
+C {devices/vsource.sym} -240 300 0 0 {name=VIN value="pwl(0 0 10u \{vdd\})"}
+C {devices/lab_pin.sym} -240 250 1 0 {name=l8 sig_type=std_logic lab=vin}
+C {devices/lab_pin.sym} -240 350 3 0 {name=l9 sig_type=std_logic lab=0}
+C {devices/res.sym} -80 300 0 0 {name=RLOAD m=1 value=\{rload\}}
+C {devices/lab_pin.sym} -80 250 1 0 {name=l10 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} -80 350 3 0 {name=l11 sig_type=std_logic lab=0}
+C {devices/capa.sym} 80 300 0 0 {name=CL m=1 value=\{cload\}}
+C {devices/lab_pin.sym} 80 250 1 0 {name=l12 sig_type=std_logic lab=vout}
+C {devices/lab_pin.sym} 80 350 3 0 {name=l13 sig_type=std_logic lab=0}
+C {devices/code_shown.sym} 300 -300 0 0 {name=MEASURE only_toplevel=false value=".param rload=120 cload=10p
+.control
+set num_threads=1
+
+* Ramp VIN and time the settling within 1%
+tran 5n 150u
+meas tran final find v(vout) at=149u
+meas tran peak max v(vout) from=0 to=150u
+let out = v(vout)
+let stamp = time
+let points = length(stamp)
+let settle = 0
+let i = 0
+while i < points
+  if abs(out[i] - final) > 0.01*final
+    let settle = stamp[i]
+  end
+  let i = i + 1
+end
+let settle_us = settle*1e6
+if settle < 140u
+  echo VOUT settles to $&final V
+  echo settle_us = $&settle_us
+  echo peak_v = $&peak
+else
+  echo VOUT never settled within 1% before the end of the run
+end
+quit
+.endc"}
