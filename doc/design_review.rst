@@ -20,7 +20,11 @@ schematic with its sizer. The findings that the sizer now covers name its report
 ``doc/ldo_sizing.md``, which ``make size`` writes and ``make test`` rebuilds
 (``make check-sizing``), and the operating-point test ``tests/ldo.test``, which
 runs an ``.op`` of the sized schematic at tt and ss_cold. The benches of step 4
-do not exist yet.
+exist now: eight testbench schematics run by ``signoff run`` on the sized
+schematic at every corner, the tests of their measurements on linear loops
+(``tests/measure.test``), the rational fit (``tests/fit.test``) and the prediction
+check (``tests/predict.test``, which writes ``runs/ldo/predictions.md``). The
+figures below come from the ``signoff run`` of the commit that added the benches.
 
 .. list-table:: Steps of the order of work
    :header-rows: 1
@@ -77,8 +81,11 @@ First review
        (M7) at 100 mV of excursion and the charge-integrated excursions at every
        corner (3). Not met: the report predicts a few uA of pull-down at ss_cold,
        an order below 40 uA, and the topology study outside the project measured
-       15 uA to 23 uA (``runs/ldo/topology_study.md``). Open in ``ldo:spec:undershoot``.
-       Then the ``loadstep`` bench at 10 pF at tt, ss_cold and ff_hot (4, corners in 5)
+       15 uA to 23 uA before CF was added (``runs/ldo/topology_study.md``). The
+       ``loadstep`` bench now reads 38.6 uA of peak pull-down and 16.5 uA of pull-up at
+       ss_cold with 10 pF over the whole step, where the undershoot passes 100 mV,
+       and 242 mV to 412 mV of undershoot over the corners (4). Open in
+       ``ldo:spec:undershoot``; the rows close in step 5
    * - DR2
      - tt, 2 mm pass device, ΔVG = 0.38 V from 50 uA to 10 mA, gmp·ro = 7.6 at
        10 mA. A 60 dB loop gain leaves a gain of 132 from SNS to VG, so VOUT moves
@@ -87,8 +94,10 @@ First review
      - DC gain from SNS to VG of at least ΔVG/0.5 mV at every corner (about 58 dB
        at tt), which puts the loop gain at 10 mA at 70 dB to 75 dB. The sizer
        predicts the regulation at every corner.
-     - Sizing report, table Load regulation, at every corner (3). Then the ``dc``
-       bench at tt and ss_cold, within a factor of 1.41 of the prediction (4)
+     - Sizing report, table Load regulation, at every corner (3). The ``dc`` bench
+       reads 13.1 uV/mA at tt and 12.1 uV/mA at ss_cold against predictions of
+       12.6 and 16.3 (``tests/predict.test``, within 1.41), and at most 22.1 uV/mA
+       over the corners (4)
    * - DR3
      - ss_cold, 10 mA, dropout taken where VOUT is 1% low. 1000 um gives 95 mV to
        135 mV and 750 um gives 130 mV to 165 mV, so halving a 1.5 mm to 2 mm
@@ -122,8 +131,10 @@ First review
      - Q and the zeros come from a copy opened for AC (1 GH from VOUT to SNS,
        source through 1 F, SNS input load copied onto VOUT), or from a fit of
        equation (3) to the Tian loop gain.
-     - Linear three-pole netlist of known Q recovered within 1.41 with a factor of 2
-       flagged, then the sized LDO (4)
+     - ``tests/fit.test``: three-pole loops of known Q (0.7 and 4) recovered by the
+       rational fit, a factor of 2 flagged (4). ``tests/predict.test``: the lowest
+       pair of the Tian loop gain at tt, fitted with the model's numbers of poles and
+       zeros below 3 MHz, against the sizer's Q (ratio 1.01 to 1.02) (4)
    * - DR6
      - Track with the input at 1.2 V. VGS of 1.0 V puts the gate at 2.2 V, and with
        the bulk on the substrate VGB and the discharge device's VDB pass 1.95 V.
@@ -181,7 +192,8 @@ First review
        VIN = 1.0 V (argued, not run).
      - Dropout bench cannot converge
      - 120 ohm load, 10 mA at 1.2 V.
-     - ``dropout`` bench running cleanly at ss_cold (4, 5)
+     - The ``dropout`` bench loads VOUT with 1.2 V/iload (120 ohm at 10 mA) and
+       runs cleanly at every corner, 84 mV to 143 mV (4)
    * - DR13
      - The CI budget of about 41 minutes on 2 cores assumes 9 s of CPU a run and is
        not measured.
@@ -260,9 +272,11 @@ R1. Phase margin read at the first crossing
 :Fix: Define ``pm_deg`` over every crossing and add two failure conditions to the
    loop bench (rule below). Note that a conditionally stable loop also fails,
    which is intended because the loop gain moves with load.
-:Covered by: The ``loop`` bench and the test of its measurement, which runs
-   ``light_load_open_loop.spice`` and must report -22.4 deg and fail (4). The row
-   closes at every corner in step 5 and after extraction in step 6.
+:Covered by: The ``loop`` bench, whose margin lines (``blocks/ldo/benches/margins.ngspice``)
+   read every crossing. ``tests/measure.test`` runs the same lines on
+   ``light_load_open_loop.spice`` and reads -22.43 deg and -1.57 dB (4). On the
+   schematic the row is met at every corner, load and CL, least 52.5 deg. It
+   closes after extraction in step 6.
 
 R2. The switch loads the LDO below its minimum
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -383,16 +397,18 @@ carries the fixes.
      - Prediction check fails on the zeros
      - Predictions come from the roots of the full model's numerator, the
        published forms beside them.
-     - Sizing report, section Loop: published zeros beside the model's (3). Then
-       the fit proved on the linear three-node model with gm3 and the CM
-       feed-forward (4)
+     - Sizing report, section Loop: published zeros beside the model's (3).
+       ``tests/fit.test`` recovers the zeros of the three-node model with gm3 and
+       the CM feed-forward, and flags the published +7.26e8 rad/s (4).
+       ``tests/predict.test`` holds the model's zeros against the fit at tt (4)
    * - R7
      - ngspice stops the ``.pz`` of the copy opened by 1 GH and 1 F with
        "Pole-zero iteration limit reached", and with 1 H the inductor closes an
        unstable DC loop.
      - Prediction check checks nothing or fails a correct design
      - Q and the zeros come from a rational fit to the Tian loop gain only.
-     - The fit's tests on linear netlists (4)
+     - No ``.pz`` is used. ``tests/fit.test`` proves the rational fit on linear
+       netlists, and ``tests/predict.test`` takes Q and the zeros from it (4)
    * - R8
      - 50 uA, 100 pF, CM 25 pF, a second-stage pole at 8 MHz. The inner CM loop
        has an open-loop pair at +0.16e6 ± j8.4e6 rad/s, the Bode plot reads
@@ -403,8 +419,10 @@ carries the fixes.
      - The sizer's model keeps the CM loop closed and counts closed-loop
        right-half-plane poles (3). The topology study outside the project met
        this case with the current-buffer compensation and dropped it
-       (``runs/ldo/topology_study.md``). Then the ``loop`` bench's ring ratio,
-       proved on the linear model of this case (4)
+       (``runs/ldo/topology_study.md``). The ``loop`` bench's ring ratio
+       (``blocks/ldo/benches/ring.ngspice``) reads 49.8 on the linear model of this
+       case, whose margins read 92.5 deg and 116 dB (``tests/measure.test``), and at
+       most 0.0014 on the schematic (4)
 
 Review of the drawn topology
 ----------------------------

@@ -754,10 +754,14 @@ proc ::cumsize::ldo::predict {design directory} {
         }
         dict set design predictions $name published $published
 
-        # load regulation from the DC gain between SNS and VG
+        # load regulation: dVOUT = dVG / A(SNS to VG), averaged over the ends of the swing
         set swing [expr {[dict get $design nodes $name $light VG] - [dict get $design nodes $name $heavy VG]}]
-        set gain [dict get $design predictions $name loop $heavy [lindex [dict get $design cload] 0] gate_gain]
+        set cload [lindex [dict get $design cload] 0]
+        set gain_light [dict get $design predictions $name loop $light $cload gate_gain]
+        set gain_heavy [dict get $design predictions $name loop $heavy $cload gate_gain]
+        set gain [expr {2.0 / (1.0 / $gain_light + 1.0 / $gain_heavy)}]
         dict set design predictions $name regulation [dict create swing $swing gain $gain \
+            gain_light $gain_light gain_heavy $gain_heavy \
             uv_ma [expr {$swing / $gain / (($heavy - $light) * 1e3) * 1e6}]]
 
         # dropout at W and W/2
@@ -1112,11 +1116,11 @@ proc ::cumsize::ldo::report {design} {
         [expr {max([dict get $q10 q1], [dict get $q100 q1]) < 0.5 ? "met" : "missed"}]]
 
     # regulation, step, mismatch
-    append text "\n## Load regulation\n\n| Corner | VG swing (mV) | DC gain SNS to VG (dB) | Load regulation (uV/mA) |\n|---|---|---|---|\n"
+    append text "\n## Load regulation\n\nThe swing of VG between the lightest and the heaviest load is divided by the DC gain from SNS to VG, taken as the harmonic mean of the gains at both loads.\n\n| Corner | VG swing (mV) | DC gain SNS to VG, light and heavy load (dB) | Load regulation (uV/mA) |\n|---|---|---|---|\n"
     foreach name $corners {
         set r [dict get $design predictions $name regulation]
-        append text [format "| %s | %.0f | %.1f | %.2f |\n" $name [expr {[dict get $r swing] * 1e3}] \
-            [expr {20 * log10([dict get $r gain])}] [dict get $r uv_ma]]
+        append text [format "| %s | %.0f | %.1f, %.1f | %.2f |\n" $name [expr {[dict get $r swing] * 1e3}] \
+            [expr {20 * log10([dict get $r gain_light])}] [expr {20 * log10([dict get $r gain_heavy])}] [dict get $r uv_ma]]
     }
     append text "\n## Load step\n\nPull-down into VG comes from MBG and M12, which mirrors the surge of MLb through M3, less M7. Pull-up comes from M7, driven by M5 through M6, less MBG and M12. Both are read at 100 mV of output excursion. The excursions integrate VG and VOUT through the 200 ns ramp with the drive rising linearly to its peak at 100 mV, and leave out the linear loop, so they bound the bench from above.\n\n"
     append text "| Corner | Pull-down (uA) | Pull-up (uA) |"

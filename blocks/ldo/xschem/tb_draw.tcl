@@ -56,6 +56,7 @@ let ix1 = {\$voltage_plot}.i(vtian)
 let vx2 = v(sns)
 let ix2 = i(vtian)
 let tl = -1/(1 - 1/(2*(ix1*vx2 - vx1*ix2) + vx1 + ix2))
+wrdata loopgain.txt tl
 
 [shared margins]
 

@@ -1,0 +1,276 @@
+# Prediction check of the LDO sizer
+
+source [file join $::cumsize_root lib cumsize.tcl]
+set scratch [file join $::cumsize_root build tests predict]
+file delete -force $scratch
+file mkdir $scratch
+set report_path [file join $::cumsize_root runs ldo predictions.md]
+
+# Comparisons that are known to miss; each stays listed until it holds
+set known_misses {
+    {gate_pull_down tt} {gate_pull_down ss_cold} {gate_pull_up tt} {gate_pull_up ss_cold}
+}
+
+# Read the sizer's predictions, one row a corner, load and load capacitance
+proc read_predictions {} {
+    set path [file join $::cumsize_root build ldo sizing_predictions.tsv]
+    if {![file readable $path]} {
+        error "$path is missing: run make check-sizing first"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set keys [split [lindex $lines 1] \t]
+    set result [dict create]
+    foreach line [lrange $lines 2 end] {
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $keys]} {
+            error "$path: row '$line' has [llength $fields] fields, not [llength $keys]"
+        }
+        set row [dict create]
+        foreach key $keys value $fields {
+            dict set row $key $value
+        }
+        dict set result [dict get $row corner] [dict get $row iload] [dict get $row cload] $row
+    }
+    return $result
+}
+
+# Parse a list of re:im roots
+proc parse_roots {text} {
+    lmap item $text {split $item :}
+}
+
+# Run one bench netlist at a corner of the limits with its parameters set
+proc run_bench {bench corner parameters} {
+    set record [cumsize::limits::corner [file join $::cumsize_root signoff ldo.limits.toml] $corner]
+    set process [dict get $record process]
+    set passives [expr {[dict exists $record res] ? [dict get $record res] : "nom"}]
+    set name "$bench.$corner.[join [dict values $parameters] .]"
+    set run [file join $::scratch $name]
+    file mkdir $run
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set lines [list "* $bench at $corner" \
+        ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    foreach file [list parameters_fet_$process parameters_res_$passives parameters_cap_$passives \
+            models_global models_fet models_bjt models_diodes models_resistors models_capacitors] {
+        lappend lines ".include \"$models/continuous/$file.spice\""
+    }
+    lappend lines ".include \"$models/rescap/sky130_fd_pr__model__res.model.spice\"" \
+        ".param vdd=[dict get $record vdd]" ".temp [dict get $record temp]"
+    set channel [open [file join $::cumsize_root build ldo benches $bench.spice] r]
+    set netlist [read $channel]
+    close $channel
+    if {![regexp -line {^\.param .*$} $netlist defaults]} {
+        error "bench $bench has no .param line"
+    }
+    set line $defaults
+    dict for {key value} $parameters {
+        if {![regsub "(\\s)$key=\\S+" $line "\\1$key=$value" line]} {
+            error "bench $bench has no parameter $key"
+        }
+    }
+    set netlist [string map [list $defaults $line] $netlist]
+    set channel [open [file join $run deck.spice] w]
+    puts $channel [join $lines \n]
+    puts -nonewline $channel [regsub -all -line {^\*\*.*$} $netlist ""]
+    close $channel
+    set channel [open [file join $run .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $channel
+    puts "  running $bench at $corner with $parameters"
+    set here [pwd]
+    cd $run
+    set status [catch {exec ngspice -b deck.spice 2>@1} output]
+    cd $here
+    if {$status || [regexp -line {^Error} $output]} {
+        error "ngspice failed on $bench at $corner: [string range $output end-500 end]"
+    }
+    set figures [dict create run $run]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> key value] && [string is double -strict $value]} {
+            dict set figures $key $value
+        }
+    }
+    return $figures
+}
+
+# Read the Tian loop gain that the loop bench wrote, up to a frequency
+proc read_loop_gain {run top} {
+    set path [file join $run loopgain.txt]
+    if {![file readable $path]} {
+        error "the loop bench wrote no $path"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set frequencies {}
+    set values {}
+    set index 0
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 3} {
+            error "$path: line '$line' is not frequency, real and imaginary part"
+        }
+        lassign $fields frequency re im
+        # every other sample is enough for a fit and halves its time
+        if {$frequency <= $top && [incr index] % 2} {
+            lappend frequencies $frequency
+            lappend values [list $re $im]
+        }
+    }
+    return [list $frequencies $values]
+}
+
+# Fit the loop gain with the model's numbers of poles and zeros below the top of the band
+proc fit_loop {run predicted top} {
+    set limit [expr {2 * acos(-1) * $top}]
+    set poles 0
+    set zeros 0
+    foreach root [parse_roots [dict get $predicted poles]] {
+        if {hypot(double([lindex $root 0]), double([lindex $root 1])) < $limit} {incr poles}
+    }
+    foreach root [parse_roots [dict get $predicted zeros]] {
+        if {hypot(double([lindex $root 0]), double([lindex $root 1])) < $limit} {incr zeros}
+    }
+    lassign [read_loop_gain $run $top] frequencies values
+    set fit [cumsize::fit::rational $frequencies $values $zeros $poles -bound 0.02]
+    puts [format "  fitted %d zeros and %d poles below %.3g Hz, worst error %.2g" $zeros $poles $top [dict get $fit error]]
+    return $fit
+}
+
+# The fitted root nearest in log magnitude to a predicted one, on either half-plane
+proc nearest_root {root roots} {
+    set size [expr {hypot(double([lindex $root 0]), double([lindex $root 1]))}]
+    set best ""
+    foreach candidate $roots {
+        set other [expr {hypot(double([lindex $candidate 0]), double([lindex $candidate 1]))}]
+        set distance [expr {abs(log($other / $size))}]
+        if {$best eq "" || $distance < $best_distance} {
+            set best $candidate
+            set best_distance $distance
+        }
+    }
+    return $best
+}
+
+set comparisons {}
+
+# Record one comparison and return whether it holds
+proc record {figure corner condition predicted measured} {
+    set result [cumsize::fit::compare $predicted $measured]
+    set holds [dict get $result within]
+    lappend ::comparisons [list $figure $corner $condition $predicted $measured [dict get $result ratio] $holds]
+    puts [format "  %-18s %-8s %-16s predicted %-11.4g simulated %-11.4g ratio %.3f %s" $figure $corner $condition \
+        $predicted $measured [dict get $result ratio] [expr {$holds ? "holds" : "MISSES"}]]
+    return $holds
+}
+
+# Run every comparison once; the tests below read the results
+proc run_comparisons {} {
+    set predictions [read_predictions]
+    set top 3e6
+
+    # loop gain at tt at every load and load capacitance
+    foreach iload {50u 1m 10m} key_load {5e-05 0.001 0.01} {
+        foreach cload {10p 100p} key_cap {1e-11 1e-10} {
+            set predicted [dict get $predictions tt $key_load $key_cap]
+            set condition "$iload, $cload"
+            set figures [run_bench loop tt [dict create iload $iload cload $cload]]
+            record gbw_hz tt $condition [dict get $predicted unity_hz] [dict get $figures gbw_hz]
+            set fit [fit_loop [dict get $figures run] $predicted $top]
+
+            # the lowest complex pair, where the model has one below the band's top
+            if {[dict get $predicted pair_w0] ne "none" && [dict get $predicted pair_w0] < 2 * acos(-1) * $top} {
+                if {[catch {cumsize::fit::pair_q [dict get $fit poles]} pair]} {
+                    lappend ::comparisons [list pair_q tt $condition [dict get $predicted pair_q] "no pair" "" 0]
+                    puts "  pair_q             tt       $condition the fit holds no complex pair: MISSES"
+                } else {
+                    record pair_w0 tt $condition [dict get $predicted pair_w0] [dict get $pair w0]
+                    record pair_q tt $condition [dict get $predicted pair_q] [dict get $pair q]
+                }
+            }
+
+            # every predicted zero a decade inside the band against the nearest fitted one
+            foreach zero [parse_roots [dict get $predicted zeros]] {
+                lassign $zero re im
+                if {$im < 0 || hypot($re, $im) > 2 * acos(-1) * $top / 10} continue
+                set fitted [nearest_root $zero [dict get $fit zeros]]
+                set label [expr {$im > 0 ? "zero_w0" : "zero"}]
+                set measured [expr {$im > 0 ? hypot([lindex $fitted 0], [lindex $fitted 1]) * ([lindex $fitted 0] < 0 ? 1 : -1) : [lindex $fitted 0]}]
+                set expected [expr {$im > 0 ? hypot($re, $im) * ($re < 0 ? 1 : -1) : $re}]
+                record $label tt $condition $expected $measured
+            }
+        }
+    }
+
+    # load regulation and gate currents at tt and ss_cold
+    foreach corner {tt ss_cold} {
+        set predicted [dict get $predictions $corner 5e-05 1e-11]
+        set figures [run_bench dc $corner {}]
+        record load_regulation $corner "50 uA to 10 mA" [dict get $predicted load_reg_uv_ma] [dict get $figures load_reg_uv_ma]
+        set figures [run_bench loadstep $corner [dict create cload 10p]]
+        record gate_pull_down $corner "10 pF" [dict get $predicted pull_down_ua] [dict get $figures gate_pull_down_ua]
+        record gate_pull_up $corner "10 pF" [dict get $predicted pull_up_ua] [dict get $figures gate_pull_up_ua]
+    }
+}
+
+# Write the table of every comparison
+proc write_report {} {
+    set text "# Sizer predictions against simulation\n\n"
+    append text "Written by `tests/predict.test` (make test) from `build/ldo/sizing_predictions.tsv` and the benches run in ngspice on the sized schematic. "
+    append text "GBW is the loop bench's first unity crossing. Pairs and zeros come from a rational fit of the Tian loop gain from 1 Hz to 3 MHz, with as many poles and zeros as the sizer's model has below 3 MHz; each predicted zero a decade inside that band is held against the nearest fitted zero, and a complex zero by its magnitude, negative in the right half-plane. "
+    append text "A comparison holds within a factor of 1.41. The gate currents are predicted at 100 mV of excursion and measured as the bench's peaks over the whole step, so they are listed misses until the sizer predicts the peak itself.\n\n"
+    append text "| Figure | Corner | Condition | Predicted | Simulated | Ratio | Verdict |\n|---|---|---|---|---|---|---|\n"
+    foreach item $::comparisons {
+        lassign $item figure corner condition predicted measured ratio holds
+        append text [format "| %s | %s | %s | %.4g | %s | %s | %s |\n" $figure $corner $condition $predicted \
+            [expr {[string is double -strict $measured] ? [format %.4g $measured] : $measured}] \
+            [expr {$ratio eq "" ? "-" : [format %.3f $ratio]}] [expr {$holds ? "holds" : "misses"}]]
+    }
+    file mkdir [file dirname $::report_path]
+    set channel [open $::report_path w]
+    puts -nonewline $channel $text
+    close $channel
+    puts "  wrote $::report_path"
+}
+
+# Return the comparisons of one figure that miss and are not listed as known
+proc unexpected {figure} {
+    set result {}
+    foreach item $::comparisons {
+        lassign $item name corner condition predicted measured ratio holds
+        if {$name ne $figure} continue
+        set known [expr {[list $name $corner] in $::known_misses}]
+        if {!$holds && !$known} {
+            lappend result "$corner $condition"
+        }
+        if {$holds && $known} {
+            lappend result "$corner $condition holds but is listed as a miss"
+        }
+    }
+    return $result
+}
+
+run_comparisons
+write_report
+
+test predict-gbw {GBW lies within 1.41 of the loop bench at every load and CL at tt} -body {
+    unexpected gbw_hz
+} -result {}
+
+test predict-pairs {the lowest complex pair's w0 and Q lie within 1.41 of the fit} -body {
+    concat [unexpected pair_w0] [unexpected pair_q]
+} -result {}
+
+test predict-zeros {the predicted zeros lie within 1.41 of the fitted ones, in the same half-plane} -body {
+    concat [unexpected zero] [unexpected zero_w0]
+} -result {}
+
+test predict-regulation {load regulation lies within 1.41 of the dc bench at tt and ss_cold} -body {
+    unexpected load_regulation
+} -result {}
+
+test predict-gate-currents {the peak gate currents match the load-step bench, or stay listed as misses} -body {
+    concat [unexpected gate_pull_down] [unexpected gate_pull_up]
+} -result {}

@@ -175,15 +175,17 @@ The low-load condition Q < 0.5 at 50 uA and tt reads 8.36 (10 pF) and 25.8 (100 
 
 ## Load regulation
 
-| Corner | VG swing (mV) | DC gain SNS to VG (dB) | Load regulation (uV/mA) |
+The swing of VG between the lightest and the heaviest load is divided by the DC gain from SNS to VG, taken as the harmonic mean of the gains at both loads.
+
+| Corner | VG swing (mV) | DC gain SNS to VG, light and heavy load (dB) | Load regulation (uV/mA) |
 |---|---|---|---|
-| tt | 458 | 71.7 | 11.91 |
-| ss_hot | 642 | 71.8 | 16.63 |
-| ss_cold | 409 | 66.0 | 20.53 |
-| ff_hot | 583 | 71.1 | 16.39 |
-| ff_cold | 377 | 70.5 | 11.35 |
-| sf_hot | 636 | 71.1 | 17.79 |
-| fs_cold | 379 | 71.1 | 10.61 |
+| tt | 458 | 70.8, 71.7 | 12.60 |
+| ss_hot | 642 | 70.9, 71.8 | 17.47 |
+| ss_cold | 409 | 70.7, 66.0 | 16.28 |
+| ff_hot | 583 | 67.0, 71.1 | 21.35 |
+| ff_cold | 377 | 69.7, 70.5 | 11.90 |
+| sf_hot | 636 | 70.2, 71.1 | 18.78 |
+| fs_cold | 379 | 70.4, 71.1 | 11.07 |
 
 ## Load step
 
