@@ -76,6 +76,68 @@ On the same run every predicted device current and gm lay between 0.82 and 1.28 
 
 The sizer's predictions still miss two budgets of the plan. The peak pull-down into VG at 100 mV of undershoot is about 2 uA at ss_cold against the 40 uA of DR1, and the charge-integrated undershoot at 10 pF is about 0.8 V against the 200 mV row. The transistor-level study behind the topology measured 264 mV to 407 mV of undershoot (`runs/ldo/topology_study.md`). Both stay open in `signoff/pending` under the undershoot row until the benches measure them.
 
+## Testbenches
+
+Each testbench is an xschem schematic `blocks/ldo/xschem/tb_NAME.sch` that instances `ldo.sym`, with its measurements in an ngspice `.control` block that prints `figure = number` lines. `make` netlists each to `build/ldo/benches/NAME.spice`, and `signoff/ldo.toml` lists each as a `[[bench]]`, which sign-off runs at every corner in the kit's compatibility mode with one thread a run. VREF is an ideal 1.2 V source, and SNS is tied to VOUT except in the loop bench. The schematics are written by `blocks/ldo/xschem/tb_draw.tcl` (`make benches`), which takes the margin and ring measurements from `blocks/ldo/benches/`, so that the tests run exactly those lines.
+
+| Bench | What it does | Figures |
+|---|---|---|
+| loop | .ac with a Tian probe between VOUT and SNS, 1 Hz to 10 GHz; then a load kick of 10% of iload with 10 ns edges, watched for ten periods of the lowest unity crossing (20 us at least) | `pm_deg` (least over every unity crossing), `gain_margin_db` (least over every -180 deg crossing, or the attenuation at 10 GHz where there is none, which the bench says), `ring_ratio`, `gbw_hz`, `gain_db` |
+| dc | .op at 50 uA and 10 mA, at the corner's VIN and at 1.4 V and 1.8 V | `vout_error_pct`, `load_reg_uv_ma`, `line_reg_mv_v` |
+| iq | .op at 50 uA | `iq_ua`, `iref_na` |
+| dropout | .dc of VIN from 1.8 V to 1.0 V into 1.2 V/iload (120 ohm at 10 mA) | `dropout_mv` |
+| loadstep | .tran, 50 uA to 10 mA and back, 200 ns edges | `undershoot_mv`, `overshoot_mv`, `settle_us` (within 1%), `gate_pull_down_ua`, `gate_pull_up_ua` (peaks of MBG + M12 - M7) |
+| linestep | .tran, VIN 1.4 V to 1.8 V and back, 1 us edges | `dv_mv` |
+| psr | .ac with the source on VIN | `psr_1k_db`, `psr_100k_db` |
+| startup | .tran, VIN ramped from 0 V to its corner value in 10 us, 120 ohm load | `settle_us` (within 1%), `peak_v` |
+
+A measurement that cannot be made prints no figure and says why, so the run fails. To see what a bench prints while you design, run for example
+
+    signoff sim signoff/ldo.toml loadstep --corner ss_cold --schematic
+
+`tests/measure.test` proves the loop bench's lines on linear loops. The least margin reads -22.43 deg on the second review's case R1 (not the 84.6 deg of its first crossing), and 45.0 deg on a two-pole loop whose calculated margin is 45.0 deg. The ring ratio reads 1.51 on R1 closed and 49.8 on the third review's case R8, whose margins pass at 92.5 deg and 116 dB, and 1e-7 on a loop with 45 deg of margin.
+
+The line-step row is not measured by `signoff run`, because its VIN step from 1.4 V to 1.8 V does not use the corner's `{vdd}` and the locked row carries no reason for that. `signoff sim signoff/ldo.toml linestep --corner ss_cold --schematic` prints it (292 mV at ss_cold on the commit that added the benches).
+
+| Bench, at ss_cold on one core | Runs | Time a run (s) |
+|---|---|---|
+| loop | 6 | 2.0 |
+| dc | 31 (30 mismatch samples) | 0.6 |
+| iq | 1 | 1.0 |
+| dropout | 1 | 9.6 |
+| loadstep | 2 | 17.0 |
+| linestep | 1 | 5.3 |
+| psr | 2 | 0.9 |
+| startup | 1 | 15.8 |
+
+The times come from `taskset -c 0 signoff sim signoff/ldo.toml BENCH --corner ss_cold --schematic` on the commit that added the benches. The whole specification check of `signoff run` (every bench at seven corners) took 72 s on that commit on an 8-core machine.
+
+## Prediction check
+
+`tests/predict.test` holds the sizer's predictions against the benches on the sized schematic and writes `runs/ldo/predictions.md`. GBW comes from the loop bench's first unity crossing. The lowest pole pair and the zeros come from a rational fit (`lib/fit.tcl`) of the Tian loop gain from 1 Hz to 3 MHz, with as many poles and zeros as the sizer's model has in that band, never from a pole-zero analysis of the closed loop. Load regulation comes from the dc bench and the peak gate currents from the load-step bench, at tt and ss_cold. Each must lie within a factor of 1.41. `tests/fit.test` proves the fit on linear decks of known poles and zeros, where a prediction off by a factor of 2 is flagged.
+
+On the commit that added the check, GBW, the lowest pair, its Q and the zeros held at every load and CL at tt (ratios 1.01 to 1.22), and load regulation held at tt and ss_cold. The peak gate currents miss, because the sizer predicts them at 100 mV of excursion while the bench reads the peaks over the whole step. They are listed misses in the test and in `signoff/pending`.
+
+## Rows on the schematic
+
+| Row | Worst over the corners on the schematic | Verdict |
+|---|---|---|
+| iq | 4.62 uA at ff_hot | met |
+| dropout | 143.0 mV at ss_cold | met |
+| pm | 52.5 deg at ff_hot, 50 uA, 100 pF | met |
+| gain_margin | 13.9 dB at ff_hot, 10 mA, 100 pF | met |
+| stability | ring ratio 0.0014 at ss_hot, 50 uA, 100 pF | met |
+| undershoot | 412.3 mV at ss_hot, 10 pF (242.5 mV at best) | missed at every corner |
+| overshoot | 203.3 mV at ff_hot, 10 pF | missed there only |
+| load_regulation | 22.1 uV/mA at ff_hot | met |
+| vout_mc | 1.23% in the worst of 60 samples at ss_hot | met |
+| vout | 0.093% at ff_hot | met |
+| startup | 36.6 us at ss_cold | met |
+| psr (stretch) | -33.6 dB at ss_cold, 10 mA | missed |
+| line_regulation (stretch) | 1.75 mV/V at ff_hot | missed |
+
+The figures come from `signoff run signoff/ldo.toml` on the commit that added the benches. Every row stays in `signoff/pending` until the regulator is laid out, and the two missed rows carry their figures there.
+
 ## Sign-off results
 
 | Cell | Sizes | Area (um2) | DRC | LVS | Wiring capacitance (fF) |
@@ -84,7 +146,7 @@ The sizer's predictions still miss two budgets of the plan. The peak pull-down i
 | `ldo_cgpair` | two devices of W = 16 um, L = 0.5 um, 4 fingers each, ABBA over BAAB | 223.1 | no violation | 2 devices and 6 ports match | 58.6 |
 | `ldo` | the whole regulator, schematic only | not laid out | not run | not run | not run |
 
-The figures come from `signoff run signoff/ldo.toml` on the commit that added this table. DRC covers the kit's KLayout deck and Magic's full rules, without density and antenna rules. The verdict is `SIGNOFF OPEN`, because the LDO's specification rows have no block or testbench yet. A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 13 s on the commit that added `ldo_cgpair` and 15 s on the commit that recorded that time in the design review, most of it in sign-off's DRC (4 s to 5 s) and extraction (4 s).
+The cell figures come from `signoff run signoff/ldo.toml` on the commit that added this table. DRC covers the kit's KLayout deck and Magic's full rules, without density and antenna rules. The verdict is `SIGNOFF OPEN`, because the whole LDO is not laid out yet and two of its rows miss on the schematic. A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 13 s on the commit that added `ldo_cgpair`, and 100 s on the commit that added the sizer.
 
 The drop in the pass array's straps at 10 mA is recorded in `runs/ldo_pass/straps.md`.
 
@@ -94,10 +156,10 @@ The drop in the pass array's straps at 10 mA is recorded in `runs/ldo_pass/strap
 |---|---|
 | `bin/cumsize` | launcher |
 | `lib/` | schematic reader and writer, TOML, limits and spec readers, gm/ID tables, small-signal models, the LDO sizer, Magic drawing helpers, launcher commands |
-| `blocks/ldo/` | xschem schematics and symbol, the schematic writer `ldo_draw.tcl`, Magic layout scripts |
+| `blocks/ldo/` | xschem schematics, symbol and testbenches with their writers (`ldo_draw.tcl`, `tb_draw.tcl`), shared bench measurements (`benches/`), Magic layout scripts |
 | `spec/` | design choices of each block |
 | `signoff/` | sign-off configurations, the locked limits, the open list |
 | `tests/` | tcltest suites, their inputs (`cases/`, the gm/ID tables among them) and planted faults (`faults/`) |
 | `doc/design_review.rst` | the design review of the plan and the cases that cover each finding |
 | `doc/ldo_topology.md`, `doc/ldo_sizing.md` | the LDO as drawn, and the sizer's report (generated) |
-| `runs/` | short reports of recorded runs |
+| `runs/` | short reports of recorded runs: the topology study, the prediction check |
