@@ -78,7 +78,7 @@ signoff: all
 	signoff run signoff/ldo.toml
 	signoff run signoff/bootsw.toml
 
-unit: check-sizing build/ldo/ldo.spice
+unit: check-sizing $(NETLISTS)
 	tclsh tests/all.tcl
 
 test: check-tables unit signoff
