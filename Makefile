@@ -74,9 +74,13 @@ check-sizing:
 	    || { echo "check-sizing: sizing from spec/ldo_1v2.tcl changes blocks/ldo/xschem/ldo.sch; run make size"; exit 1; }
 	@echo "check-sizing: the committed LDO schematic is the sizer's output"
 
-signoff: all
+signoff: all build/ldo/sizing_predictions.tsv
 	signoff run signoff/ldo.toml
+	tclsh bin/cumsize mcstats
 	signoff run signoff/bootsw.toml
+
+build/ldo/sizing_predictions.tsv:
+	$(MAKE) check-sizing
 
 unit: check-sizing $(NETLISTS)
 	tclsh tests/all.tcl

@@ -14,6 +14,7 @@ source [file join $::cumsize::library smallsignal.tcl]
 source [file join $::cumsize::library fit.tcl]
 source [file join $::cumsize::library xschem.tcl]
 source [file join $::cumsize::library ldo.tcl]
+source [file join $::cumsize::library mcstats.tcl]
 
 # Subcommands and what each does
 namespace eval ::cumsize {
@@ -23,6 +24,7 @@ namespace eval ::cumsize {
         datasheet {built 0 about "write the CACE datasheet of a block"}
         run       {built 0 about "characterise a block over corners and temperatures"}
         mc        {built 0 about "run Monte Carlo mismatch samples of a block"}
+        mcstats   {built 1 about "print mean, sigma and margin of sign-off's mismatch samples"}
     }
 }
 
@@ -91,6 +93,18 @@ proc ::cumsize::table {args} {
         puts stderr "cumsize table: $message"
         return 1
     }
+    return 0
+}
+
+# Print the statistics of sign-off's mismatch samples of the dc bench
+proc ::cumsize::mcstats {args} {
+    set folder [expr {[llength $args] > 0 ? [lindex $args 0] : [file join $::cumsize::root build signoff ldo spec dc]}]
+    set predictions [file join $::cumsize::root build ldo sizing_predictions.tsv]
+    if {[catch {::cumsize::mcstats::report $folder $predictions} message]} {
+        puts stderr "cumsize mcstats: $message"
+        return 1
+    }
+    puts -nonewline $message
     return 0
 }
 

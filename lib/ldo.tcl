@@ -957,7 +957,7 @@ proc ::cumsize::ldo::write_schematic {design input output} {
 # re:im pairs, the lowest complex pair's w0 and Q, and the corner's regulation
 # and peak gate currents on every row of that corner.
 proc ::cumsize::ldo::prediction_table {design} {
-    set text "# predictions of cumsize size ldo\ncorner\tiload\tcload\tunity_hz\tgbw_published_hz\tpm_deg\tgain_margin_db\tgain_db\tq_eq1\tq_eq4\tpair_w0\tpair_q\tload_reg_uv_ma\tpull_down_ua\tpull_up_ua\tpoles\tzeros\n"
+    set text "# predictions of cumsize size ldo\ncorner\tiload\tcload\tunity_hz\tgbw_published_hz\tpm_deg\tgain_margin_db\tgain_db\tq_eq1\tq_eq4\tpair_w0\tpair_q\tload_reg_uv_ma\tpull_down_ua\tpull_up_ua\tsigma_mv\tpoles\tzeros\n"
     foreach corner [dict get $design corners] {
         set name [dict get $corner name]
         set p [dict get $design predictions $name]
@@ -975,12 +975,12 @@ proc ::cumsize::ldo::prediction_table {design} {
                 }
                 set poles [join [lmap z [dict get $r poles] {format %.6g:%.6g {*}$z}] " "]
                 set zeros [join [lmap z [dict get $r zeros] {format %.6g:%.6g {*}$z}] " "]
-                append text [format "%s\t%g\t%g\t%.6g\t%.6g\t%.4f\t%.4f\t%.4f\t%.6g\t%.6g\t%s\t%s\t%.6g\t%.6g\t%.6g\t%s\t%s\n" \
+                append text [format "%s\t%g\t%g\t%.6g\t%.6g\t%.4f\t%.4f\t%.4f\t%.6g\t%.6g\t%s\t%s\t%.6g\t%.6g\t%.6g\t%.4g\t%s\t%s\n" \
                     $name $iload $cload [dict get $r unity_hz] [dict get $p published gbw] [dict get $r phase_margin] \
                     [dict get $r gain_margin] [dict get $r dc_gain_db] [dict get $r q1] [dict get $r q4] \
                     [expr {$w0 eq "" ? "none" : [format %.6g $w0]}] [expr {$q eq "" ? "none" : [format %.6g $q]}] \
                     [dict get $p regulation uv_ma] [expr {[dict get $p step pull_down] * 1e6}] \
-                    [expr {[dict get $p step pull_up] * 1e6}] $poles $zeros]
+                    [expr {[dict get $p step pull_up] * 1e6}] [expr {[dict get $p sigma total] * 1e3}] $poles $zeros]
             }
         }
     }
