@@ -77,6 +77,7 @@ check-sizing:
 signoff: all build/ldo/sizing_predictions.tsv
 	signoff run signoff/ldo.toml
 	tclsh bin/cumsize mcstats
+	tclsh bin/cumsize corners
 	signoff run signoff/bootsw.toml
 
 build/ldo/sizing_predictions.tsv:

@@ -15,6 +15,7 @@ source [file join $::cumsize::library fit.tcl]
 source [file join $::cumsize::library xschem.tcl]
 source [file join $::cumsize::library ldo.tcl]
 source [file join $::cumsize::library mcstats.tcl]
+source [file join $::cumsize::library corners.tcl]
 
 # Subcommands and what each does
 namespace eval ::cumsize {
@@ -25,6 +26,7 @@ namespace eval ::cumsize {
         run       {built 0 about "characterise a block over corners and temperatures"}
         mc        {built 0 about "run Monte Carlo mismatch samples of a block"}
         mcstats   {built 1 about "print mean, sigma and margin of sign-off's mismatch samples"}
+        corners   {built 1 about "print the worst of every row at every corner from sign-off's values"}
     }
 }
 
@@ -102,6 +104,18 @@ proc ::cumsize::mcstats {args} {
     set predictions [file join $::cumsize::root build ldo sizing_predictions.tsv]
     if {[catch {::cumsize::mcstats::report $folder $predictions} message]} {
         puts stderr "cumsize mcstats: $message"
+        return 1
+    }
+    puts -nonewline $message
+    return 0
+}
+
+# Print the worst of every row at every corner
+proc ::cumsize::corners {args} {
+    set values [expr {[llength $args] > 0 ? [lindex $args 0] : [file join $::cumsize::root build signoff ldo spec values.csv]}]
+    set limits [file join $::cumsize::root signoff ldo.limits.toml]
+    if {[catch {::cumsize::corners::table $values $limits} message]} {
+        puts stderr "cumsize corners: $message"
         return 1
     }
     puts -nonewline $message

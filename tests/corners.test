@@ -1,0 +1,42 @@
+# Corner table tests
+
+source [file join $::cumsize_root lib cumsize.tcl]
+set cases [file join $::cumsize_root tests cases corners]
+set limits_path [file join $::cumsize_root signoff ldo.limits.toml]
+set limits [cumsize::toml::read $limits_path]
+
+test corners-worst {the least phase margin and the greatest IQ are picked at each corner} -body {
+    cumsize::corners::worst [cumsize::corners::read_values [file join $cases values.csv]] $limits
+} -result {pm {tt 52.1 ss_cold 61.0} iq {tt 3.2 ss_cold 1.5}}
+
+test corners-orders {the same worst values come from the rows in the other order} -body {
+    set one [cumsize::corners::worst [cumsize::corners::read_values [file join $cases values.csv]] $limits]
+    set two [cumsize::corners::worst [cumsize::corners::read_values [file join $cases reversed.csv]] $limits]
+    list [dict get $one pm tt] [dict get $two pm tt] [dict get $one iq tt] [dict get $two iq tt]
+} -result {52.1 52.1 3.2 3.2}
+
+test corners-table {the table has a line a row and a column a corner, with a dash where nothing ran} -body {
+    set text [cumsize::corners::table [file join $cases values.csv] $limits_path]
+    puts $text
+    list [regexp {\| pm \| at least 45 deg \| 52.1 \| - \| 61 \|} $text] [regexp {\| iq \| at most 10 uA \| 3.2 \| - \| 1.5 \|} $text]
+} -result {1 1}
+
+test corners-missing {a missing values file is refused} -body {
+    cumsize::corners::read_values [file join $cases nothing.csv]
+} -returnCodes error -match glob -result {*nothing.csv: missing*}
+
+test corners-header {a file with another header is refused} -body {
+    cumsize::corners::read_values [file join $cases header.csv]
+} -returnCodes error -match glob -result {*header.csv: header 'row;where;value' is not row,where,value,unit,netlist}
+
+test corners-word {a value that is not a number is refused} -body {
+    cumsize::corners::read_values [file join $cases word.csv]
+} -returnCodes error -match glob -result {*word.csv:2: value 'eighty' is not a number}
+
+test corners-short {a line with a field missing is refused} -body {
+    cumsize::corners::read_values [file join $cases short.csv]
+} -returnCodes error -match glob -result {*short.csv:2: line * has 4 fields, not 5}
+
+test corners-unknown {a row that the limits do not hold is refused} -body {
+    cumsize::corners::worst [cumsize::corners::read_values [file join $cases unknown.csv]] $limits
+} -returnCodes error -result {row 'nokit_row' is not in the limits}

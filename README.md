@@ -146,7 +146,7 @@ The figures come from `signoff run signoff/ldo.toml` on the commit that added th
 | `ldo_cgpair` | two devices of W = 16 um, L = 0.5 um, 4 fingers each, ABBA over BAAB | 223.1 | no violation | 2 devices and 6 ports match | 58.6 |
 | `ldo` | the whole regulator, schematic only | not laid out | not run | not run | not run |
 
-The cell figures come from `signoff run signoff/ldo.toml` on the commit that added this table. DRC covers the kit's KLayout deck and Magic's full rules, without density and antenna rules. The verdict is `SIGNOFF OPEN`, because the whole LDO is not laid out yet and two of its rows miss on the schematic. A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 13 s on the commit that added `ldo_cgpair`, and 100 s on the commit that added the sizer.
+The cell figures come from `signoff run signoff/ldo.toml` on the commit that added this table. DRC covers the kit's KLayout deck and Magic's full rules, without density and antenna rules. The verdict is `SIGNOFF OPEN`, because the whole LDO is not laid out yet and two of its rows miss on the schematic. A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 13 s on the commit that added `ldo_cgpair`, 100 s on the commit that added the sizer, and 276 s on the commit that added the mismatch statistics (the specification check took 146 s of it, while other runs shared the machine).
 
 The drop in the pass array's straps at 10 mA is recorded in `runs/ldo_pass/straps.md`.
 
