@@ -5,6 +5,7 @@ namespace eval ::cumsize {
     variable root [file dirname $library]
 }
 
+source [file join $::cumsize::library options.tcl]
 source [file join $::cumsize::library schematic.tcl]
 source [file join $::cumsize::library toml.tcl]
 source [file join $::cumsize::library limits.tcl]

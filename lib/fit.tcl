@@ -42,15 +42,7 @@ proc ::cumsize::fit::rational {frequencies values zeros poles args} {
     variable bound
     variable iterations
     set options [dict create -bound $bound -iterations $iterations]
-    if {[llength $args] % 2} {
-        error "options come in pairs: $args"
-    }
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            error "unknown option '$key': expected one of [join [dict keys $options] {, }]"
-        }
-        dict set options $key $value
-    }
+    set options [::cumsize::options $options $args]
     set limit [number "bound" [dict get $options -bound]]
     if {$limit <= 0} {
         error "bound '$limit' must be above zero"

@@ -15,15 +15,7 @@ proc ::cumsize::ldo::command {args} {
         -tables [file join $::cumsize::root tests cases tables] \
         -limits [file join $::cumsize::root signoff ldo.limits.toml] \
         -report [file join $::cumsize::root build ldo sizing.md]]
-    if {[llength $args] % 2} {
-        error "options come in pairs: $args"
-    }
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            error "unknown option '$key': expected one of [join [dict keys $options] {, }]"
-        }
-        dict set options $key $value
-    }
+    set options [::cumsize::options $options $args]
     if {[dict get $options -spec] eq ""} {
         error "option -spec is required"
     }

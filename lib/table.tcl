@@ -117,15 +117,7 @@ proc ::cumsize::table::generate {args} {
     set options [dict create -device "" -L "" -corner "" -temp "" -vds $default_vds \
         -out [file join $::cumsize::root tests cases tables] \
         -limits [file join $::cumsize::root signoff ldo.limits.toml]]
-    if {[llength $args] % 2} {
-        error "options come in pairs: $args"
-    }
-    foreach {key value} $args {
-        if {![dict exists $options $key]} {
-            error "unknown option '$key': expected one of [join [dict keys $options] {, }]"
-        }
-        dict set options $key $value
-    }
+    set options [::cumsize::options $options $args]
     set device [dict get $options -device]
     set lengths [dict get $options -L]
     set vds_list [dict get $options -vds]

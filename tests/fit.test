@@ -166,7 +166,7 @@ test fit-compare-garbled {a prediction that is not a number is refused} -body {
 # Return the zeros of the R6 model from its numerator
 #
 # N(s) = s^2 gm1 CM C2 + s (gm1 CM G2 - gmp gm3 (C1 + CM)) - gmp (gm1 gm2 + gm3 G1),
-# solved by hand from the three node equations of r6_model.spice.
+# the numerator of the three node equations of r6_model.spice, derived in closed form.
 proc r6_zeros {} {
     set gm1 10e-6
     set gm2 10e-6
