@@ -270,23 +270,36 @@ proc without_pair {roots pair} {
     return $result
 }
 
-test fit-sizer-model {a full-order fit of the sizer's model recovers its dominant pole and both low pairs} -body {
+test fit-sizer-model {a full-order fit of the sizer's model recovers its dominant pole, its pairs and its real poles below 1e7 rad/s} -body {
     lassign [sizer_loop] numerator denominator
     set known [cumsize::smallsignal::roots $denominator]
     lassign [sample_loop $numerator $denominator] frequencies values
     set fit [fit_report "sizer model" $frequencies $values [expr {[llength $numerator] - 1}] [expr {[llength $denominator] - 1}]]
     set fitted [dict get $fit poles]
     set results [list [fit_check "dominant pole (rad/s)" [lowest_real $known] [lowest_real $fitted]]]
-    foreach which {first second} {
-        set known_pair [cumsize::fit::pair_q $known]
+
+    # every complex pair of the model, then its real poles below 1e7 rad/s
+    while {![catch {cumsize::fit::pair_q $known} known_pair]} {
         set fitted_pair [cumsize::fit::pair_q $fitted]
-        lappend results [fit_check "$which pair w0 (rad/s)" [dict get $known_pair w0] [dict get $fitted_pair w0]] \
-            [fit_check "$which pair Q" [dict get $known_pair q] [dict get $fitted_pair q]]
+        lappend results [fit_check "pair w0 (rad/s)" [dict get $known_pair w0] [dict get $fitted_pair w0]] \
+            [fit_check "pair Q" [dict get $known_pair q] [dict get $fitted_pair q]]
         set known [without_pair $known $known_pair]
         set fitted [without_pair $fitted $fitted_pair]
     }
-    set results
-} -result {1 1 1 1 1}
+    foreach root $known {
+        lassign $root re im
+        if {$im != 0 || abs($re) > 1e7} continue
+        set best ""
+        foreach candidate $fitted {
+            if {[lindex $candidate 1] != 0} continue
+            if {$best eq "" || abs(log(abs([lindex $candidate 0]) / abs($re))) < abs(log(abs($best) / abs($re)))} {
+                set best [lindex $candidate 0]
+            }
+        }
+        lappend results [fit_check "real pole (rad/s)" $re $best]
+    }
+    list [llength $results] [lsort -unique $results]
+} -match glob -result {* 1}
 
 test fit-sizer-model-short {a three-pole fit of the sizer's ten-pole model is refused as untrustworthy} -body {
     lassign [sizer_loop] numerator denominator

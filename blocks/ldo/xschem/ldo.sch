@@ -126,7 +126,7 @@ N 1700 160 1720 160 {lab=GND}
 N 1680 270 1680 290 {lab=VG}
 N 1680 350 1680 370 {lab=ND}
 N 1680 430 1680 450 {lab=ND}
-N 1680 510 1680 530 {lab=VIN}
+N 1680 510 1680 530 {lab=VOUT}
 N 1640 480 1660 480 {lab=GND}
 N 1980 30 1980 50 {lab=VOUT}
 N 1920 0 1940 0 {lab=VG}
@@ -652,7 +652,7 @@ model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1680 430 1 0 {name=l127 sig_type=std_logic lab=ND}
-C {devices/lab_pin.sym} 1680 530 3 0 {name=l128 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1680 530 3 0 {name=l128 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1640 480 0 0 {name=l129 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 0 0 0 {name=MP
 W=600.00
