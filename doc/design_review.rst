@@ -82,10 +82,11 @@ First review
        corner (3). Not met: the report predicts a few uA of pull-down at ss_cold,
        an order below 40 uA, and the topology study outside the project measured
        15 uA to 23 uA before CF was added (``runs/ldo/topology_study.md``). The
-       ``loadstep`` bench now reads 38.6 uA of peak pull-down and 16.5 uA of pull-up at
+       ``loadstep`` bench now reads 34.9 uA of peak pull-down and 11.2 uA of pull-up at
        ss_cold with 10 pF over the whole step, where the undershoot passes 100 mV,
-       and 242 mV to 412 mV of undershoot over the corners (4). Open in
-       ``ldo:spec:undershoot``; the rows close in step 5
+       and 225 mV to 387 mV of undershoot over the corners (4, 5). Held out of
+       reach after three recorded attempts (``runs/ldo/attempts.md``) and open in
+       ``ldo:spec:undershoot/schematic``
    * - DR2
      - tt, 2 mm pass device, ΔVG = 0.38 V from 50 uA to 10 mA, gmp·ro = 7.6 at
        10 mA. A 60 dB loop gain leaves a gain of 132 from SNS to VG, so VOUT moves
@@ -275,8 +276,9 @@ R1. Phase margin read at the first crossing
 :Covered by: The ``loop`` bench, whose margin lines (``blocks/ldo/benches/margins.ngspice``)
    read every crossing. ``tests/measure.test`` runs the same lines on
    ``light_load_open_loop.spice`` and reads -22.43 deg and -1.57 dB (4). On the
-   schematic the row is met at every corner, load and CL, least 52.5 deg. It
-   closes after extraction in step 6.
+   schematic the row is met at every corner, load and CL, least 90.5 deg, and at
+   every crossing of ``runs/ldo/crossings.md`` (5). It closes after extraction in
+   step 6.
 
 R2. The switch loads the LDO below its minimum
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -468,16 +470,20 @@ are not recorded in this repository. No finding eased a limit.
      - ff_hot, 10 pF: moving VG by 0.58 V in 200 ns takes about 12 uA into CD
        (hand). Overshoot 182 mV with CD and RD against 124 mV without (deck).
      - Overshoot row at ff_hot keeps about 18 mV in an optimistic model
-     - Not changed yet. RD on the VG side of CD reopens the floating DC node that
-       the study found; a shorter RD·CD or more pull-up is the fix to try.
-     - ``loadstep`` bench at ff_hot (4, 5). Open in ``ldo:spec:overshoot``
+     - Fixed by the spec: CD 2 pF behind RD of about 66 kohm (attempt 1,
+       ``runs/ldo/attempts_spec.md``) halves the charge that the network takes.
+       RD on the VG side of CD reopens the floating DC node that the study found.
+     - ``loadstep`` bench: overshoot met at every corner, worst 174.9 mV at ss_hot
+       with 10 pF (5)
    * - C4
      - ss_cold, 10 pF: the GmL surge drains VR by 92 mV during the step (deck),
        halving the pull-down's gain, and VR recovers at 47 mV/us (hand).
      - Undershoot row and settling
-     - Not changed yet. Supply MLb from a lower-impedance node or give MR a
-       class-AB drive; CR would need more than 10 pF (hand).
-     - ``loadstep`` bench printing the VR dip (4, 5)
+     - Eased by the spec: with CD 2 pF and RD 66 kohm the VR droop at ss_hot
+       fell from 117 mV to 52 mV (attempt 1). Supplying MLb from a lower-impedance
+       node or a class-AB drive of MR were not tried.
+     - Probe runs of attempt 1 (``runs/ldo/attempts_spec.md``); the ``loadstep``
+       bench does not print VR (5)
    * - C5
      - The sizing report showed predictions that miss the undershoot row at every
        corner, the DR1 and DR4 budgets and the 150 mV pull-up item, and flagged

@@ -56,7 +56,15 @@ proc ::cumsize::corners::worst {values limits} {
 proc ::cumsize::corners::table {path limits_path} {
     set limits [::cumsize::toml::read $limits_path]
     set corners [lmap corner [dict get $limits corner] {dict get $corner name}]
-    set worst [worst [read_values $path] $limits]
+    set values [read_values $path]
+    set worst [worst $values $limits]
+
+    # corners that the project adds to the limits follow theirs
+    foreach item $values {
+        if {[lindex $item 1] ni $corners} {
+            lappend corners [lindex $item 1]
+        }
+    }
     set text "| Row | Limit | [join $corners { | }] |\n|---|---|[string repeat ---| [llength $corners]]\n"
     foreach spec [dict get $limits spec] {
         set name [dict get $spec name]

@@ -599,8 +599,7 @@ proc ::cumsize::ldo::corner_points {design directory corner} {
 # Small-signal model of the open loop, broken at SNS
 #
 # The nodes are VR, VRG (the VREF buffer), VGH, VGL (the common-gate gates),
-# N3, VO1, N6, VG, ND (between CD and RD, which return VG to VOUT) and VOUT;
-# VIN and the bias lines are AC ground. VR is
+# N3, VO1, N6, VG, ND and VOUT; VIN and the bias lines are AC ground. VR is
 # kept, because above the buffer's bandwidth the common-gate currents move
 # it. VOUT carries the input conductance of the sense pin, gm(MHb) + gm(MLa),
 # which the loop sees there when SNS is tied to it. The pass device's
@@ -636,7 +635,7 @@ proc ::cumsize::ldo::model {design corner iload cload {gm3_scale 1.0}} {
         [list c N6 0 [expr {$cgg(M6) + $cgg(M7)}]] \
         [list gm VG 0 0 N6 $gm(M7)] [list g VG 0 [expr {$gds(M7) + $gds(MBG) + $gds(M12) * $gm3_scale}]] \
         [list gm 0 VG N3 0 $gm12] \
-        [list c VG ND [dict get $capacitors CD]] [list g ND VOUT [expr {1.0 / $resistance}]] \
+        [list g VG ND [expr {1.0 / $resistance}]] [list c ND 0 [dict get $capacitors CD]] \
         [list gm VOUT 0 0 VG $gm(MP)] [list g VOUT 0 [expr {$gds(MP) + $gm(MHb) + $gm(MLa)}]] \
         [list c VG 0 [expr {$cgg(MP) - $cgd}]] [list c VG VOUT $cgd] \
         [list c VOUT 0 [expr {$cload + $cgg(MHb) + $cgg(MLa)}]]]

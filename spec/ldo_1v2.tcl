@@ -7,14 +7,14 @@ choose unit_current 165n
 choose reference_ratio 8
 
 # Pass device
-choose pass_margin 0.25
+choose pass_margin 0.12
 choose pass_finger 5
 choose pass_rows 4
 
 # Compensation and damping
 choose cm 2.07p
-choose cd 6.09p
-choose rd_length 4.1
+choose cd 2p
+choose rd_length 9
 choose cf 0.524p
 choose buffer_cc 2.07p
 choose buffer_cr 6.09p

@@ -21,6 +21,16 @@ test corners-table {the table has a line a row and a column a corner, with a das
     list [regexp {\| pm \| at least 45 deg \| 52.1 \| - \| 61 \|} $text] [regexp {\| iq \| at most 10 uA \| 3.2 \| - \| 1.5 \|} $text]
 } -result {1 1}
 
+test corners-extra {a corner that the limits lack gets a column after theirs} -body {
+    set path [file join $::cumsize_root build tests corners.csv]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "row,where,value,unit,netlist\npm,tt cload=10p iload=50u,80.5,deg,schematic\npm,sf_hot_1v8 cload=10p iload=50u,70.0,deg,schematic"
+    close $channel
+    set text [cumsize::corners::table $path $limits_path]
+    list [regexp {\| fs_cold \| sf_hot_1v8 \|} $text] [regexp {\| pm \| at least 45 deg \| 80.5 \|( - \|){6} 70 \|} $text]
+} -result {1 1}
+
 test corners-missing {a missing values file is refused} -body {
     cumsize::corners::read_values [file join $cases nothing.csv]
 } -returnCodes error -match glob -result {*nothing.csv: missing*}

@@ -224,9 +224,12 @@ proc write_report {} {
     append text "| Figure | Corner | Condition | Predicted | Simulated | Ratio | Verdict |\n|---|---|---|---|---|---|---|\n"
     foreach item $::comparisons {
         lassign $item figure corner condition predicted measured ratio holds
+        if {[string is double -strict $measured]} {
+            set measured [format %.4g $measured]
+        }
+        set ratio [expr {$ratio eq "" ? "-" : [format %.3f $ratio]}]
         append text [format "| %s | %s | %s | %.4g | %s | %s | %s |\n" $figure $corner $condition $predicted \
-            [expr {[string is double -strict $measured] ? [format %.4g $measured] : $measured}] \
-            [expr {$ratio eq "" ? "-" : [format %.3f $ratio]}] [expr {$holds ? "holds" : "misses"}]]
+            $measured $ratio [expr {$holds ? "holds" : "misses"}]]
     }
     file mkdir [file dirname $::report_path]
     set channel [open $::report_path w]

@@ -126,7 +126,7 @@ N 1700 160 1720 160 {lab=GND}
 N 1680 270 1680 290 {lab=VG}
 N 1680 350 1680 370 {lab=ND}
 N 1680 430 1680 450 {lab=ND}
-N 1680 510 1680 530 {lab=VOUT}
+N 1680 510 1680 530 {lab=VIN}
 N 1640 480 1660 480 {lab=GND}
 N 1980 30 1980 50 {lab=VOUT}
 N 1920 0 1940 0 {lab=VG}
@@ -643,21 +643,21 @@ C {devices/lab_pin.sym} 1700 110 1 0 {name=l121 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 1640 160 0 0 {name=l122 sig_type=std_logic lab=N3}
 C {devices/lab_pin.sym} 1700 210 3 0 {name=l123 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1720 160 2 0 {name=l124 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 320 0 0 {name=CD model=cap_mim_m3_1 W=54.99 L=54.99 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 320 0 0 {name=CD model=cap_mim_m3_1 W=31.43 L=31.43 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 270 1 0 {name=l125 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 1680 370 3 0 {name=l126 sig_type=std_logic lab=ND}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 480 0 0 {name=RD
-L=4.1
+L=9
 model=res_xhigh_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1680 430 1 0 {name=l127 sig_type=std_logic lab=ND}
-C {devices/lab_pin.sym} 1680 530 3 0 {name=l128 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 1680 530 3 0 {name=l128 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1640 480 0 0 {name=l129 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 0 0 0 {name=MP
-W=600.00
+W=500.00
 L=0.15
-nf=120
+nf=100
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -57,7 +57,7 @@ set groups {
         MBG nfet {D VG G VBN S GND B GND}
         M12 nfet {D VG G N3 S GND B GND}
         CD cap {c0 VG c1 ND}
-        RD res {P ND M VOUT B GND}
+        RD res {P ND M VIN B GND}
     }
     pass {
         MP pfet {D VOUT G VG S VIN B VIN}

@@ -350,7 +350,12 @@ proc write_bench {name bench path} {
 
     # parameters and measurements
     lappend lines "C {devices/code_shown.sym} 300 -300 0 0 {name=MEASURE only_toplevel=false value=0}"
-    dict set values MEASURE [dict create value ".param [dict get $bench params]\n.control\n[dict get $bench control]\nquit\n.endc"]
+    # start the operating point near regulation; dynamic gmin stepping drives
+    # the voltage term of the res_xhigh_po model out of range ("out of range
+    # for ^") on the way to the same point, so the single-point benches skip it,
+    # while the dropout sweep needs it to stay on its branch
+    set start [expr {$name in {startup dropout} ? "" : ".nodeset v(vout)=1.2\n.option gminsteps=0\n"}]
+    dict set values MEASURE [dict create value ".param [dict get $bench params]\n$start.control\n[dict get $bench control]\nquit\n.endc"]
 
     set skeleton $path.skeleton
     set channel [open $skeleton w]

@@ -46,6 +46,8 @@ C {devices/isource.sym} 400 300 0 0 {name=Itian value="dc 0 ac 0"}
 C {devices/lab_pin.sym} 400 250 1 0 {name=l16 sig_type=std_logic lab=0}
 C {devices/lab_pin.sym} 400 350 3 0 {name=l17 sig_type=std_logic lab=sns}
 C {devices/code_shown.sym} 300 -300 0 0 {name=MEASURE only_toplevel=false value=".param iload=50u cload=10p
+.nodeset v(vout)=1.2
+.option gminsteps=0
 .control
 set num_threads=1
 

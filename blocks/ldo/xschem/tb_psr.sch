@@ -36,6 +36,8 @@ C {devices/capa.sym} 80 300 0 0 {name=CL m=1 value=\{cload\}}
 C {devices/lab_pin.sym} 80 250 1 0 {name=l12 sig_type=std_logic lab=vout}
 C {devices/lab_pin.sym} 80 350 3 0 {name=l13 sig_type=std_logic lab=0}
 C {devices/code_shown.sym} 300 -300 0 0 {name=MEASURE only_toplevel=false value=".param iload=50u cload=10p
+.nodeset v(vout)=1.2
+.option gminsteps=0
 .control
 set num_threads=1
 

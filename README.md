@@ -116,27 +116,33 @@ The times come from `taskset -c 0 signoff sim signoff/ldo.toml BENCH --corner ss
 
 `tests/predict.test` holds the sizer's predictions against the benches on the sized schematic and writes `runs/ldo/predictions.md`. GBW comes from the loop bench's first unity crossing. The lowest pole pair and the zeros come from a rational fit (`lib/fit.tcl`) of the Tian loop gain from 1 Hz to 3 MHz, with as many poles and zeros as the sizer's model has in that band, never from a pole-zero analysis of the closed loop. Load regulation comes from the dc bench and the peak gate currents from the load-step bench, at tt and ss_cold. Each must lie within a factor of 1.41. `tests/fit.test` proves the fit on linear decks of known poles and zeros, where a prediction off by a factor of 2 is flagged.
 
-On the commit that added the check, GBW, the lowest pair, its Q and the zeros held at every load and CL at tt (ratios 1.01 to 1.22), and load regulation held at tt and ss_cold. The peak gate currents miss, because the sizer predicts them at 100 mV of excursion while the bench reads the peaks over the whole step. They are listed misses in the test and in `signoff/pending`.
+On the commit that recorded the undershoot attempts, GBW, the lowest pair, its Q and the zeros held at every load and CL at tt (ratios 1.01 to 1.23), and load regulation held at tt and ss_cold (0.97 and 1.00). The peak gate currents miss, because the sizer predicts them at 100 mV of excursion while the bench reads the peaks over the whole step. They are listed misses in the test and in `signoff/pending`.
 
 ## Rows on the schematic
 
-| Row | Worst over the corners on the schematic | Verdict |
-|---|---|---|
-| iq | 4.62 uA at ff_hot | met |
-| dropout | 143.0 mV at ss_cold | met |
-| pm | 52.5 deg at ff_hot, 50 uA, 100 pF | met |
-| gain_margin | 13.9 dB at ff_hot, 10 mA, 100 pF | met |
-| stability | ring ratio 0.0014 at ss_hot, 50 uA, 100 pF | met |
-| undershoot | 412.3 mV at ss_hot, 10 pF (242.5 mV at best) | missed at every corner |
-| overshoot | 203.3 mV at ff_hot, 10 pF | missed there only |
-| load_regulation | 22.1 uV/mA at ff_hot | met |
-| vout_mc | 1.23% in the worst of 60 samples at ss_hot | met |
-| vout | 0.093% at ff_hot | met |
-| startup | 36.6 us at ss_cold | met |
-| psr (stretch) | -33.6 dB at ss_cold, 10 mA | missed |
-| line_regulation (stretch) | 1.75 mV/V at ff_hot | missed |
+The worst figure of every row at every corner, from `signoff run signoff/ldo.toml` on the commit that recorded the undershoot attempts (`tclsh bin/cumsize corners` prints it after each sign-off run). A dash marks a corner where the row does not run.
 
-The figures come from `signoff run signoff/ldo.toml` on the commit that added the benches. Every row stays in `signoff/pending` until the regulator is laid out, and the two missed rows carry their figures there.
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|---|---|
+| iq | at most 10 uA | 2.544 | 2.997 | 1.517 | 4.606 | 2.38 | 3.151 | 2.349 |
+| dropout | at most 200 mV | 126 | 126.3 | 165.8 | 100.4 | 124.7 | 122.9 | 123.3 |
+| pm | at least 45 deg | 104.2 | 91.08 | 96.16 | 90.76 | 103.1 | 90.46 | 104.6 |
+| gain_margin | at least 6 dB | 11.12 | 11.29 | 11.96 | 8.736 | 12.87 | 12.36 | 11.38 |
+| stability | at most 0.5 | 0.0001429 | 0.0004275 | 0.0001822 | 3.323e-5 | 0.0002018 | 0.0003645 | 0.0001805 |
+| undershoot | at most 200 mV | 330.5 | 387.3 | 304.1 | 353.9 | 266.4 | 380.6 | 282.5 |
+| overshoot | at most 200 mV | 156.6 | 174.9 | 146.6 | 168.8 | 126.4 | 170.3 | 130.9 |
+| load_regulation | at most 100 uV/mA | 14.07 | 18.09 | 14.07 | 22.11 | 13.07 | 20.1 | 12.06 |
+| vout_mc | at most 3 % | - | 1.228 | 1.154 | - | - | - | - |
+| vout | at most 3 % | 0.0425 | 0.03833 | 0.01333 | 0.0925 | 0.05083 | 0.02333 | 0.06583 |
+| startup | at most 100 us | 18.24 | 16.31 | 30.41 | 19.2 | 17.66 | 14.15 | 19.14 |
+| psr | at most -40 dB | -36.81 | -34.86 | -33.42 | -39.68 | -38.95 | -36.79 | -36.89 |
+| line_regulation | at most 1 mV/V | 1.275 | 1.3 | 1.225 | 1.775 | 1.525 | 1.425 | 1.225 |
+
+Every binding row is met at every corner except `undershoot`, which misses everywhere (225 mV to 387 mV against 200 mV). Analysis and three recorded attempts (`runs/ldo/attempts.md`) show it out of reach for this topology within the IQ limit, and it stays open with that figure. The binding corners are ss_hot for undershoot, ss_cold for dropout and start-up, ff_hot for IQ and load regulation, and sf_hot and ff_hot for the margins. `psr` and `line_regulation` are stretch rows and miss. Every row stays in `signoff/pending` until the regulator is laid out.
+
+The mismatch samples of `vout_mc` are summarised after each sign-off run by `tclsh bin/cumsize mcstats`, which prints the mean, σ and the margin in σ to the nearer 3% limit of each corner and load beside the sizer's σ. On the same run σ(VOUT) read 6.2 mV at ss_cold and 6.9 mV at ss_hot against predictions of 6.0 mV and 7.4 mV, with at least 5.0σ of margin.
+
+The crossings of the specification's ranges are recorded in `runs/ldo/crossings.md`. Every binding row of the loop and dc benches holds at each of them. The tightest, sf at 125 C and 1.8 V, read 6.2 dB of gain margin and is kept as an eighth corner of `signoff/ldo.toml`.
 
 ## Sign-off results
 

@@ -14,14 +14,14 @@ The regulator in `blocks/ldo/xschem/ldo.sch` follows the plan's push-pull FVF st
 | First stage | M3, M4, CM | M4 mirrors iL out of VO1, so VO1 rises with VOUT through both iH and iL; CM is the Miller capacitor from VOUT to VO1 |
 | Second stage | M5, M6, M7 | non-inverting: M5 (gate VO1) draws through the diode M6, and M7 sources five times that current into VG |
 | Gate sinks | MBG, M12 | MBG is a bias sink on VG; M12 mirrors iL from M3, so a falling VOUT pulls VG down through it (gm3) |
-| Gate damping | CD, RD | series CD (about 6 pF) and RD (about 30 kohm) from VG to VOUT, with RD on the VOUT side |
+| Gate damping | CD, RD | series CD (about 2 pF) and RD (about 66 kohm) from VG to VIN, with RD on the VIN side |
 | Pass device | MP | pfet_01v8, L = 0.15 um, in fingers of 5 um |
 
 VOUT regulates to VR, which the buffer holds at VREF. The loop is broken for the loop-gain bench between VOUT and SNS. The CM loop, the buffer loop and the damping network stay closed under that break.
 
 ## Changes from the plan
 
-1. **Gate damping.** With a plain Miller CM into a high-impedance VO1, the VG and VOUT pair had almost no damping at light load (third review, R4). A series RC from VG to VOUT (CD about 6 pF, RD about 30 kohm) damps it. Returned to VOUT rather than to VIN, the network also couples a fast fall of VOUT onto VG, which turns the pass device on harder during a load step, and the gate no longer has to charge CD through RD from VIN during the step. It is a second capacitor in the block, and across the pass device it acts as a damped Miller path; CM remains the Miller capacitor of the loop. The requirements ask for a single Miller capacitor, so this is a deviation that the review below weighs.
+1. **Gate damping.** With a plain Miller CM into a high-impedance VO1, the VG and VOUT pair had almost no damping at light load (third review, R4). A series RC from VG to VIN (CD about 2 pF, RD about 66 kohm) damps it. It is a second capacitor in the block, though not a Miller capacitor. The requirements ask for a single Miller capacitor, and CM remains the only one.
 2. **Slew path.** The plan's branch M8 to M12 is reduced to M12, a mirror of the GmL current into VG. It supplies gm3 and the class-AB pull-down. A separate pull-up branch is not drawn, because the pull-up through M5 to M7 grows with VO1, which CM couples to VOUT. A class-B pull-down booster was tried in the study and set up a limit cycle after the 10 mA to 50 uA step, so it was left out.
 3. **VREF buffer.** M01 to M04 form a two-stage amplifier with an output device MR and two capacitors, CB across MR and CR on VR, because the common-gate cells make VR a high-impedance node at low frequency while the main loop holds VOUT to it.
 4. **Start-up.** The reference carries a start-up (MS1 to MS4) that the plan did not list. Its running current is about 90 nA at ff_hot.

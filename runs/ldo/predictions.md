@@ -4,33 +4,33 @@ Written by `tests/predict.test` (make test) from `build/ldo/sizing_predictions.t
 
 | Figure | Corner | Condition | Predicted | Simulated | Ratio | Verdict |
 |---|---|---|---|---|---|---|
-| gbw_hz | tt | 50u, 10p | 3.368e+05 | 278200.0 | 1.211 | holds |
-| pair_w0 | tt | 50u, 10p | 7.354e+05 | 607800.0 | 1.21 | holds |
-| pair_q | tt | 50u, 10p | 0.5632 | 0.556 | 1.013 | holds |
-| zero_w0 | tt | 50u, 10p | 7.291e+05 | 603500.0 | 1.208 | holds |
-| gbw_hz | tt | 50u, 100p | 3.594e+05 | 295300.0 | 1.217 | holds |
-| pair_w0 | tt | 50u, 100p | 7.354e+05 | 607100.0 | 1.211 | holds |
-| pair_q | tt | 50u, 100p | 0.5632 | 0.5566 | 1.012 | holds |
-| zero_w0 | tt | 50u, 100p | 7.291e+05 | 603000.0 | 1.209 | holds |
-| gbw_hz | tt | 1m, 10p | 3.321e+05 | 273900.0 | 1.212 | holds |
-| pair_w0 | tt | 1m, 10p | 7.354e+05 | 609100.0 | 1.207 | holds |
-| pair_q | tt | 1m, 10p | 0.5632 | 0.5551 | 1.014 | holds |
-| zero_w0 | tt | 1m, 10p | 7.291e+05 | 604200.0 | 1.207 | holds |
-| gbw_hz | tt | 1m, 100p | 3.332e+05 | 274800.0 | 1.213 | holds |
-| pair_w0 | tt | 1m, 100p | 7.354e+05 | 608600.0 | 1.208 | holds |
-| pair_q | tt | 1m, 100p | 0.5632 | 0.5554 | 1.014 | holds |
-| zero_w0 | tt | 1m, 100p | 7.291e+05 | 604000.0 | 1.207 | holds |
-| gbw_hz | tt | 10m, 10p | 3.274e+05 | 268700.0 | 1.219 | holds |
-| pair_w0 | tt | 10m, 10p | 7.354e+05 | 609200.0 | 1.207 | holds |
-| pair_q | tt | 10m, 10p | 0.5632 | 0.5549 | 1.015 | holds |
-| zero_w0 | tt | 10m, 10p | 7.291e+05 | 604400.0 | 1.206 | holds |
-| gbw_hz | tt | 10m, 100p | 3.276e+05 | 268900.0 | 1.219 | holds |
-| pair_w0 | tt | 10m, 100p | 7.354e+05 | 609200.0 | 1.207 | holds |
-| pair_q | tt | 10m, 100p | 0.5632 | 0.5549 | 1.015 | holds |
-| zero_w0 | tt | 10m, 100p | 7.291e+05 | 604400.0 | 1.206 | holds |
-| load_regulation | tt | 50 uA to 10 mA | 12.6 | 13.07 | 0.964 | holds |
-| gate_pull_down | tt | 10 pF | 2.951 | 21.49 | 0.137 | misses |
-| gate_pull_up | tt | 10 pF | 6.416 | 16.59 | 0.387 | misses |
-| load_regulation | ss_cold | 50 uA to 10 mA | 16.28 | 12.06 | 1.35 | holds |
-| gate_pull_down | ss_cold | 10 pF | 2.081 | 20.82 | 0.1 | misses |
-| gate_pull_up | ss_cold | 10 pF | 5.375 | 13.6 | 0.395 | misses |
+| gbw_hz | tt | 50u, 10p | 4.303e+05 | 3.54e+05 | 1.215 | holds |
+| pair_w0 | tt | 50u, 10p | 7.354e+05 | 6.079e+05 | 1.21 | holds |
+| pair_q | tt | 50u, 10p | 0.5632 | 0.5564 | 1.012 | holds |
+| zero_w0 | tt | 50u, 10p | 7.291e+05 | 6.034e+05 | 1.208 | holds |
+| gbw_hz | tt | 50u, 100p | 4.676e+05 | 3.826e+05 | 1.222 | holds |
+| pair_w0 | tt | 50u, 100p | 7.354e+05 | 6.094e+05 | 1.207 | holds |
+| pair_q | tt | 50u, 100p | 0.5632 | 0.5549 | 1.015 | holds |
+| zero_w0 | tt | 50u, 100p | 7.291e+05 | 6.042e+05 | 1.207 | holds |
+| gbw_hz | tt | 1m, 10p | 4.271e+05 | 3.509e+05 | 1.217 | holds |
+| pair_w0 | tt | 1m, 10p | 7.354e+05 | 6.087e+05 | 1.208 | holds |
+| pair_q | tt | 1m, 10p | 0.5632 | 0.5553 | 1.014 | holds |
+| zero_w0 | tt | 1m, 10p | 7.291e+05 | 6.04e+05 | 1.207 | holds |
+| gbw_hz | tt | 1m, 100p | 4.29e+05 | 3.524e+05 | 1.217 | holds |
+| pair_w0 | tt | 1m, 100p | 7.354e+05 | 6.078e+05 | 1.21 | holds |
+| pair_q | tt | 1m, 100p | 0.5632 | 0.5562 | 1.013 | holds |
+| zero_w0 | tt | 1m, 100p | 7.291e+05 | 6.035e+05 | 1.208 | holds |
+| gbw_hz | tt | 10m, 10p | 4.254e+05 | 3.481e+05 | 1.222 | holds |
+| pair_w0 | tt | 10m, 10p | 7.354e+05 | 6.088e+05 | 1.208 | holds |
+| pair_q | tt | 10m, 10p | 0.5632 | 0.5552 | 1.014 | holds |
+| zero_w0 | tt | 10m, 10p | 7.291e+05 | 6.042e+05 | 1.207 | holds |
+| gbw_hz | tt | 10m, 100p | 4.258e+05 | 3.485e+05 | 1.222 | holds |
+| pair_w0 | tt | 10m, 100p | 7.354e+05 | 6.088e+05 | 1.208 | holds |
+| pair_q | tt | 10m, 100p | 0.5632 | 0.5552 | 1.014 | holds |
+| zero_w0 | tt | 10m, 100p | 7.291e+05 | 6.041e+05 | 1.207 | holds |
+| load_regulation | tt | 50 uA to 10 mA | 13.3 | 14.07 | 0.945 | holds |
+| gate_pull_down | tt | 10 pF | 2.95 | 37.2 | 0.079 | misses |
+| gate_pull_up | tt | 10 pF | 6.317 | 13.22 | 0.478 | misses |
+| load_regulation | ss_cold | 50 uA to 10 mA | 17.46 | 15.08 | 1.158 | holds |
+| gate_pull_down | ss_cold | 10 pF | 2.08 | 35.35 | 0.059 | misses |
+| gate_pull_up | ss_cold | 10 pF | 4.537 | 11.41 | 0.398 | misses |
