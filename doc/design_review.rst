@@ -84,7 +84,7 @@ First review
        15 uA to 23 uA before CF was added (``runs/ldo/topology_study.md``). The
        ``loadstep`` bench now reads 34.9 uA of peak pull-down and 11.2 uA of pull-up at
        ss_cold with 10 pF over the whole step, where the undershoot passes 100 mV,
-       and 225 mV to 387 mV of undershoot over the corners (4, 5). Held out of
+       and 225 mV to 406 mV of undershoot over the corners (4, 5). Held out of
        reach after three recorded attempts (``runs/ldo/attempts.md``) and open in
        ``ldo:spec:undershoot/schematic``
    * - DR2

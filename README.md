@@ -120,25 +120,25 @@ On the commit that recorded the undershoot attempts, GBW, the lowest pair, its Q
 
 ## Rows on the schematic
 
-The worst figure of every row at every corner, from `signoff run signoff/ldo.toml` on the commit that recorded the undershoot attempts (`tclsh bin/cumsize corners` prints it after each sign-off run). A dash marks a corner where the row does not run.
+The worst figure of every row at every corner, from the `signoff run signoff/ldo.toml` of `.ci/run` on a clean clone of the commit that kept sf_hot_1v8 as a corner (`tclsh bin/cumsize corners` prints it after each sign-off run). A dash marks a corner where the row does not run.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_hot | fs_cold |
-|---|---|---|---|---|---|---|---|---|
-| iq | at most 10 uA | 2.544 | 2.997 | 1.517 | 4.606 | 2.38 | 3.151 | 2.349 |
-| dropout | at most 200 mV | 126 | 126.3 | 165.8 | 100.4 | 124.7 | 122.9 | 123.3 |
-| pm | at least 45 deg | 104.2 | 91.08 | 96.16 | 90.76 | 103.1 | 90.46 | 104.6 |
-| gain_margin | at least 6 dB | 11.12 | 11.29 | 11.96 | 8.736 | 12.87 | 12.36 | 11.38 |
-| stability | at most 0.5 | 0.0001429 | 0.0004275 | 0.0001822 | 3.323e-5 | 0.0002018 | 0.0003645 | 0.0001805 |
-| undershoot | at most 200 mV | 330.5 | 387.3 | 304.1 | 353.9 | 266.4 | 380.6 | 282.5 |
-| overshoot | at most 200 mV | 156.6 | 174.9 | 146.6 | 168.8 | 126.4 | 170.3 | 130.9 |
-| load_regulation | at most 100 uV/mA | 14.07 | 18.09 | 14.07 | 22.11 | 13.07 | 20.1 | 12.06 |
-| vout_mc | at most 3 % | - | 1.228 | 1.154 | - | - | - | - |
-| vout | at most 3 % | 0.0425 | 0.03833 | 0.01333 | 0.0925 | 0.05083 | 0.02333 | 0.06583 |
-| startup | at most 100 us | 18.24 | 16.31 | 30.41 | 19.2 | 17.66 | 14.15 | 19.14 |
-| psr | at most -40 dB | -36.81 | -34.86 | -33.42 | -39.68 | -38.95 | -36.79 | -36.89 |
-| line_regulation | at most 1 mV/V | 1.275 | 1.3 | 1.225 | 1.775 | 1.525 | 1.425 | 1.225 |
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_hot | fs_cold | sf_hot_1v8 |
+|---|---|---|---|---|---|---|---|---|---|
+| iq | at most 10 uA | 2.544 | 2.997 | 1.517 | 4.606 | 2.38 | 3.151 | 2.349 | 3.602 |
+| dropout | at most 200 mV | 126 | 126.3 | 165.8 | 100.4 | 124.7 | 122.9 | 123.3 | 122.9 |
+| pm | at least 45 deg | 104.2 | 91.08 | 96.16 | 90.76 | 103.1 | 90.46 | 104.6 | 101.5 |
+| gain_margin | at least 6 dB | 11.12 | 11.29 | 11.96 | 8.736 | 12.87 | 12.36 | 11.38 | 6.237 |
+| stability | at most 0.5 | 0.0001429 | 0.0004275 | 0.0001822 | 3.323e-5 | 0.0002018 | 0.0003645 | 0.0001805 | 0.000235 |
+| undershoot | at most 200 mV | 330.5 | 387.3 | 304.1 | 353.9 | 266.4 | 380.6 | 282.5 | 406.4 |
+| overshoot | at most 200 mV | 156.6 | 174.9 | 146.6 | 168.8 | 126.4 | 170.3 | 130.9 | 176.6 |
+| load_regulation | at most 100 uV/mA | 14.07 | 18.09 | 14.07 | 22.11 | 13.07 | 20.1 | 12.06 | 17.09 |
+| vout_mc | at most 3 % | - | 1.228 | 1.154 | - | - | - | - | - |
+| vout | at most 3 % | 0.0425 | 0.03833 | 0.01333 | 0.0925 | 0.05083 | 0.02333 | 0.06583 | 0.06833 |
+| startup | at most 100 us | 18.24 | 16.31 | 30.41 | 19.2 | 17.66 | 14.15 | 19.14 | 21.89 |
+| psr | at most -40 dB | -36.81 | -34.86 | -33.42 | -39.68 | -38.95 | -36.79 | -36.89 | -37.44 |
+| line_regulation | at most 1 mV/V | 1.275 | 1.3 | 1.225 | 1.775 | 1.525 | 1.425 | 1.225 | 1.425 |
 
-Every binding row is met at every corner except `undershoot`, which misses everywhere (225 mV to 387 mV against 200 mV). Analysis and three recorded attempts (`runs/ldo/attempts.md`) show it out of reach for this topology within the IQ limit, and it stays open with that figure. The binding corners are ss_hot for undershoot, ss_cold for dropout and start-up, ff_hot for IQ and load regulation, and sf_hot and ff_hot for the margins. `psr` and `line_regulation` are stretch rows and miss. Every row stays in `signoff/pending` until the regulator is laid out.
+Every binding row is met at every corner except `undershoot`, which misses everywhere (225 mV to 406 mV against 200 mV). Analysis and three recorded attempts (`runs/ldo/attempts.md`) show it out of reach for this topology within the IQ limit, and it stays open with that figure. The binding corners are sf_hot_1v8 and ss_hot for undershoot, ss_cold for dropout and start-up, ff_hot for IQ and load regulation, sf_hot for the phase margin and sf_hot_1v8 for the gain margin (6.2 dB). `psr` and `line_regulation` are stretch rows and miss. Every row stays in `signoff/pending` until the regulator is laid out.
 
 The mismatch samples of `vout_mc` are summarised after each sign-off run by `tclsh bin/cumsize mcstats`, which prints the mean, σ and the margin in σ to the nearer 3% limit of each corner and load beside the sizer's σ. On the same run σ(VOUT) read 6.2 mV at ss_cold and 6.9 mV at ss_hot against predictions of 6.0 mV and 7.4 mV, with at least 5.0σ of margin.
 
@@ -152,7 +152,7 @@ The crossings of the specification's ranges are recorded in `runs/ldo/crossings.
 | `ldo_cgpair` | two devices of W = 16 um, L = 0.5 um, 4 fingers each, ABBA over BAAB | 223.1 | no violation | 2 devices and 6 ports match | 58.6 |
 | `ldo` | the whole regulator, schematic only | not laid out | not run | not run | not run |
 
-The cell figures come from `signoff run signoff/ldo.toml` on the commit that added this table. DRC covers the kit's KLayout deck and Magic's full rules, without density and antenna rules. The verdict is `SIGNOFF OPEN`, because the whole LDO is not laid out yet and two of its rows miss on the schematic. A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 13 s on the commit that added `ldo_cgpair`, 100 s on the commit that added the sizer, and 276 s on the commit that added the mismatch statistics (the specification check took 146 s of it, while other runs shared the machine).
+The cell figures come from `signoff run signoff/ldo.toml` on the commit that added this table. DRC covers the kit's KLayout deck and Magic's full rules, without density and antenna rules. The verdict is `SIGNOFF OPEN`, because the whole LDO is not laid out yet and two of its rows miss on the schematic. A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 13 s on the commit that added `ldo_cgpair`, 100 s on the commit that added the sizer, 276 s on the commit that added the mismatch statistics (the specification check took 146 s of it, while other runs shared the machine), and 214 s on the commit that kept sf_hot_1v8 as a corner (77 s of specification check and 21 s of faults).
 
 The drop in the pass array's straps at 10 mA is recorded in `runs/ldo_pass/straps.md`.
 

@@ -27,4 +27,4 @@ A3 shortened M3, M4 and M12 to L = 0.5 um. The crossings run (`runs/ldo/crossing
 
 ## Verdict
 
-The committed design reads 225 mV to 387 mV on the schematic, worst at ss_hot with 10 pF, and meets every other binding row at every corner (`README.md`, Rows on the schematic). The best figure of any attempt that kept every other row at the seven corners was A3's 365 mV, which the crossings ruled out, and attempt 3 reached 291 mV in a form whose benches did not converge reliably. Analysis and the three attempts show the row out of reach with this topology within the 10 uA IQ limit: the response that the row needs in the first 10 ns is an order faster than the loop, and the one large-signal path is bounded by the gain margin. The row stays in `signoff/pending` with its best figure. Closing it needs a change of architecture, such as an output stage with a fast local loop or a damping path to VOUT that the simulator handles, and that change needs its own review.
+The committed design reads 225 mV to 387 mV on the schematic at the seven corners of the limits, worst at ss_hot with 10 pF, and 406 mV at the crossing sf_hot_1v8 that sign-off now also runs, and meets every other binding row at every corner (`README.md`, Rows on the schematic). The best figure of any attempt that kept every other row at the seven corners was A3's 365 mV, which the crossings ruled out, and attempt 3 reached 291 mV in a form whose benches did not converge reliably. Analysis and the three attempts show the row out of reach with this topology within the 10 uA IQ limit: the response that the row needs in the first 10 ns is an order faster than the loop, and the one large-signal path is bounded by the gain margin. The row stays in `signoff/pending` with its best figure. Closing it needs a change of architecture, such as an output stage with a fast local loop or a damping path to VOUT that the simulator handles, and that change needs its own review.
