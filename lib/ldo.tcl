@@ -407,7 +407,6 @@ proc ::cumsize::ldo::size_pass {design directory} {
     set rows [expr {int([choice $spec pass_rows])}]
     set margin [choice $spec pass_margin]
     set target [expr {(1 - $margin) * [dict get $design dropout_limit]}]
-    set length [dict get $design devices MP L]
 
     set records {}
     foreach corner [dict get $design corners] {
@@ -946,10 +945,11 @@ proc ::cumsize::ldo::write_schematic {design input output} {
 # Machine-readable predictions for the prediction check
 #
 # One row a corner, load and load capacitance; poles and zeros in rad/s as
-# re:im pairs, the lowest complex pair's w0 and Q, and the corner's regulation
-# and peak gate currents on every row of that corner.
+# re:im pairs, the lowest complex pair's w0 and Q, and the corner's regulation,
+# peak gate currents, sigma(VOUT), quiescent current at the lightest load and
+# unit current of the reference on every row of that corner.
 proc ::cumsize::ldo::prediction_table {design} {
-    set text "# predictions of cumsize size ldo\ncorner\tiload\tcload\tunity_hz\tgbw_published_hz\tpm_deg\tgain_margin_db\tgain_db\tq_eq1\tq_eq4\tpair_w0\tpair_q\tload_reg_uv_ma\tpull_down_ua\tpull_up_ua\tsigma_mv\tpoles\tzeros\n"
+    set text "# predictions of cumsize size ldo\ncorner\tiload\tcload\tunity_hz\tgbw_published_hz\tpm_deg\tgain_margin_db\tgain_db\tq_eq1\tq_eq4\tpair_w0\tpair_q\tload_reg_uv_ma\tpull_down_ua\tpull_up_ua\tsigma_mv\tiq_ua\tunit_na\tpoles\tzeros\n"
     foreach corner [dict get $design corners] {
         set name [dict get $corner name]
         set p [dict get $design predictions $name]
@@ -967,12 +967,13 @@ proc ::cumsize::ldo::prediction_table {design} {
                 }
                 set poles [join [lmap z [dict get $r poles] {format %.6g:%.6g {*}$z}] " "]
                 set zeros [join [lmap z [dict get $r zeros] {format %.6g:%.6g {*}$z}] " "]
-                append text [format "%s\t%g\t%g\t%.6g\t%.6g\t%.4f\t%.4f\t%.4f\t%.6g\t%.6g\t%s\t%s\t%.6g\t%.6g\t%.6g\t%.4g\t%s\t%s\n" \
+                append text [format "%s\t%g\t%g\t%.6g\t%.6g\t%.4f\t%.4f\t%.4f\t%.6g\t%.6g\t%s\t%s\t%.6g\t%.6g\t%.6g\t%.4g\t%.6g\t%.6g\t%s\t%s\n" \
                     $name $iload $cload [dict get $r unity_hz] [dict get $p published gbw] [dict get $r phase_margin] \
                     [dict get $r gain_margin] [dict get $r dc_gain_db] [dict get $r q1] [dict get $r q4] \
                     [expr {$w0 eq "" ? "none" : [format %.6g $w0]}] [expr {$q eq "" ? "none" : [format %.6g $q]}] \
                     [dict get $p regulation uv_ma] [expr {[dict get $p step pull_down] * 1e6}] \
-                    [expr {[dict get $p step pull_up] * 1e6}] [expr {[dict get $p sigma total] * 1e3}] $poles $zeros]
+                    [expr {[dict get $p step pull_up] * 1e6}] [expr {[dict get $p sigma total] * 1e3}] \
+                    [expr {[dict get $p iq] * 1e6}] [expr {[dict get $design unit $name] * 1e9}] $poles $zeros]
             }
         }
     }
@@ -1132,7 +1133,10 @@ proc ::cumsize::ldo::report {design} {
     append text [format "\nAt ss_cold the plan's load-step budget (DR1) asks for 40 uA of pull-down and 5 uA of pull-up within 100 mV. The prediction is %.1f uA (%s) and %.1f uA (%s).\n" \
         [expr {[dict get $s pull_down] * 1e6}] [expr {[dict get $s pull_down] >= 40e-6 ? "met" : "missed"}] \
         [expr {[dict get $s pull_up] * 1e6}] [expr {[dict get $s pull_up] >= 5e-6 ? "met" : "missed"}]]
-    append text "\n## Output accuracy\n\nsigma(VOUT) from the kit's threshold mismatch (pfet 5.856 mV um, nfet 3.356 mV um), pair by pair, referred to the output.\n\n| Corner | sigma (mV) | Parts (mV) |\n|---|---|---|\n"
+    variable mismatch
+    append text [format "\n## Output accuracy\n\nsigma(VOUT) from the kit's threshold mismatch (pfet %.4g mV um, nfet %.4g mV um), pair by pair, referred to the output.\n\n" \
+        [expr {[dict get $mismatch pfet] * 1e3}] [expr {[dict get $mismatch nfet] * 1e3}]]
+    append text "| Corner | sigma (mV) | Parts (mV) |\n|---|---|---|\n"
     foreach name $corners {
         set s [dict get $design predictions $name sigma]
         set parts [join [lmap {label value} [dict get $s parts] {format "%s %.2f" $label [expr {$value * 1e3}]}] ", "]
@@ -1225,7 +1229,7 @@ proc ::cumsize::ldo::misses {design} {
         append text "No prediction misses a row of the limits or a budget of the plan.\n\n"
         return $text
     }
-    append text "These predictions miss a row of `signoff/ldo.limits.toml` or a budget of the plan. The rows stay open in `signoff/pending` until the benches measure them. The DR1 budget holds at ss_cold.\n\n"
+    append text "These predictions miss a row of `signoff/ldo.limits.toml` or a budget of the plan. The rows stay open in `signoff/pending` until the benches measure them.\n\n"
     append text "| Corner | Item | Prediction | Limit |\n|---|---|---|---|\n[join $lines \n]\n\n"
     return $text
 }

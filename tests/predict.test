@@ -213,6 +213,14 @@ proc run_comparisons {} {
         record gate_pull_down $corner "10 pF" [dict get $predicted pull_down_ua] [dict get $figures gate_pull_down_ua]
         record gate_pull_up $corner "10 pF" [dict get $predicted pull_up_ua] [dict get $figures gate_pull_up_ua]
     }
+
+    # quiescent and reference unit current at 50 uA, with ff_hot, where IQ is highest
+    foreach corner {tt ss_cold ff_hot} {
+        set predicted [dict get $predictions $corner 5e-05 1e-11]
+        set figures [run_bench iq $corner {}]
+        record iq $corner "50 uA" [dict get $predicted iq_ua] [dict get $figures iq_ua]
+        record unit_current $corner "50 uA" [dict get $predicted unit_na] [dict get $figures iref_na]
+    }
 }
 
 # Write the table of every comparison
@@ -220,7 +228,8 @@ proc write_report {} {
     set text "# Sizer predictions against simulation\n\n"
     append text "Written by `tests/predict.test` (make test) from `build/ldo/sizing_predictions.tsv` and the benches run in ngspice on the sized schematic. "
     append text "GBW is the loop bench's first unity crossing. Pairs and zeros come from a rational fit of the Tian loop gain from 1 Hz to 3 MHz, with as many poles and zeros as the sizer's model has below 3 MHz; each predicted zero a decade inside that band is held against the nearest fitted zero, and a complex zero by its magnitude, negative in the right half-plane. "
-    append text "A comparison holds within a factor of 1.41. The gate currents are predicted at 100 mV of excursion and measured as the bench's peaks over the whole step, so they are listed misses until the sizer predicts the peak itself.\n\n"
+    append text "A comparison holds within a factor of 1.41. The gate currents are predicted at 100 mV of excursion and measured as the bench's peaks over the whole step, so they are listed misses until the sizer predicts the peak itself. "
+    append text "IQ and the reference's unit current come from the iq bench at 50 uA. The sizer applies the kit's temperature coefficients of res_xhigh_po, which ngspice leaves out of that model's body (runs/ldo/resistor_temperature.md), so the ratio of its unit current to the bench's grows when hot and shrinks when cold.\n\n"
     append text "| Figure | Corner | Condition | Predicted | Simulated | Ratio | Verdict |\n|---|---|---|---|---|---|---|\n"
     foreach item $::comparisons {
         lassign $item figure corner condition predicted measured ratio holds
@@ -272,6 +281,10 @@ test predict-zeros {the predicted zeros lie within 1.41 of the fitted ones, in t
 
 test predict-regulation {load regulation lies within 1.41 of the dc bench at tt and ss_cold} -body {
     unexpected load_regulation
+} -result {}
+
+test predict-bias {quiescent and unit current lie within 1.41 of the iq bench at tt, ss_cold and ff_hot} -body {
+    concat [unexpected iq] [unexpected unit_current]
 } -result {}
 
 test predict-gate-currents {the peak gate currents match the load-step bench, or stay listed as misses} -body {

@@ -61,7 +61,7 @@ The regulator and the four places where it departs from the plan are described i
 
     bin/cumsize size ldo -spec spec/ldo_1v2.tcl [-out FILE] [-report FILE] [-tables DIR]
 
-Every gm, gds, Cgg and ID/W comes from the gm/ID tables at the corner in question. The sizer solves the bias reference on the tables and the kit's resistor model at every corner, sizes each device at tt, sizes the pass device for 25% dropout margin at every corner, and predicts the operating point of each device at every corner and load. Mirrors repeat the finger of their reference, so their ratio is a whole number of fingers. It writes W, L and nf of every device, the side of each MIM capacitor and the resistor lengths into the schematic through xschem in batch, and writes `build/ldo/sizing.md` with `build/ldo/sizing.tsv` (operating points). The report is copied to `doc/ldo_sizing.md`.
+Every gm, gds, Cgg and ID/W comes from the gm/ID tables at the corner in question. The sizer solves the bias reference on the tables and the kit's resistor model at every corner, sizes each device at tt, sizes the pass device for the spec's dropout margin (`pass_margin`, 12% in `spec/ldo_1v2.tcl`) at every corner, and predicts the operating point of each device at every corner and load. Mirrors repeat the finger of their reference, so their ratio is a whole number of fingers. It writes W, L and nf of every device, the side of each MIM capacitor and the resistor lengths into the schematic through xschem in batch, and writes `build/ldo/sizing.md` with `build/ldo/sizing.tsv` (operating points). The report is copied to `doc/ldo_sizing.md`.
 
 The report holds, at every corner, the quiescent current, dropout at W and W/2, equation (1) of the published design with both expressions for Q and the published zeros, and the margins, poles and zeros of an eleven-node small-signal model of the open loop broken at SNS. It also holds the gm3 window and the gm3 bound that 45 deg sets at 50 uA, load regulation from the DC gain between SNS and VG, the peak gate currents and load-step excursions, σ(VOUT) pair by pair, and a headroom line for every device at ss_cold and ff_hot. The sizer refuses a gm3 outside gm1/(gmp·R2) < gm3 < gm2/2 at any corner, naming both bounds and the value, and a missing or garbled spec, a missing table or an unknown block.
 
@@ -114,9 +114,9 @@ The times come from `taskset -c 0 signoff sim signoff/ldo.toml BENCH --corner ss
 
 ## Prediction check
 
-`tests/predict.test` holds the sizer's predictions against the benches on the sized schematic and writes `runs/ldo/predictions.md`. GBW comes from the loop bench's first unity crossing. The lowest pole pair and the zeros come from a rational fit (`lib/fit.tcl`) of the Tian loop gain from 1 Hz to 3 MHz, with as many poles and zeros as the sizer's model has in that band, never from a pole-zero analysis of the closed loop. Load regulation comes from the dc bench and the peak gate currents from the load-step bench, at tt and ss_cold. Each must lie within a factor of 1.41. `tests/fit.test` proves the fit on linear decks of known poles and zeros, where a prediction off by a factor of 2 is flagged.
+`tests/predict.test` holds the sizer's predictions against the benches on the sized schematic and writes `runs/ldo/predictions.md`. GBW comes from the loop bench's first unity crossing. The lowest pole pair and the zeros come from a rational fit (`lib/fit.tcl`) of the Tian loop gain from 1 Hz to 3 MHz, with as many poles and zeros as the sizer's model has in that band, never from a pole-zero analysis of the closed loop. Load regulation comes from the dc bench and the peak gate currents from the load-step bench, at tt and ss_cold, and IQ and the unit current of the reference from the iq bench at tt, ss_cold and ff_hot. Each must lie within a factor of 1.41. `tests/fit.test` proves the fit on linear decks of known poles and zeros, where a prediction off by a factor of 2 is flagged.
 
-On the commit that recorded the undershoot attempts, GBW, the lowest pair, its Q and the zeros held at every load and CL at tt (ratios 1.01 to 1.23), and load regulation held at tt and ss_cold (0.97 and 1.00). The peak gate currents miss, because the sizer predicts them at 100 mV of excursion while the bench reads the peaks over the whole step. They are listed misses in the test and in `signoff/pending`.
+On the commit that recorded the undershoot attempts, GBW, the lowest pair, its Q and the zeros held at every load and CL at tt (ratios 1.01 to 1.23), and load regulation held at tt and ss_cold (0.97 and 1.00). The peak gate currents miss, because the sizer predicts them at 100 mV of excursion while the bench reads the peaks over the whole step. They are listed misses in the test and in `signoff/pending`. On the commit that added the IQ comparison, IQ and the unit current held at tt, ss_cold and ff_hot (ratios 1.06 to 1.40, highest for the unit current at ff_hot; `runs/ldo/resistor_temperature.md` gives the reason).
 
 ## Rows on the schematic
 
@@ -144,6 +144,8 @@ The mismatch samples of `vout_mc` are summarised after each sign-off run by `tcl
 
 The crossings of the specification's ranges are recorded in `runs/ldo/crossings.md`. Every binding row of the loop and dc benches holds at each of them. The tightest, sf at 125 C and 1.8 V, read 6.2 dB of gain margin and is kept as an eighth corner of `signoff/ldo.toml`.
 
+ngspice leaves the kit's temperature coefficients out of res_xhigh_po, so RREF and RD read their 25 C value at every corner, while the sizer applies the coefficients. `runs/ldo/resistor_temperature.md` records the difference and the rows at ss_cold, ss_hot and ff_hot with the resistors resized to carry the coefficients, run outside CI: every row met above stays met, and the largest moves are IQ at ff_hot (4.61 uA to 5.74 uA) and its least phase margin (90.8 deg to 71.9 deg).
+
 ## Sign-off results
 
 | Cell | Sizes | Area (um2) | DRC | LVS | Wiring capacitance (fF) |
@@ -152,9 +154,9 @@ The crossings of the specification's ranges are recorded in `runs/ldo/crossings.
 | `ldo_cgpair` | two devices of W = 16 um, L = 0.5 um, 4 fingers each, ABBA over BAAB | 223.1 | no violation | 2 devices and 6 ports match | 58.6 |
 | `ldo` | the whole regulator, schematic only | not laid out | not run | not run | not run |
 
-The cell figures come from `signoff run signoff/ldo.toml` on the commit that added this table. DRC covers the kit's KLayout deck and Magic's full rules, without density and antenna rules. The verdict is `SIGNOFF OPEN`, because the whole LDO is not laid out yet and two of its rows miss on the schematic. A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 13 s on the commit that added `ldo_cgpair`, 100 s on the commit that added the sizer, 276 s on the commit that added the mismatch statistics (the specification check took 146 s of it, while other runs shared the machine), and 214 s on the commit that kept sf_hot_1v8 as a corner (77 s of specification check and 21 s of faults).
+The cell figures come from `signoff run signoff/ldo.toml` on the commit that added this table. DRC covers the kit's KLayout deck and Magic's full rules, without density and antenna rules. The verdict is `SIGNOFF OPEN`, because the whole LDO is not laid out yet and its binding `undershoot` row misses on the schematic. A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 13 s on the commit that added `ldo_cgpair`, 100 s on the commit that added the sizer, 276 s on the commit that added the mismatch statistics (the specification check took 146 s of it, while other runs shared the machine), and 214 s on the commit that kept sf_hot_1v8 as a corner (77 s of specification check and 21 s of faults).
 
-The drop in the pass array's straps at 10 mA is recorded in `runs/ldo_pass/straps.md`.
+The `ldo_pass` cell is drawn from its own schematic, `blocks/ldo/xschem/ldo_pass.sch`, at W = 1000 um in 200 fingers; the sizer's MP in `blocks/ldo/xschem/ldo.sch` is W = 500 um in 100 fingers, and the cell is not redrawn at that size yet. The drop in the pass array's straps at 10 mA is recorded in `runs/ldo_pass/straps.md`.
 
 ## Files
 

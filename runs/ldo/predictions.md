@@ -1,6 +1,6 @@
 # Sizer predictions against simulation
 
-Written by `tests/predict.test` (make test) from `build/ldo/sizing_predictions.tsv` and the benches run in ngspice on the sized schematic. GBW is the loop bench's first unity crossing. Pairs and zeros come from a rational fit of the Tian loop gain from 1 Hz to 3 MHz, with as many poles and zeros as the sizer's model has below 3 MHz; each predicted zero a decade inside that band is held against the nearest fitted zero, and a complex zero by its magnitude, negative in the right half-plane. A comparison holds within a factor of 1.41. The gate currents are predicted at 100 mV of excursion and measured as the bench's peaks over the whole step, so they are listed misses until the sizer predicts the peak itself.
+Written by `tests/predict.test` (make test) from `build/ldo/sizing_predictions.tsv` and the benches run in ngspice on the sized schematic. GBW is the loop bench's first unity crossing. Pairs and zeros come from a rational fit of the Tian loop gain from 1 Hz to 3 MHz, with as many poles and zeros as the sizer's model has below 3 MHz; each predicted zero a decade inside that band is held against the nearest fitted zero, and a complex zero by its magnitude, negative in the right half-plane. A comparison holds within a factor of 1.41. The gate currents are predicted at 100 mV of excursion and measured as the bench's peaks over the whole step, so they are listed misses until the sizer predicts the peak itself. IQ and the reference's unit current come from the iq bench at 50 uA. The sizer applies the kit's temperature coefficients of res_xhigh_po, which ngspice leaves out of that model's body (runs/ldo/resistor_temperature.md), so the ratio of its unit current to the bench's grows when hot and shrinks when cold.
 
 | Figure | Corner | Condition | Predicted | Simulated | Ratio | Verdict |
 |---|---|---|---|---|---|---|
@@ -34,3 +34,9 @@ Written by `tests/predict.test` (make test) from `build/ldo/sizing_predictions.t
 | load_regulation | ss_cold | 50 uA to 10 mA | 17.46 | 15.08 | 1.158 | holds |
 | gate_pull_down | ss_cold | 10 pF | 2.08 | 35.35 | 0.059 | misses |
 | gate_pull_up | ss_cold | 10 pF | 4.537 | 11.41 | 0.398 | misses |
+| iq | tt | 50 uA | 3.058 | 2.544 | 1.202 | holds |
+| unit_current | tt | 50 uA | 165 | 137.3 | 1.202 | holds |
+| iq | ss_cold | 50 uA | 1.614 | 1.518 | 1.064 | holds |
+| unit_current | ss_cold | 50 uA | 94.79 | 87.05 | 1.089 | holds |
+| iq | ff_hot | 50 uA | 6.295 | 4.609 | 1.366 | holds |
+| unit_current | ff_hot | 50 uA | 324.4 | 231.9 | 1.399 | holds |
