@@ -6,7 +6,7 @@ The regulator in `blocks/ldo/xschem/ldo.sch` follows the plan's push-pull FVF st
 
 | Group | Devices | Connection |
 |---|---|---|
-| Current reference | MRN1, MRN2, RREF, MRP1, MRP2 | beta multiplier on res_xhigh_po; MRN2 is eight fingers of MRN1 with RREF in its source; unit current about 165 nA at tt |
+| Current reference | MRN1, MRN2, RREF, MRP1, MRP2 | beta multiplier on res_xhigh_po; MRN2 is eight fingers of MRN1 with RREF in its source; unit current 165 nA at tt by the sizer and 137 nA in the iq bench (`runs/ldo/predictions.md`) |
 | Start-up | MS1 to MS4 | MS2 and MS4 (pfet, L = 20 um, gates on VBN) pull ST high while the reference is off, MS1 then pulls VBP down; MS3 holds ST low once VBN rises |
 | VREF buffer | MBR, M01, M02, M03, M04, MR, CB, CR | two-stage amplifier in unity gain: nMOS pair M01 (VREF) and M02 (VR), pMOS mirror M03 and M04, output pMOS MR from VIN to VR, CB from VRG to VR as its Miller capacitor, CR from VR to GND |
 | GmH | MBH, MHa, MHb | MHa is a diode from VR to VGH with sink MBH; MHb has its source on SNS and its gate on VGH and sources iH into VO1 |
@@ -24,7 +24,7 @@ VOUT regulates to VR, which the buffer holds at VREF. The loop is broken for the
 1. **Gate damping.** With a plain Miller CM into a high-impedance VO1, the VG and VOUT pair had almost no damping at light load (third review, R4). A series RC from VG to VIN (CD about 2 pF, RD about 66 kohm) damps it. It is a second capacitor in the block, though not a Miller capacitor. The requirements ask for a single Miller capacitor, and CM remains the only one.
 2. **Slew path.** The plan's branch M8 to M12 is reduced to M12, a mirror of the GmL current into VG. It supplies gm3 and the class-AB pull-down. A separate pull-up branch is not drawn, because the pull-up through M5 to M7 grows with VO1, which CM couples to VOUT. A class-B pull-down booster was tried in the study and set up a limit cycle after the 10 mA to 50 uA step, so it was left out.
 3. **VREF buffer.** M01 to M04 form a two-stage amplifier with an output device MR and two capacitors, CB across MR and CR on VR, because the common-gate cells make VR a high-impedance node at low frequency while the main loop holds VOUT to it.
-4. **Start-up.** The reference carries a start-up (MS1 to MS4) that the plan did not list. Its running current is about 90 nA at ff_hot.
+4. **Start-up.** The reference carries a start-up (MS1 to MS4) that the plan did not list. Its running current, the drain current of MS4 in the iq bench's operating point at ff_hot and 50 uA, read 93 nA on the commit that added `runs/ldo/resistor_temperature.md` (a copy of that bench's deck with the current printed, run outside CI).
 5. **Feed-forward into GmL.** CF from SNS to VGL lets the GmL current, and with it M12's pull-down, surge as soon as VOUT falls, where the diode MLa alone would let VGL follow only at the rate that MBL discharges it.
 
 The compensation path through a common-gate source (current buffer into node X), which the plan's third review found feasible on the Bode plot, oscillated in closed loop at about 1.3 MHz, because the inner CM loop holds three integrating nodes against one differentiator (third review, R8). It was not kept. The runs behind these changes are summarised in `runs/ldo/topology_study.md`.
