@@ -97,8 +97,6 @@ A measurement that cannot be made prints no figure and says why, so the run fail
 
 `tests/measure.test` proves the loop bench's lines on linear loops. The least margin reads -22.43 deg on the second review's case R1 (not the 84.6 deg of its first crossing), and 45.0 deg on a two-pole loop whose calculated margin is 45.0 deg. The ring ratio reads 1.51 on R1 closed and 49.8 on the third review's case R8, whose margins pass at 92.5 deg and 116 dB, and 1e-7 on a loop with 45 deg of margin.
 
-The line-step row is not measured by `signoff run`, because its VIN step from 1.4 V to 1.8 V does not use the corner's `{vdd}` and the locked row carries no reason for that. `signoff sim signoff/ldo.toml linestep --corner ss_cold --schematic` prints it (292 mV at ss_cold on the commit that added the benches).
-
 | Bench, at ss_cold on one core | Runs | Time a run (s) |
 |---|---|---|
 | loop | 6 | 2.0 |
