@@ -249,7 +249,7 @@ proc ::cumsize::ldo::size {spec options} {
             if {[dict get $reference L] != $length || [dict get $reference type] ne $type} {
                 error "device $name mirrors [dict get $entry mirror] with another type or L"
             }
-            set ratio [expr {[dict exists $entry ratio] ? [dict get $entry ratio] : ($name eq "M12" ? $k12 : "")}]
+            set ratio [expr {[dict exists $entry ratio] ? [dict get $entry ratio] : [derived_ratio $spec $name $k12]}]
             if {$ratio eq ""} {
                 error "device $name mirrors [dict get $entry mirror] without -ratio"
             }
@@ -284,7 +284,8 @@ proc ::cumsize::ldo::size {spec options} {
         dict set record W [format %.2f [expr {$fingers * $finger}]]
         dict set devices $name $record
     }
-    foreach name {MRN1 MRN2 MRP1 MRP2 MBR M01 M02 M03 M04 MR MBH MBL MHa MHb MLa MLb M3 M4 M5 M6 M7 MBG M12 MP MS1 MS2 MS3 MS4} {
+    foreach name {MRN1 MRN2 MRP1 MRP2 MBR M01 M02 M03 M04 MR MBH MBL MHa MHb MLa MLb M3 M4 M5 M6 M7 MBG M12 MP MS1 MS2 MS3 MS4
+            MCB1 MCB2 MSN MPS MCN} {
         if {![dict exists $devices $name]} {
             error "the spec has no device $name"
         }
@@ -309,7 +310,8 @@ proc ::cumsize::ldo::size {spec options} {
     # pass device from dropout at the slowest corner
     dict set design devices $devices
     dict set design capacitors [dict create \
-        CM [choice $spec cm] CD [choice $spec cd] CF [choice $spec cf] CB [choice $spec buffer_cc] CR [choice $spec buffer_cr]]
+        CM [choice $spec cm] CD [choice $spec cd] CF [choice $spec cf] CB [choice $spec buffer_cc] CR [choice $spec buffer_cr] \
+        CCN [choice $spec ccn] CD2 [choice $spec cd2] CBC [choice $spec cbc]]
     dict set design rd_length [choice $spec rd_length]
     set design [size_pass $design $directory]
 
@@ -329,8 +331,9 @@ proc ::cumsize::ldo::round_width {width} {
 
 # Ratio of M12 to M3 that gives gm3 = fraction * gm2 at tt
 #
-# gm2 = gm/ID(M5) * I(M7) and I(M7) = I(MBG) + I(M12), while gm3 = k * gm(MLb),
-# so k = r(MBG) * f * g5 / (gLb - f * g5) in units of the unit current.
+# gm2 = gm/ID(M5) * I(M7) and I(M7) = I(MBG) + I(M12) + I(MCN) - I(MPS), while
+# gm3 = k * gm(MLb), so k = (r(MBG) + n) * f * g5 / (gLb - f * g5) in units of
+# the unit current, with n the branch's idle current less its share from VIN.
 proc ::cumsize::ldo::pulldown_ratio {spec fraction} {
     set devices [dict get $spec devices]
     foreach name {M5 MHa MBG} {
@@ -340,7 +343,7 @@ proc ::cumsize::ldo::pulldown_ratio {spec fraction} {
     }
     set g5 [dict get $devices M5 gmid]
     set glb [dict get $devices MHa gmid]
-    set sinks [dict get $devices MBG ratio]
+    set sinks [expr {[dict get $devices MBG ratio] + [branch_net $spec]}]
     if {$fraction <= 0 || $fraction * $g5 >= $glb} {
         error [format "gm3_fraction %.4g cannot be reached: it must lie above 0 and below gm/ID(MLb)/gm/ID(M5) = %.4g" \
             $fraction [expr {$glb / $g5}]]
@@ -348,13 +351,29 @@ proc ::cumsize::ldo::pulldown_ratio {spec fraction} {
     return [expr {$sinks * $fraction * $g5 / ($glb - $fraction * $g5)}]
 }
 
+# Net current that the branch draws from VG, in unit currents
+proc ::cumsize::ldo::branch_net {spec} {
+    return [expr {[choice $spec branch_idle] * (1.0 - [choice $spec branch_return])}]
+}
+
+# Mirror ratios that follow from other choices
+proc ::cumsize::ldo::derived_ratio {spec name k12} {
+    switch -- $name {
+        M12 {return $k12}
+        MSN {return [choice $spec branch_idle]}
+        MPS {return [expr {[choice $spec branch_idle] * [choice $spec branch_return]}]}
+    }
+    return ""
+}
+
 # Currents that follow from the node equations rather than a mirror
 proc ::cumsize::ldo::kcl_current {spec k12 name unit} {
     set devices [dict get $spec devices]
     set ratio7 [dict get $devices M7 ratio]
-    set sinks [expr {[dict get $devices MBG ratio] + $k12}]
+    set sinks [expr {[dict get $devices MBG ratio] + $k12 + [branch_net $spec]}]
     switch -- $name {
         M5 - M6 {return [expr {$sinks / $ratio7 * $unit}]}
+        MCN {return [expr {[choice $spec branch_idle] * $unit}]}
     }
     error "device $name has no -current"
 }
@@ -460,15 +479,38 @@ proc ::cumsize::ldo::gate_floor {design directory corner} {
     set drive [expr {$seven * [current $nfet [dict get $devices M5 L] [dict get $devices M5 W] [expr {$vgs5 - 0.1}] 0.6]}]
     set bias [dict get [point $nfet [dict get $devices MRN1 L] [dict get $devices MRN1 W] $unit 0.6] vgs]
     set mirror [dict get [point $nfet [dict get $devices M3 L] [dict get $devices M3 W] $unit 0.6] vgs]
+
+    # the branch sinks through MCN and MSN in series while MPS returns its share
+    set spec [dict get $design spec]
+    set returned [expr {[choice $spec branch_idle] * [choice $spec branch_return] * $unit}]
+    set vbc [dict get [point $nfet [dict get $devices MCB2 L] [dict get $devices MCB2 W] $unit 0.6] vgs]
+
     set low 0.0
     set high 1.0
     for {set i 0} {$i < 40} {incr i} {
         set middle [expr {($low + $high) / 2}]
         set sink [expr {[current $nfet [dict get $devices MBG L] [dict get $devices MBG W] $bias $middle] \
-            + [current $nfet [dict get $devices M12 L] [expr {[dict get $devices M3 W] * $k12}] $mirror $middle]}]
+            + [current $nfet [dict get $devices M12 L] [expr {[dict get $devices M3 W] * $k12}] $mirror $middle] \
+            + [stack_current $nfet $devices $vbc $bias $middle] - $returned}]
         if {$sink > $drive} {set high $middle} else {set low $middle}
     }
     return $high
+}
+
+# Current of MCN over MSN with the drain of MCN at a voltage
+#
+# SN settles where both carry the same current, so the pair keeps sinking as
+# the drain falls toward ground and MSN leaves saturation.
+proc ::cumsize::ldo::stack_current {nfet devices vbc vbn drain} {
+    set low 0.0
+    set high $drain
+    for {set i 0} {$i < 30} {incr i} {
+        set source [expr {($low + $high) / 2}]
+        set top [current $nfet [dict get $devices MCN L] [dict get $devices MCN W] [expr {max(0.0, $vbc - $source)}] [expr {$drain - $source}]]
+        set bottom [current $nfet [dict get $devices MSN L] [dict get $devices MSN W] $vbn $source]
+        if {$top > $bottom} {set low $source} else {set high $source}
+    }
+    return [current $nfet [dict get $devices MSN L] [dict get $devices MSN W] $vbn $low]
 }
 
 # Dropout of a pass width at a corner: VIN - VOUT where VOUT is 1% low on 120 ohm
@@ -499,7 +541,7 @@ proc ::cumsize::ldo::device_currents {design unit iload {tables ""} {points ""} 
     foreach name [dict get $spec order] {
         set entry [dict get $spec devices $name]
         # start-up devices carry no current once the reference runs
-        if {$name in {MS1 MS2 MS3 MS4 MP M5 M6 M7}} continue
+        if {$name in {MS1 MS2 MS3 MS4 MP M5 M6 M7 MCB2 MCN}} continue
         if {[dict exists $entry current]} {
             dict set result $name [expr {[dict get $entry current] * $unit}]
         } elseif {[dict exists $entry mirror]} {
@@ -508,7 +550,9 @@ proc ::cumsize::ldo::device_currents {design unit iload {tables ""} {points ""} 
                 * [output_factor $devices $tables $points $vds $name $reference]}]
         }
     }
-    set seven [expr {[dict get $result MBG] + [dict get $result M12]}]
+    dict set result MCB2 [dict get $result MCB1]
+    dict set result MCN [dict get $result MSN]
+    set seven [expr {[dict get $result MBG] + [dict get $result M12] + [dict get $result MCN] - [dict get $result MPS]}]
     dict set result M7 $seven
     dict set result M6 [expr {$seven / [dict get $devices M7 ratio] / [output_factor $devices $tables $points $vds M7 M6]}]
     dict set result M5 [dict get $result M6]
@@ -578,6 +622,8 @@ proc ::cumsize::ldo::corner_points {design directory corner} {
             dict set nodes NT [expr {$vref - [dict get $points M01 vgs]}]
             dict set nodes N03 [expr {$vin - [dict get $points M03 vgs]}]
             dict set nodes VRG [expr {$vin - [dict get $points MR vgs]}]
+            dict set nodes VBC [dict get $points MCB2 vgs]
+            dict set nodes SN [expr {max(0.0, [dict get $nodes VBC] - [dict get $points MCN vgs])}]
             dict for {device id} $currents {
                 set terminals [dict get $connections $device]
                 set vds [expr {abs([dict get $nodes [dict get $terminals D]] - [dict get $nodes [dict get $terminals S]])}]
@@ -602,7 +648,9 @@ proc ::cumsize::ldo::corner_points {design directory corner} {
 # kept, because above the buffer's bandwidth the common-gate currents move
 # it. VOUT carries the input conductance of the sense pin, gm(MHb) + gm(MLa),
 # which the loop sees there when SNS is tied to it. The pass device's
-# gate-drain capacitance is taken as a fifth of its Cgg.
+# gate-drain capacitance is taken as a fifth of its Cgg. SN carries the slew
+# branch: CCN from SNS and MCN, common-gate on the held VBC, into VG, with the
+# lead capacitor CD2 from SNS to VG beside it. VBC is AC ground behind CBC.
 proc ::cumsize::ldo::model {design corner iload cload {gm3_scale 1.0}} {
     set p [dict get $design points $corner $iload]
     set devices [dict get $design devices]
@@ -635,10 +683,14 @@ proc ::cumsize::ldo::model {design corner iload cload {gm3_scale 1.0}} {
         [list gm VG 0 0 N6 $gm(M7)] [list g VG 0 [expr {$gds(M7) + $gds(MBG) + $gds(M12) * $gm3_scale}]] \
         [list gm 0 VG N3 0 $gm12] \
         [list g VG ND [expr {1.0 / $resistance}]] [list c ND 0 [dict get $capacitors CD]] \
+        [list g VG 0 $gds(MPS)] \
+        [list c SNS SN [dict get $capacitors CCN]] [list c SN 0 $cgg(MCN)] \
+        [list gm SN VG 0 SN $gm(MCN)] [list g VG SN $gds(MCN)] [list g SN 0 $gds(MSN)] \
+        [list c VG SNS [dict get $capacitors CD2]] \
         [list gm VOUT 0 0 VG $gm(MP)] [list g VOUT 0 [expr {$gds(MP) + $gm(MHb) + $gm(MLa)}]] \
         [list c VG 0 [expr {$cgg(MP) - $cgd}]] [list c VG VOUT $cgd] \
         [list c VOUT 0 [expr {$cload + $cgg(MHb) + $cgg(MLa)}]]]
-    return [::cumsize::smallsignal::model {SNS VR VRG VGH VGL N3 VO1 N6 VG ND VOUT} $elements]
+    return [::cumsize::smallsignal::model {SNS VR VRG VGH VGL N3 VO1 N6 VG ND SN VOUT} $elements]
 }
 
 proc ::cumsize::ldo::corner_record {design name} {
@@ -671,7 +723,7 @@ proc ::cumsize::ldo::published {design name} {
     set gm1 [expr {[dict get $p MHb gm] + [dict get $p MLb gm] * [dict get $devices M4 W] / [dict get $devices M3 W]}]
     set r1 [expr {1.0 / ([dict get $p MHb gds] + [dict get $p M4 gds])}]
     set gm2 [expr {[dict get $p M5 gm] * [dict get $devices M7 ratio]}]
-    set r2 [expr {1.0 / ([dict get $p M7 gds] + [dict get $p MBG gds] + [dict get $p M12 gds])}]
+    set r2 [expr {1.0 / ([dict get $p M7 gds] + [dict get $p MBG gds] + [dict get $p M12 gds] + [dict get $p MPS gds])}]
     set gm3 [expr {[dict get $devices M12 ratio] * [dict get $p MLb gm]}]
     set cm [dict get $design capacitors CM]
     return [dict create gm1 $gm1 gm2 $gm2 gm3 $gm3 r1 $r1 r2 $r2 c1 [dict get $p M5 cgg] c2 [dict get $p MP cgg] \
@@ -763,6 +815,13 @@ proc ::cumsize::ldo::predict {design directory} {
             half [dropout $design $directory $corner [expr {$width / 2.0}] $floor]]
 
         # peak gate currents and load-step excursions
+        set thermal [expr {8.617e-5 * ([dict get $corner temp] + 273.15)}]
+        foreach {device weak} {MP 0 MCN 1 MSN 1} {
+            set entry [dict get $devices $device]
+            dict set design laws $name $device [law [table $directory $name [dict get $entry type]] [dict get $entry L] \
+                [expr {$weak ? $thermal : ""}]]
+        }
+        dict set design predictions $name linear_drive [linear_drive $design $directory $corner]
         dict set design predictions $name step [step $design $directory $corner]
 
         # mismatch
@@ -778,6 +837,41 @@ proc ::cumsize::ldo::predict {design directory} {
     foreach name {tt ss_cold} {
         dict set design predictions $name gm3_bound [gm3_bound $design $name]
     }
+    return [width_sweep $design $directory]
+}
+
+# Undershoot against dropout over the pass width, and against added capacitance on VG
+#
+# Both are read at the smallest load capacitance, at tt and at the hot corner
+# with the largest predicted undershoot. Dropout is read at the corner that
+# sized the pass device, with its gate floor.
+proc ::cumsize::ldo::width_sweep {design directory} {
+    set cload [lindex [dict get $design cload] 0]
+    set records {}
+    foreach corner [dict get $design corners] {
+        if {[dict get $corner temp] > 27} {
+            set name [dict get $corner name]
+            lappend records [dict create corner $name undershoot [dict get $design predictions $name step undershoot $cload]]
+        }
+    }
+    set hot [dict get [greatest $records undershoot] corner]
+    set binding [dict get [greatest [dict get $design pass_records] width] corner]
+    set floor [dict get $design predictions $binding dropout floor]
+    set width [dict get $design devices MP W]
+    set widths [lsort -real -unique [list 400.0 500.0 600.0 700.0 1000.0 [expr {double($width)}]]]
+    set rows {}
+    foreach value $widths {
+        set row [dict create width $value dropout [dropout $design $directory [corner_record $design $binding] $value $floor]]
+        foreach name [list tt $hot] {
+            dict set row $name [dict get [excursion $design $directory [corner_record $design $name] undershoot $cload -width $value] worst]
+        }
+        lappend rows $row
+    }
+    set extra 0.1e-12
+    set base [dict get $design predictions $hot step undershoot $cload]
+    set loaded [dict get [excursion $design $directory [corner_record $design $hot] undershoot $cload -extra $extra] worst]
+    dict set design predictions sweep [dict create hot $hot binding $binding cload $cload rows $rows \
+        extra $extra base $base loaded $loaded]
     return $design
 }
 
@@ -816,23 +910,65 @@ proc ::cumsize::ldo::holds {design name iload scale} {
     return 1
 }
 
-# Peak gate currents at 100 mV of output excursion, and the excursions by charge integration
+# Drain-current law of one length, as a grid of ID/W over |VGS| and |VDS|
+#
+# Below the lowest |VDS| column the current falls in proportion to |VDS|, or
+# with a thermal voltage given, as 1 - exp(-|VDS|/Ut), which suits the weakly
+# inverted sinks of the slew branch that idle near 60 mV.
+proc ::cumsize::ldo::law {table length {thermal ""}} {
+    set columns [lsort -real [dict get $table header vds]]
+    set grid {}
+    foreach vds $columns {
+        lappend grid [lmap row [::cumsize::table::sweep $table $length $vds] {expr {log(max([lindex $row 1], 1e-30))}}]
+    }
+    set first [::cumsize::table::sweep $table $length [lindex $columns 0]]
+    set start [lindex $first 0 0]
+    set pitch [expr {([lindex $first end 0] - $start) / ([llength $first] - 1)}]
+    return [dict create vds $columns start $start pitch $pitch count [llength $first] grid $grid thermal $thermal]
+}
+
+# Drain current of a width from a law, like current but without a search
+proc ::cumsize::ldo::law_current {law width vgs vds} {
+    set position [expr {([dict get $law start] > $vgs ? 0.0 : ($vgs - [dict get $law start]) / [dict get $law pitch])}]
+    set index [expr {min(int($position), [dict get $law count] - 2)}]
+    set fraction [expr {min(1.0, $position - $index)}]
+    set columns [dict get $law vds]
+    set grid [dict get $law grid]
+    set column 0
+    while {$column < [llength $columns] - 2 && $vds > [lindex $columns [expr {$column + 1}]]} {
+        incr column
+    }
+    set values {}
+    foreach c [list $column [expr {$column + 1}]] {
+        set a [lindex $grid $c $index]
+        set b [lindex $grid $c [expr {$index + 1}]]
+        lappend values [expr {exp($a + $fraction * ($b - $a))}]
+    }
+    lassign $values low high
+    lassign [lrange $columns $column [expr {$column + 1}]] from to
+    if {$vds <= $from} {
+        set thermal [dict get $law thermal]
+        if {$thermal eq ""} {
+            return [expr {$width * $low * max($vds, 0.0) / $from}]
+        }
+        return [expr {$width * $low * (1 - exp(-max($vds, 0.0) / $thermal)) / (1 - exp(-$from / $thermal))}]
+    }
+    return [expr {$width * ($low + (min($vds, $to) - $from) / ($to - $from) * ($high - $low))}]
+}
+
+# Gate-drive increments of the linear path at 100 mV of output excursion
 #
 # A fast excursion of VOUT moves VO1 by about as much through CM, and VGL
-# follows SNS through CF and the diode MLa. Pull-down is MBG plus M12, which mirrors
-# the surge of MLb, less what M7 still sources. Pull-up is M7, driven by M5,
-# less the two sinks.
-proc ::cumsize::ldo::step {design directory corner} {
+# follows SNS through CF and the diode MLa. A fall raises M12, which mirrors
+# the surge of MLb, and lowers M7; a rise does the opposite.
+proc ::cumsize::ldo::linear_drive {design directory corner} {
     set name [dict get $corner name]
     set nfet [table $directory $name nfet]
     set pfet [table $directory $name pfet]
     set devices [dict get $design devices]
     set light [lindex [dict get $design iload] 0]
     set heavy [lindex [dict get $design iload] end]
-    set vin [dict get $corner vdd]
-    set vref [dict get $design vref]
     set result [dict create]
-
     foreach {direction iload} [list down $light up $heavy] {
         set p [dict get $design points $name $iload]
         set sign [expr {$direction eq "down" ? 1 : -1}]
@@ -842,40 +978,120 @@ proc ::cumsize::ldo::step {design directory corner} {
             [expr {[dict get $p M5 vgs] - 0.1 * $sign}] [dict get $p M5 vds]]
         set seven [expr {$five * [dict get $devices M7 ratio]}]
         set twelve [expr {$lb * [dict get $devices M12 ratio]}]
-        set sinks [expr {[dict get $p MBG id] + $twelve}]
-        if {$direction eq "down"} {
-            dict set result pull_down [expr {$sinks - $seven}]
-            dict set result pull_down_parts [dict create MBG [dict get $p MBG id] M12 $twelve M7 $seven]
-        } else {
-            dict set result pull_up [expr {$seven - $sinks}]
-            dict set result pull_up_parts [dict create M7 $seven MBG [dict get $p MBG id] M12 $twelve]
-        }
+        set change [expr {($twelve - [dict get $p M12 id]) - ($seven - [dict get $p M7 id])}]
+        dict set result $direction [expr {max(0.0, $sign * $change)}]
     }
+    return $result
+}
 
-    # integrate VG and VOUT through a 200 ns ramp, with the drive rising linearly to its peak at 100 mV
-    set c2 [expr {[dict get $design points $name $light MP cgg]}]
-    set width [dict get $devices MP W]
-    set length [dict get $devices MP L]
+# Excursion of VOUT through one load ramp, by charge integration
+#
+# VOUT, VG, SN and the node between CD and RD are stepped through the 200 ns
+# ramp. MCN follows its table law on the held VBC, with CCN coupling the fall
+# of VOUT onto SN and MSN sinking from it; the linear path adds its increment
+# in proportion to the excursion, up to its value at 100 mV. The pass device's
+# own mismatch to the table at the start is taken out. Options: -width of the
+# pass device and -extra capacitance on VG.
+proc ::cumsize::ldo::excursion {design directory corner kind cload args} {
+    set options [dict merge [dict create -width [dict get $design devices MP W] -extra 0.0] $args]
+    set name [dict get $corner name]
+    set devices [dict get $design devices]
+    set capacitors [dict get $design capacitors]
+    set light [lindex [dict get $design iload] 0]
+    set heavy [lindex [dict get $design iload] end]
+    set vin [dict get $corner vdd]
+    set vref [dict get $design vref]
+    set width [dict get $options -width]
+    if {![dict exists $design laws $name]} {
+        error "no device laws at $name"
+    }
+    set laws [dict get $design laws $name]
+    set pass [dict get $laws MP]
+    set top [dict get $laws MCN]
+    set bottom [dict get $laws MSN]
+    set p [dict get $design points $name $light]
+    set vbc [dict get $design nodes $name $light VBC]
+    set vbn [dict get $design nodes $name $light VBN]
+    set drive [dict get $design predictions $name linear_drive]
+    lassign [expr {$kind eq "undershoot" ? [list $light $heavy -1 down] : [list $heavy $light 1 up]}] from to sign direction
+    set linear [dict get $drive $direction]
+
+    # start from the pass device's gate at the first load
+    #
+    # VOUT is stepped backward in time against the pass device's output
+    # conductance, whose time constant in triode is shorter than the step.
+    set low 0.0
+    set high 1.8
+    for {set i 0} {$i < 40} {incr i} {
+        set vsg [expr {($low + $high) / 2}]
+        if {[law_current $pass $width $vsg [expr {$vin - $vref}]] > $from} {set high $vsg} else {set low $vsg}
+    }
+    set vg [expr {$vin - $high}]
+    set offset [expr {[law_current $pass $width $high [expr {$vin - $vref}]] - $from}]
+
+    # SN where MCN and MSN carry the same current
+    set low 0.0
+    set high $vg
+    for {set i 0} {$i < 40} {incr i} {
+        set sn [expr {($low + $high) / 2}]
+        if {[law_current $top [dict get $devices MCN W] [expr {$vbc - $sn}] [expr {$vg - $sn}]] \
+                > [law_current $bottom [dict get $devices MSN W] $vbn $sn]} {set low $sn} else {set high $sn}
+    }
+    set idle [law_current $bottom [dict get $devices MSN W] $vbn $sn]
+
+    # gate and branch capacitances, scaled with the pass width
+    set cgg [expr {[dict get $p MP cgg] * $width / [dict get $devices MP W]}]
+    set cd2 [dict get $capacitors CD2]
+    set ccn [dict get $capacitors CCN]
+    set gate [expr {$cgg + $cd2 + [dict get $options -extra]}]
+    set coupling [expr {0.2 * $cgg + $cd2}]
+    set branch [expr {$ccn + [dict get $p MCN cgg]}]
+    set cd [dict get $capacitors CD]
+    set rd [resistance [dict get $design rd_length] $corner]
+
+    set vout $vref
+    set nd $vin
+    set worst 0.0
+    set peak 0.0
+    set dt 0.5e-9
+    for {set step 0} {$step < 8000} {incr step} {
+        set t [expr {$step * $dt}]
+        set load [expr {$from + ($to - $from) * min(1.0, $t / 200e-9)}]
+        set vsg [expr {min(1.8, max(0.0, $vin - $vg))}]
+        set ipass [expr {[law_current $pass $width $vsg [expr {max(0.0, $vin - $vout)}]] - $offset}]
+        set slope [expr {([law_current $pass $width $vsg [expr {max(0.0, $vin - $vout + 1e-3)}]] - $offset - $ipass) / 1e-3}]
+        set error [expr {$sign * ($vout - $vref)}]
+        set worst [expr {max($worst, $error)}]
+        set mcn [law_current $top [dict get $devices MCN W] [expr {max(0.0, $vbc - $sn)}] [expr {max(0.0, $vg - $sn)}]]
+        set msn [law_current $bottom [dict get $devices MSN W] $vbn [expr {max(0.0, $sn)}]]
+        set push [expr {$linear * max(0.0, min(1.0, $error / 0.1))}]
+        set pull [expr {$mcn - $idle - $sign * $push}]
+        set peak [expr {max($peak, -$sign * $pull)}]
+        set rdcurrent [expr {($nd - $vin) / $rd}]
+        set dvout [expr {($ipass - $load) * $dt / ($cload + $slope * $dt)}]
+        set dvg [expr {($coupling * $dvout - ($pull + $rdcurrent) * $dt) / $gate}]
+        set dsn [expr {($ccn * $dvout + ($mcn - $msn) * $dt) / $branch}]
+        set vout [expr {$vout + $dvout}]
+        set vg [expr {min($vin, max(0.0, $vg + $dvg))}]
+        set sn [expr {max(-0.2, $sn + $dsn)}]
+        set nd [expr {$nd + $dvg - $rdcurrent * $dt / $cd}]
+        if {$t > 200e-9 && $error < 0.5 * $worst} break
+    }
+    return [dict create worst $worst peak $peak idle $idle]
+}
+
+# Load-step predictions at one corner: idle current, peak gate drive and excursions
+proc ::cumsize::ldo::step {design directory corner} {
+    set result [dict create]
     foreach cload [dict get $design cload] {
-        foreach {kind from to peak} [list undershoot $light $heavy [dict get $result pull_down] \
-                overshoot $heavy $light [dict get $result pull_up]] {
-            set vg [dict get $design nodes $name $from VG]
-            set vout $vref
-            set worst 0.0
-            set dt 0.2e-9
-            for {set step 0} {$step < 10000} {incr step} {
-                set t [expr {$step * $dt}]
-                set load [expr {$from + ($to - $from) * min(1.0, $t / 200e-9)}]
-                set pass [current $pfet $length $width [expr {min(1.8, max(0.0, $vin - $vg))}] [expr {max(0.0, $vin - $vout)}]]
-                set error [expr {$kind eq "undershoot" ? $vref - $vout : $vout - $vref}]
-                set worst [expr {max($worst, $error)}]
-                set drive [expr {max(0.0, $peak) * max(0.0, min(1.0, $error / 0.1))}]
-                set vg [expr {$vg + ($kind eq "undershoot" ? -1 : 1) * $drive * $dt / $c2}]
-                set vg [expr {min($vin, max(0.0, $vg))}]
-                set vout [expr {$vout + ($pass - $load) * $dt / $cload}]
-                if {$t > 200e-9 && $error < 0.5 * $worst} break
+        foreach kind {undershoot overshoot} {
+            set run [excursion $design $directory $corner $kind $cload]
+            dict set result $kind $cload [dict get $run worst]
+            set key [expr {$kind eq "undershoot" ? "pull_down" : "pull_up"}]
+            if {![dict exists $result $key] || [dict get $run peak] > [dict get $result $key]} {
+                dict set result $key [dict get $run peak]
             }
-            dict set result $kind $cload $worst
+            dict set result idle [dict get $run idle]
         }
     }
     return $result
@@ -949,7 +1165,7 @@ proc ::cumsize::ldo::write_schematic {design input output} {
 # peak gate currents, sigma(VOUT), quiescent current at the lightest load and
 # unit current of the reference on every row of that corner.
 proc ::cumsize::ldo::prediction_table {design} {
-    set text "# predictions of cumsize size ldo\ncorner\tiload\tcload\tunity_hz\tgbw_published_hz\tpm_deg\tgain_margin_db\tgain_db\tq_eq1\tq_eq4\tpair_w0\tpair_q\tload_reg_uv_ma\tpull_down_ua\tpull_up_ua\tsigma_mv\tiq_ua\tunit_na\tpoles\tzeros\n"
+    set text "# predictions of cumsize size ldo\ncorner\tiload\tcload\tunity_hz\tgbw_published_hz\tpm_deg\tgain_margin_db\tgain_db\tq_eq1\tq_eq4\tpair_w0\tpair_q\tload_reg_uv_ma\tpull_down_ua\tpull_up_ua\tbranch_idle_ua\tundershoot_mv\tovershoot_mv\tsigma_mv\tiq_ua\tunit_na\tcrossings\tpoles\tzeros\n"
     foreach corner [dict get $design corners] {
         set name [dict get $corner name]
         set p [dict get $design predictions $name]
@@ -967,13 +1183,16 @@ proc ::cumsize::ldo::prediction_table {design} {
                 }
                 set poles [join [lmap z [dict get $r poles] {format %.6g:%.6g {*}$z}] " "]
                 set zeros [join [lmap z [dict get $r zeros] {format %.6g:%.6g {*}$z}] " "]
-                append text [format "%s\t%g\t%g\t%.6g\t%.6g\t%.4f\t%.4f\t%.4f\t%.6g\t%.6g\t%s\t%s\t%.6g\t%.6g\t%.6g\t%.4g\t%.6g\t%.6g\t%s\t%s\n" \
+                set crossings [join [lmap c [dict get $r crossings] {format %.6g:%.4f:%s {*}$c}] " "]
+                append text [format "%s\t%g\t%g\t%.6g\t%.6g\t%.4f\t%.4f\t%.4f\t%.6g\t%.6g\t%s\t%s\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.6g\t%.4g\t%.6g\t%.6g\t%s\t%s\t%s\n" \
                     $name $iload $cload [dict get $r unity_hz] [dict get $p published gbw] [dict get $r phase_margin] \
                     [dict get $r gain_margin] [dict get $r dc_gain_db] [dict get $r q1] [dict get $r q4] \
                     [expr {$w0 eq "" ? "none" : [format %.6g $w0]}] [expr {$q eq "" ? "none" : [format %.6g $q]}] \
                     [dict get $p regulation uv_ma] [expr {[dict get $p step pull_down] * 1e6}] \
-                    [expr {[dict get $p step pull_up] * 1e6}] [expr {[dict get $p sigma total] * 1e3}] \
-                    [expr {[dict get $p iq] * 1e6}] [expr {[dict get $design unit $name] * 1e9}] $poles $zeros]
+                    [expr {[dict get $p step pull_up] * 1e6}] [expr {[dict get $p step idle] * 1e6}] \
+                    [expr {[dict get $p step undershoot $cload] * 1e3}] [expr {[dict get $p step overshoot $cload] * 1e3}] \
+                    [expr {[dict get $p sigma total] * 1e3}] \
+                    [expr {[dict get $p iq] * 1e6}] [expr {[dict get $design unit $name] * 1e9}] $crossings $poles $zeros]
             }
         }
     }
@@ -1057,7 +1276,8 @@ proc ::cumsize::ldo::report {design} {
 
     # loop
     append text "\n## Loop\n\n"
-    append text "GBW is gm1/CM by equation (2). The margins come from the small-signal model of VGL, N3, VO1, N6, VG, ND and VOUT with every transconductance, CM, the gate damping RD and CD, and the sense pin's load on VOUT. The phase margin is the least over every unity-gain crossing, the gain margin the least over every -180 deg crossing, and RHP counts closed-loop poles in the right half-plane.\n\n"
+    append text "GBW is gm1/CM by equation (2). The margins come from the small-signal model of VR, VRG, VGH, VGL, N3, VO1, N6, VG, ND, SN and VOUT with every transconductance, CM, the gate damping RD and CD, the slew branch (CCN, MCN and the lead capacitor CD2) and the sense pin's load on VOUT. The phase margin is the least over every unity-gain crossing, the gain margin the least over every -180 deg crossing, and RHP counts closed-loop poles in the right half-plane. The loop can cross unity more than once, because the branch and CD2 lift the gain again at a few MHz, so every crossing is listed. Unity is the first crossing downward.\n\n"
+    append text "The window gm1/(gmp·R2) < gm3 < gm2/2 holds gm3 of the DC path, M12. CCN blocks DC, so the slew branch adds no DC transconductance and stays out of the window.\n\n"
     append text "| Corner | gm1 (uS) | gm2 (uS) | gm3 (uS) | R1 (Mohm) | R2 (Mohm) | C2 (pF) | GBW = gm1/CM (kHz) | Window low (uS) | Window high (uS) | gm3 bound at [engineering $light A] (uS) |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach name $corners {
         set pub [dict get $design predictions $name published]
@@ -1072,7 +1292,7 @@ proc ::cumsize::ldo::report {design} {
             [expr {[dict get $pub r1] * 1e-6}] [expr {[dict get $pub r2] * 1e-6}] [expr {[dict get $pub c2] * 1e12}] \
             [expr {[dict get $pub gbw] * 1e-3}] [expr {[dict get $window low] * 1e6}] [expr {[dict get $window high] * 1e6}] $bound]
     }
-    append text "\n| Corner | Load | CL | Unity (kHz) | PM (deg) | GM (dB) | RHP | GBW*RL*CL | Q (eq. 1) | Q (eq. 4) | Zeros, published (rad/s) | Zeros, model (rad/s) |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    append text "\n| Corner | Load | CL | Unity (kHz) | Crossings, kHz (margin, deg) | PM (deg) | GM (dB) | RHP | GBW*RL*CL | Q (eq. 1) | Q (eq. 4) | Zeros, published (rad/s) | Zeros, model (rad/s) |\n|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach name $corners {
         set pub [dict get $design predictions $name published]
         foreach iload [dict get $design iload] {
@@ -1080,8 +1300,10 @@ proc ::cumsize::ldo::report {design} {
                 set r [dict get $design predictions $name loop $iload $cload]
                 set load [dict get $pub load $iload]
                 set zeros [join [lmap z [dict get $r zeros] {format_complex $z}] ", "]
-                append text [format "| %s | %s | %s | %.1f | %.1f | %.1f%s | %d | %.3g | %.3g | %.3g | %s, %s | %s |\n" \
-                    $name [engineering $iload A] [engineering $cload F] [expr {[dict get $r unity_hz] * 1e-3}] \
+                set crossings [join [lmap c [dict get $r crossings] {
+                    format "%.4g %s (%.1f)" [expr {[lindex $c 0] * 1e-3}] [lindex $c 2] [lindex $c 1]}] ", "]
+                append text [format "| %s | %s | %s | %.1f | %s | %.1f | %.1f%s | %d | %.3g | %.3g | %.3g | %s, %s | %s |\n" \
+                    $name [engineering $iload A] [engineering $cload F] [expr {[dict get $r unity_hz] * 1e-3}] $crossings \
                     [dict get $r phase_margin] [dict get $r gain_margin] [expr {[dict get $r gain_at_top] ? " (at 10 GHz)" : ""}] \
                     [dict get $r rhp] [dict get $r gbw_rl_cl] [dict get $r q1] [dict get $r q4] \
                     [format %.3g [dict get $load z1]] [format %.3g [dict get $load z2]] $zeros]
@@ -1115,24 +1337,34 @@ proc ::cumsize::ldo::report {design} {
         append text [format "| %s | %.0f | %.1f, %.1f | %.2f |\n" $name [expr {[dict get $r swing] * 1e3}] \
             [expr {20 * log10([dict get $r gain_light])}] [expr {20 * log10([dict get $r gain_heavy])}] [dict get $r uv_ma]]
     }
-    append text "\n## Load step\n\nPull-down into VG comes from MBG and M12, which mirrors the surge of MLb through M3, less M7. Pull-up comes from M7, driven by M5 through M6, less MBG and M12. Both are read at 100 mV of output excursion. The excursions integrate VG and VOUT through the 200 ns ramp with the drive rising linearly to its peak at 100 mV, and leave out the linear loop, so they bound the bench from above.\n\n"
-    append text "| Corner | Pull-down (uA) | Pull-up (uA) |"
+    append text "\n## Load step\n\nThe excursions come from a charge integration through the 200 ns ramp. VOUT, VG, SN and the node between CD and RD are stepped in time. MCN follows its table law on the held VBC while CCN couples the fall of VOUT onto SN and MSN sinks from it. The linear path adds its increment at 100 mV of excursion (M12, which mirrors the surge of MLb, and M7, driven by M5) in proportion to the excursion. The idle current is MCN's before the step. The peak pull-down is the greatest net current out of VG (MBG, M12 and MCN less M7 and MPS, over its idle value) during the rising load, and the peak pull-up the greatest net current into VG during the falling load. These are predictions held against the load-step bench, not limits.\n\n"
+    append text "| Corner | Branch idle (uA) | Peak pull-down (uA) | Peak pull-up (uA) |"
     foreach cload [dict get $design cload] {
         append text " Undershoot at [engineering $cload F] (mV) | Overshoot at [engineering $cload F] (mV) |"
     }
-    append text "\n|---|---|---|[string repeat ---|---| [llength [dict get $design cload]]]\n"
+    append text "\n|---|---|---|---|[string repeat ---|---| [llength [dict get $design cload]]]\n"
     foreach name $corners {
         set s [dict get $design predictions $name step]
-        append text [format "| %s | %.1f | %.1f |" $name [expr {[dict get $s pull_down] * 1e6}] [expr {[dict get $s pull_up] * 1e6}]]
+        append text [format "| %s | %.2f | %.1f | %.1f |" $name [expr {[dict get $s idle] * 1e6}] \
+            [expr {[dict get $s pull_down] * 1e6}] [expr {[dict get $s pull_up] * 1e6}]]
         foreach cload [dict get $design cload] {
             append text [format " %.0f | %.0f |" [expr {[dict get $s undershoot $cload] * 1e3}] [expr {[dict get $s overshoot $cload] * 1e3}]]
         }
         append text "\n"
     }
-    set s [dict get $design predictions ss_cold step]
-    append text [format "\nAt ss_cold the plan's load-step budget (DR1) asks for 40 uA of pull-down and 5 uA of pull-up within 100 mV. The prediction is %.1f uA (%s) and %.1f uA (%s).\n" \
-        [expr {[dict get $s pull_down] * 1e6}] [expr {[dict get $s pull_down] >= 40e-6 ? "met" : "missed"}] \
-        [expr {[dict get $s pull_up] * 1e6}] [expr {[dict get $s pull_up] >= 5e-6 ? "met" : "missed"}]]
+    set sweep [dict get $design predictions sweep]
+    set hot [dict get $sweep hot]
+    append text [format "\n### Pass width\n\nA wider pass device lowers dropout and adds gate charge that the branch must move. Dropout is read at %s with its gate floor, undershoot at %s with the smallest load capacitance.\n\n" \
+        [dict get $sweep binding] [engineering [dict get $sweep cload] F]]
+    append text "| Width (um) | Dropout at [dict get $sweep binding] (mV) | Undershoot at tt (mV) | Undershoot at $hot (mV) |\n|---|---|---|---|\n"
+    foreach row [dict get $sweep rows] {
+        set mark [expr {[dict get $row width] == [dict get $design devices MP W] ? " (drawn)" : ""}]
+        append text [format "| %.0f%s | %.1f | %.1f | %.1f |\n" [dict get $row width] $mark [expr {[dict get $row dropout] * 1e3}] \
+            [expr {[dict get $row tt] * 1e3}] [expr {[dict get $row $hot] * 1e3}]]
+    }
+    append text [format "\nAdding %.2g pF to VG at %s raises the undershoot from %.1f mV to %.1f mV, so each 0.1 pF of wiring or shield on VG costs %.1f mV there.\n" \
+        [expr {[dict get $sweep extra] * 1e12}] $hot [expr {[dict get $sweep base] * 1e3}] [expr {[dict get $sweep loaded] * 1e3}] \
+        [expr {([dict get $sweep loaded] - [dict get $sweep base]) * 1e3 * 0.1e-12 / [dict get $sweep extra]}]]
     variable mismatch
     append text [format "\n## Output accuracy\n\nsigma(VOUT) from the kit's threshold mismatch (pfet %.4g mV um, nfet %.4g mV um), pair by pair, referred to the output.\n\n" \
         [expr {[dict get $mismatch pfet] * 1e3}] [expr {[dict get $mismatch nfet] * 1e3}]]
@@ -1209,12 +1441,6 @@ proc ::cumsize::ldo::misses {design} {
                     lappend lines [format "| %s | %s at %s (charge integration) | %.0f mV | at most %s mV |" $name $row [engineering $cload F] [expr {$value * 1e3}] [dict get $rows $row max]]
                 }
             }
-        }
-        if {$name eq "ss_cold" && [dict get $step pull_down] < 40e-6} {
-            lappend lines [format "| %s | pull-down into VG at 100 mV (DR1 budget) | %.1f uA | at least 40 uA at ss_cold |" $name [expr {[dict get $step pull_down] * 1e6}]]
-        }
-        if {$name eq "ss_cold" && [dict get $step pull_up] < 5e-6} {
-            lappend lines [format "| %s | pull-up into VG at 100 mV (DR1 budget) | %.1f uA | at least 5 uA at ss_cold |" $name [expr {[dict get $step pull_up] * 1e6}]]
         }
         set sigma [dict get $p sigma total]
         if {$sigma > 7.5e-3} {

@@ -318,6 +318,7 @@ proc ::cumsize::smallsignal::response {numerator denominator frequency} {
 # The phase is unwrapped from the lowest frequency. The phase margin is the
 # least over every unity-gain crossing, and the gain margin the least
 # attenuation over every crossing of -180 deg plus a multiple of 360 deg.
+# unity_hz is the first crossing downward, where the gain falls through 1.
 proc ::cumsize::smallsignal::margins {numerator denominator {start 1.0} {stop 1e10} {per_decade 200}} {
     set points [expr {int(round(log10($stop / $start) * $per_decade))}]
     set previous_phase ""
@@ -348,7 +349,7 @@ proc ::cumsize::smallsignal::margins {numerator denominator {start 1.0} {stop 1e
             set frequency [expr {$f0 * pow($f1 / $f0, $fraction)}]
             set phase [expr {$p0 + $fraction * ($p1 - $p0)}]
             set margin [expr {180 + $phase}]
-            lappend crossings [list $frequency $margin]
+            lappend crossings [list $frequency $margin [expr {$g0 > 0 ? "down" : "up"}]]
             if {$phase_margin eq "" || $margin < $phase_margin} {
                 set phase_margin $margin
             }
@@ -375,9 +376,18 @@ proc ::cumsize::smallsignal::margins {numerator denominator {start 1.0} {stop 1e
         error "the loop gain never crosses unity between $start Hz and $stop Hz"
     }
     set dc [lindex $samples 0 1]
+    set unity ""
+    foreach crossing $crossings {
+        if {[lindex $crossing 2] eq "down"} {
+            set unity [lindex $crossing 0]
+            break
+        }
+    }
+    if {$unity eq ""} {
+        error "the loop gain never crosses unity downward between $start Hz and $stop Hz"
+    }
     return [dict create phase_margin $phase_margin gain_margin $gain_margin gain_at_top $gain_at_top \
-        crossings $crossings phase_crossings $phase_crossings dc_gain_db $dc \
-        unity_hz [lindex $crossings 0 0]]
+        crossings $crossings phase_crossings $phase_crossings dc_gain_db $dc unity_hz $unity]
 }
 
 # Count the closed-loop poles in the right half-plane for L = -numerator/denominator

@@ -18,7 +18,14 @@ choose rd_length 9
 choose cf 0.524p
 choose buffer_cc 2.07p
 choose buffer_cr 6.09p
-choose gm3_fraction 0.2
+choose gm3_fraction 0.13
+
+# Slew-enhancement branch: idle current in unit currents, share sourced from VIN
+choose branch_idle 10
+choose branch_return 0.5
+choose ccn 3p
+choose cd2 0.3p
+choose cbc 0.5p
 
 # Output
 choose vref 1.2
@@ -60,6 +67,13 @@ device M7 -type pfet -L 0.25 -mirror M6 -ratio 5
 # Gate sinks; M12 follows gm3_fraction
 device MBG -type nfet -L 2 -mirror MRN1 -ratio 7
 device M12 -type nfet -L 1 -mirror M3
+
+# Slew-enhancement branch; MSN, MPS and MCN follow branch_idle and branch_return
+device MCB1 -type pfet -L 0.5 -mirror MRP2 -ratio 1
+device MCB2 -type nfet -L 4 -width 0.42
+device MSN -type nfet -L 2 -mirror MRN1
+device MPS -type pfet -L 0.5 -mirror MRP2
+device MCN -type nfet -L 0.5 -gmid 23.2 -nf 10
 
 # Pass device
 device MP -type pfet -L 0.15

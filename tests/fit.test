@@ -234,9 +234,12 @@ proc sizer_loop {} {
         M6 5.647e-06 1.49e-07 1.664e-15
         M5 6.998e-06 4.286e-08 4.061e-15
         MP 7.399e-04 8.985e-05 4.013e-13
+        MCN 3.509e-05 2.794e-07 3.92e-14
+        MSN 3.388e-05 1.455e-06 2.12e-13
+        MPS 1.389e-05 1.147e-07 3.944e-14
     }
     set design [dict create devices {M12 {ratio 2.0}} rd_length 4.1 \
-        capacitors {CM 2.07e-12 CD 6.09e-12 CF 5.24e-13 CB 2.07e-12 CR 6.09e-12} \
+        capacitors {CM 2.07e-12 CD 6.09e-12 CF 5.24e-13 CB 2.07e-12 CR 6.09e-12 CCN 3e-12 CD2 3e-13} \
         corners {{name tt process tt vdd 1.6 temp 27}}]
     foreach {name gm gds cgg} $points {
         dict set design points tt 5e-05 $name [dict create gm $gm gds $gds cgg $cgg]

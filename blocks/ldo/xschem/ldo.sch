@@ -128,10 +128,36 @@ N 1680 350 1680 370 {lab=ND}
 N 1680 430 1680 450 {lab=ND}
 N 1680 510 1680 530 {lab=VIN}
 N 1640 480 1660 480 {lab=GND}
-N 1980 30 1980 50 {lab=VOUT}
-N 1920 0 1940 0 {lab=VG}
+N 1980 30 1980 50 {lab=VBC}
+N 1920 0 1940 0 {lab=VBP}
 N 1980 -50 1980 -30 {lab=VIN}
 N 1980 0 2000 0 {lab=VIN}
+N 1980 110 1980 130 {lab=VBC}
+N 1920 160 1940 160 {lab=VBC}
+N 1980 190 1980 210 {lab=GND}
+N 1980 160 2000 160 {lab=GND}
+N 1960 270 1960 290 {lab=VBC}
+N 1960 350 1960 370 {lab=GND}
+N 1980 430 1980 450 {lab=VG}
+N 1920 480 1940 480 {lab=VBC}
+N 1980 510 1980 530 {lab=SN}
+N 1980 480 2000 480 {lab=GND}
+N 1980 590 1980 610 {lab=SN}
+N 1920 640 1940 640 {lab=VBN}
+N 1980 670 1980 690 {lab=GND}
+N 1980 640 2000 640 {lab=GND}
+N 1980 830 1980 850 {lab=VG}
+N 1920 800 1940 800 {lab=VBP}
+N 1980 750 1980 770 {lab=VIN}
+N 1980 800 2000 800 {lab=VIN}
+N 1960 910 1960 930 {lab=SN}
+N 1960 990 1960 1010 {lab=SNS}
+N 1960 1070 1960 1090 {lab=VG}
+N 1960 1150 1960 1170 {lab=SNS}
+N 2260 30 2260 50 {lab=VOUT}
+N 2200 0 2220 0 {lab=VG}
+N 2260 -50 2260 -30 {lab=VIN}
+N 2260 0 2280 0 {lab=VIN}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=VIN}
 C {devices/iopin.sym} -400 -260 0 0 {name=p2 lab=VOUT}
 C {devices/ipin.sym} -400 -220 0 0 {name=p3 lab=SNS}
@@ -554,7 +580,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 320 0 0 {name=CM model=cap_mim_m3_1 W=31.
 C {devices/lab_pin.sym} 1120 270 1 0 {name=l103 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1120 370 3 0 {name=l104 sig_type=std_logic lab=VO1}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M5
-W=0.84
+W=1.31
 L=1
 nf=1
 mult=1
@@ -572,7 +598,7 @@ C {devices/lab_pin.sym} 1360 0 0 0 {name=l106 sig_type=std_logic lab=VO1}
 C {devices/lab_pin.sym} 1420 50 3 0 {name=l107 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1440 0 2 0 {name=l108 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 160 0 0 {name=M6
-W=1.53
+W=2.39
 L=0.25
 nf=1
 mult=1
@@ -590,7 +616,7 @@ C {devices/lab_pin.sym} 1360 160 0 0 {name=l110 sig_type=std_logic lab=N6}
 C {devices/lab_pin.sym} 1420 110 1 0 {name=l111 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1440 160 2 0 {name=l112 sig_type=std_logic lab=VIN}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 320 0 0 {name=M7
-W=7.65
+W=11.95
 L=0.25
 nf=5
 mult=1
@@ -654,10 +680,10 @@ mult=1}
 C {devices/lab_pin.sym} 1680 430 1 0 {name=l127 sig_type=std_logic lab=ND}
 C {devices/lab_pin.sym} 1680 530 3 0 {name=l128 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1640 480 0 0 {name=l129 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/pfet_01v8.sym} 1960 0 0 0 {name=MP
-W=500.00
-L=0.15
-nf=100
+C {sky130_fd_pr/pfet_01v8.sym} 1960 0 0 0 {name=MCB1
+W=4.82
+L=0.5
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -668,7 +694,106 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1980 50 3 0 {name=l130 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 1920 0 0 0 {name=l131 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 1980 50 3 0 {name=l130 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 1920 0 0 0 {name=l131 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1980 -50 1 0 {name=l132 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 2000 0 2 0 {name=l133 sig_type=std_logic lab=VIN}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 160 0 0 {name=MCB2
+W=0.42
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 110 1 0 {name=l134 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 1920 160 0 0 {name=l135 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 1980 210 3 0 {name=l136 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 2000 160 2 0 {name=l137 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 320 0 0 {name=CBC model=cap_mim_m3_1 W=15.62 L=15.62 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1960 270 1 0 {name=l138 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 1960 370 3 0 {name=l139 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 480 0 0 {name=MCN
+W=20.80
+L=0.5
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 430 1 0 {name=l140 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 1920 480 0 0 {name=l141 sig_type=std_logic lab=VBC}
+C {devices/lab_pin.sym} 1980 530 3 0 {name=l142 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 2000 480 2 0 {name=l143 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 640 0 0 {name=MSN
+W=20.60
+L=2
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 590 1 0 {name=l144 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 1920 640 0 0 {name=l145 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1980 690 3 0 {name=l146 sig_type=std_logic lab=GND}
+C {devices/lab_pin.sym} 2000 640 2 0 {name=l147 sig_type=std_logic lab=GND}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 800 0 0 {name=MPS
+W=24.10
+L=0.5
+nf=5
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1980 850 3 0 {name=l148 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 1920 800 0 0 {name=l149 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1980 750 1 0 {name=l150 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 2000 800 2 0 {name=l151 sig_type=std_logic lab=VIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 960 0 0 {name=CCN model=cap_mim_m3_1 W=38.54 L=38.54 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1960 910 1 0 {name=l152 sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 1960 1010 3 0 {name=l153 sig_type=std_logic lab=SNS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 1120 0 0 {name=CD2 model=cap_mim_m3_1 W=12.06 L=12.06 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1960 1070 1 0 {name=l154 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 1960 1170 3 0 {name=l155 sig_type=std_logic lab=SNS}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 0 0 0 {name=MP
+W=540.00
+L=0.15
+nf=108
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2260 50 3 0 {name=l156 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 2200 0 0 0 {name=l157 sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 2260 -50 1 0 {name=l158 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 2280 0 2 0 {name=l159 sig_type=std_logic lab=VIN}

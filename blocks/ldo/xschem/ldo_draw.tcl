@@ -59,6 +59,16 @@ set groups {
         CD cap {c0 VG c1 ND}
         RD res {P ND M VIN B GND}
     }
+    branch {
+        MCB1 pfet {D VBC G VBP S VIN B VIN}
+        MCB2 nfet {D VBC G VBC S GND B GND}
+        CBC cap {c0 VBC c1 GND}
+        MCN nfet {D VG G VBC S SN B GND}
+        MSN nfet {D SN G VBN S GND B GND}
+        MPS pfet {D VG G VBP S VIN B VIN}
+        CCN cap {c0 SN c1 SNS}
+        CD2 cap {c0 VG c1 SNS}
+    }
     pass {
         MP pfet {D VOUT G VG S VIN B VIN}
     }

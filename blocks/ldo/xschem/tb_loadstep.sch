@@ -43,8 +43,11 @@ set num_threads=1
 
 * Step the load and keep the currents of the gate drivers, pMOS currents read positive
 save v(vout) v(x1.vg) @m.x1.xm7.msky130_fd_pr__pfet_01v8[id] @m.x1.xmbg.msky130_fd_pr__nfet_01v8[id] @m.x1.xm12.msky130_fd_pr__nfet_01v8[id]
+save @m.x1.xmcn.msky130_fd_pr__nfet_01v8[id] @m.x1.xmps.msky130_fd_pr__pfet_01v8[id]
 tran 1n 50u
-let drive = @m.x1.xmbg.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm12.msky130_fd_pr__nfet_01v8[id] - @m.x1.xm7.msky130_fd_pr__pfet_01v8[id]
+let drive = @m.x1.xmbg.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm12.msky130_fd_pr__nfet_01v8[id] + @m.x1.xmcn.msky130_fd_pr__nfet_01v8[id] - @m.x1.xm7.msky130_fd_pr__pfet_01v8[id] - @m.x1.xmps.msky130_fd_pr__pfet_01v8[id]
+let branch = @m.x1.xmcn.msky130_fd_pr__nfet_01v8[id]
+meas tran branch_idle find branch at=9.9u
 meas tran before find v(vout) at=9.9u
 meas tran heavy find v(vout) at=29.9u
 meas tran after find v(vout) at=49.9u
@@ -56,6 +59,7 @@ let undershoot = (before - lowest)*1e3
 let overshoot = (highest - after)*1e3
 let pull_down = down_peak*1e6
 let pull_up = -up_peak*1e6
+let idle = branch_idle*1e6
 
 * Time the last excursion beyond 1% after each edge
 let out = v(vout)
@@ -92,5 +96,6 @@ else
 end
 echo gate_pull_down_ua = $&pull_down
 echo gate_pull_up_ua = $&pull_up
+echo branch_idle_ua = $&idle
 quit
 .endc"}

@@ -86,10 +86,16 @@ while i < tl_n
       let fx = exp(ln(tl_f[i-1]) + frac*(ln(tl_f[i])-ln(tl_f[i-1])))
       let pmx = 180 + tl_deg[i-1] + frac*(tl_deg[i]-tl_deg[i-1])
       let unity_count = unity_count + 1
-      if unity_count = 1
-        let unity_first = fx
+      if unity_first = 0
+        if lo > 0
+          let unity_first = fx
+        end
       end
-      echo unity crossing $&unity_count at $&fx Hz: margin $&pmx deg
+      if lo > 0
+        echo unity crossing $&unity_count, downward, at $&fx Hz: margin $&pmx deg
+      else
+        echo unity crossing $&unity_count, upward, at $&fx Hz: margin $&pmx deg
+      end
       if pmx < pm_least
         let pm_least = pmx
       end
@@ -116,17 +122,17 @@ if phase_count = 0
 end
 let gain_dc = tl_db[0]
 echo gain_db = $&gain_dc
-if unity_count > 0
+if unity_first > 0
   echo pm_deg = $&pm_least
   echo gbw_hz = $&unity_first
   echo gain_margin_db = $&gm_least
 else
-  echo the loop gain never crosses unity: no phase margin can be read
+  echo the loop gain never crosses unity downward: no phase margin can be read
 end
 
 * Kick the load by 10% and time the window from the lowest crossing
 set window = 20e-6
-if unity_count > 0
+if unity_first > 0
   let window_guess = max(20e-6, 10/unity_first)
   set window = $&window_guess
 end

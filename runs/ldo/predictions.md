@@ -4,39 +4,39 @@ Written by `tests/predict.test` (make test) from `build/ldo/sizing_predictions.t
 
 | Figure | Corner | Condition | Predicted | Simulated | Ratio | Verdict |
 |---|---|---|---|---|---|---|
-| gbw_hz | tt | 50u, 10p | 4.303e+05 | 3.54e+05 | 1.215 | holds |
-| pair_w0 | tt | 50u, 10p | 7.354e+05 | 6.079e+05 | 1.21 | holds |
-| pair_q | tt | 50u, 10p | 0.5632 | 0.5564 | 1.012 | holds |
-| zero_w0 | tt | 50u, 10p | 7.291e+05 | 6.034e+05 | 1.208 | holds |
-| gbw_hz | tt | 50u, 100p | 4.676e+05 | 3.826e+05 | 1.222 | holds |
-| pair_w0 | tt | 50u, 100p | 7.354e+05 | 6.094e+05 | 1.207 | holds |
-| pair_q | tt | 50u, 100p | 0.5632 | 0.5549 | 1.015 | holds |
-| zero_w0 | tt | 50u, 100p | 7.291e+05 | 6.042e+05 | 1.207 | holds |
-| gbw_hz | tt | 1m, 10p | 4.271e+05 | 3.509e+05 | 1.217 | holds |
-| pair_w0 | tt | 1m, 10p | 7.354e+05 | 6.087e+05 | 1.208 | holds |
-| pair_q | tt | 1m, 10p | 0.5632 | 0.5553 | 1.014 | holds |
-| zero_w0 | tt | 1m, 10p | 7.291e+05 | 6.04e+05 | 1.207 | holds |
-| gbw_hz | tt | 1m, 100p | 4.29e+05 | 3.524e+05 | 1.217 | holds |
-| pair_w0 | tt | 1m, 100p | 7.354e+05 | 6.078e+05 | 1.21 | holds |
-| pair_q | tt | 1m, 100p | 0.5632 | 0.5562 | 1.013 | holds |
-| zero_w0 | tt | 1m, 100p | 7.291e+05 | 6.035e+05 | 1.208 | holds |
-| gbw_hz | tt | 10m, 10p | 4.254e+05 | 3.481e+05 | 1.222 | holds |
-| pair_w0 | tt | 10m, 10p | 7.354e+05 | 6.088e+05 | 1.208 | holds |
-| pair_q | tt | 10m, 10p | 0.5632 | 0.5552 | 1.014 | holds |
-| zero_w0 | tt | 10m, 10p | 7.291e+05 | 6.042e+05 | 1.207 | holds |
-| gbw_hz | tt | 10m, 100p | 4.258e+05 | 3.485e+05 | 1.222 | holds |
-| pair_w0 | tt | 10m, 100p | 7.354e+05 | 6.088e+05 | 1.208 | holds |
-| pair_q | tt | 10m, 100p | 0.5632 | 0.5552 | 1.014 | holds |
-| zero_w0 | tt | 10m, 100p | 7.291e+05 | 6.041e+05 | 1.207 | holds |
-| load_regulation | tt | 50 uA to 10 mA | 13.3 | 14.07 | 0.945 | holds |
-| gate_pull_down | tt | 10 pF | 2.95 | 37.2 | 0.079 | misses |
-| gate_pull_up | tt | 10 pF | 6.317 | 13.22 | 0.478 | misses |
-| load_regulation | ss_cold | 50 uA to 10 mA | 17.46 | 15.08 | 1.158 | holds |
-| gate_pull_down | ss_cold | 10 pF | 2.08 | 35.35 | 0.059 | misses |
-| gate_pull_up | ss_cold | 10 pF | 4.537 | 11.41 | 0.398 | misses |
-| iq | tt | 50 uA | 3.058 | 2.544 | 1.202 | holds |
+| gbw_hz | tt | 50u, 10p | 3.636e+05 | 2.992e+05 | 1.216 | holds |
+| pair_w0 | tt | 50u, 10p | 7.354e+05 | 6.062e+05 | 1.213 | holds |
+| pair_q | tt | 50u, 10p | 0.5632 | 0.5571 | 1.011 | holds |
+| zero_w0 | tt | 50u, 10p | 7.325e+05 | 6.06e+05 | 1.209 | holds |
+| gbw_hz | tt | 50u, 100p | 3.768e+05 | 3.09e+05 | 1.219 | holds |
+| pair_w0 | tt | 50u, 100p | 7.354e+05 | 6.083e+05 | 1.209 | holds |
+| pair_q | tt | 50u, 100p | 0.5632 | 0.5554 | 1.014 | holds |
+| zero_w0 | tt | 50u, 100p | 7.325e+05 | 6.07e+05 | 1.207 | holds |
+| gbw_hz | tt | 1m, 10p | 3.612e+05 | 2.963e+05 | 1.219 | holds |
+| pair_w0 | tt | 1m, 10p | 7.354e+05 | 6.09e+05 | 1.207 | holds |
+| pair_q | tt | 1m, 10p | 0.5632 | 0.5549 | 1.015 | holds |
+| zero_w0 | tt | 1m, 10p | 7.326e+05 | 6.076e+05 | 1.206 | holds |
+| gbw_hz | tt | 1m, 100p | 3.62e+05 | 2.968e+05 | 1.219 | holds |
+| pair_w0 | tt | 1m, 100p | 7.354e+05 | 6.059e+05 | 1.214 | holds |
+| pair_q | tt | 1m, 100p | 0.5632 | 0.5573 | 1.01 | holds |
+| zero_w0 | tt | 1m, 100p | 7.326e+05 | 6.06e+05 | 1.209 | holds |
+| gbw_hz | tt | 10m, 10p | 3.59e+05 | 2.938e+05 | 1.222 | holds |
+| pair_w0 | tt | 10m, 10p | 7.354e+05 | 6.091e+05 | 1.207 | holds |
+| pair_q | tt | 10m, 10p | 0.5632 | 0.5548 | 1.015 | holds |
+| zero_w0 | tt | 10m, 10p | 7.327e+05 | 6.078e+05 | 1.205 | holds |
+| gbw_hz | tt | 10m, 100p | 3.592e+05 | 2.939e+05 | 1.222 | holds |
+| pair_w0 | tt | 10m, 100p | 7.354e+05 | 6.09e+05 | 1.207 | holds |
+| pair_q | tt | 10m, 100p | 0.5632 | 0.5549 | 1.015 | holds |
+| zero_w0 | tt | 10m, 100p | 7.327e+05 | 6.078e+05 | 1.205 | holds |
+| load_regulation | tt | 50 uA to 10 mA | 13.02 | 13.07 | 0.997 | holds |
+| gate_pull_down | tt | 10 pF | 17.53 | 21.47 | 0.817 | holds |
+| gate_pull_up | tt | 10 pF | 10.61 | 17.34 | 0.612 | misses |
+| load_regulation | ss_cold | 50 uA to 10 mA | 16.09 | 12.06 | 1.334 | holds |
+| gate_pull_down | ss_cold | 10 pF | 12.72 | 16.82 | 0.757 | holds |
+| gate_pull_up | ss_cold | 10 pF | 7.979 | 15.09 | 0.529 | misses |
+| iq | tt | 50 uA | 4.89 | 4.042 | 1.21 | holds |
 | unit_current | tt | 50 uA | 165 | 137.3 | 1.202 | holds |
-| iq | ss_cold | 50 uA | 1.614 | 1.518 | 1.064 | holds |
+| iq | ss_cold | 50 uA | 2.509 | 2.464 | 1.018 | holds |
 | unit_current | ss_cold | 50 uA | 94.79 | 87.05 | 1.089 | holds |
-| iq | ff_hot | 50 uA | 6.295 | 4.609 | 1.366 | holds |
+| iq | ff_hot | 50 uA | 10.14 | 7.198 | 1.408 | holds |
 | unit_current | ff_hot | 50 uA | 324.4 | 231.9 | 1.399 | holds |
