@@ -502,3 +502,66 @@ are not recorded in this repository. No finding eased a limit.
        their bulk (M01, M02, MRN2) read too little VGS. Listed as a known error of
        the headroom lines; tables at a second VBS would mend it.
      - Listed here; the ``dc`` bench's regions at ss_cold (4)
+
+Review of the slew-enhancement branch
+-------------------------------------
+
+The undershoot row missed at every corner with M12 as the only large-signal
+pull-down, and the plan added a capacitively coupled common-gate pull-down on VG
+(MCN, fed through CCN from SNS). One reviewer, given the requirements, the changed
+plan and a probe netlist of the branch, ran decks of that netlist at the sign-off
+corners and with R and C high and low. No finding eased a limit. The branch as
+built is described in ``doc/ldo_topology.md`` (change 6). The figures in the last
+column come from ``signoff sim signoff/ldo.toml BENCH --schematic`` on the commit
+that added the branch, where MP is 540 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - sf_hot, 10 pF: the branch proved at a 500 um pass device reads 177.7 mV of
+       undershoot, and 187.0 mV, 195.2 mV and 216.6 mV at 600 um, 700 um and
+       1000 um, where dropout at ss_cold falls from 169.6 mV to 129.2 mV.
+     - High: undershoot and overshoot fail inside the width range first expected
+     - The branch is sized at the pass width that the sizer commits, and the
+       sizing report gives predicted dropout and undershoot over a sweep of the
+       width. With the branch's source MPS on VG the sizer's gate floor rose from
+       7 mV to 37 mV at ss_cold, so it chose 540 um rather than 500 um.
+     - Sizing report, Pass width; ``loadstep`` bench at every corner (worst
+       182.4 mV at sf_hot, 10 pF); ``tests/predict.test`` holds the drawn width's
+       undershoot as the sweep's point
+   * - S2
+     - sf_hot with R and C high, 600 um: 0.1 pF from VG to VIN raises the
+       undershoot from 189.9 mV to 200.2 mV.
+     - Medium, high where extraction adds 0.1 pF or more
+     - The sizer reports the undershoot's rise for 0.1 pF added on VG at the
+       worst hot corner. VG's extracted capacitance is recorded once the whole
+       regulator is laid out.
+     - Sizing report, Pass width; ``tests/predict.test`` runs the load-step bench
+       with 0.1 pF added on VG; ``runs/ldo/extraction.md`` with the top-level
+       layout (open)
+   * - S3
+     - ss_cold: MCN idles at 0.79 uA and peaks at 15.8 uA at 145 mV of dip
+       against the plan's 20 uA within 120 mV; sf_hot with R and C high gives
+       12.5 uA at 120 mV.
+     - Medium: a budget that the design does not reach
+     - The peak-drive budget is dropped. The undershoot row is the budget, and
+       the branch's idle current and peak pull-down are predictions of the sizer,
+       held against the load-step bench within 1.41.
+     - Sizing report, Load step; ``loadstep`` bench figures ``branch_idle_ua`` and
+       ``gate_pull_down_ua``; ``tests/predict.test``
+   * - S4
+     - sf_hot_1v8, 1 mA, 100 pF: the loop gain crosses unity at 0.40 MHz, upward
+       at 3.6 MHz, and at 15.6 MHz with the least margin. A model of VO1, VG and
+       VOUT alone has no third crossing, and ``gbw_hz`` could mean either.
+     - Medium: the prediction check is blind to the margin
+     - The sizer's model gains SN, CCN, MCN and CD2, the sizing report lists every
+       crossing with its direction, and ``gbw_hz`` is the first downward crossing
+       in the loop bench and in the sizer.
+     - Sizing report, Loop; ``tests/predict.test`` (margins at tt)

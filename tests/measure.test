@@ -83,6 +83,22 @@ test measure-stable-margin {a two-pole loop reads its calculated phase margin wi
         [expr {abs([dict get $figures gbw_hz] / ($w / (2 * acos(-1))) - 1) < 0.01}]
 } -result {1 1}
 
+test measure-upward-first {a loop that rises through unity before it falls reads gbw_hz at the downward crossing} -body {
+    # scale the two-pole loop to 0.1 at DC and add a zero at 1 Hz, so it crosses up near 10 Hz
+    set low 1e3
+    set high 1e9
+    for {set i 0} {$i < 200} {incr i} {
+        set f [expr {sqrt($low * $high)}]
+        set w [expr {2 * acos(-1) * $f}]
+        set gain [expr {0.1 * sqrt(1 + $f ** 2) / sqrt((1 + ($w / 100.0) ** 2) * (1 + ($w / 7.07e5) ** 2))}]
+        if {$gain > 1} {set low $f} else {set high $f}
+    }
+    set text [string map {"let tl = v(out)" "let tl = v(out)*1e-5*(1 + j(real(frequency)))"} [slurp [file join $decks stable45_open.spice]]]
+    set figures [run_measured upward_open $text margins]
+    puts [format "  calculated downward crossing at %.4g Hz" $f]
+    expr {abs([dict get $figures gbw_hz] / $f - 1) < 0.01}
+} -result 1
+
 test measure-r8-margins-pass {the R8 loop passes both margins, which is why the ring ratio exists} -body {
     set figures [run_measured r8_open [slurp [file join $decks r8_open.spice]] margins]
     list [expr {[dict get $figures pm_deg] >= 45}] [expr {[dict get $figures gain_margin_db] >= 6}]

@@ -7,8 +7,11 @@ file mkdir $scratch
 set report_path [file join $::cumsize_root runs ldo predictions.md]
 
 # Comparisons that are known to miss; each stays listed until it holds
+#
+# An entry is a figure and a corner, or a figure, a corner and a condition
+# where only some conditions of that corner miss.
 set known_misses {
-    {gate_pull_down tt} {gate_pull_down ss_cold} {gate_pull_up tt} {gate_pull_up ss_cold}
+    {gate_pull_up tt} {gate_pull_up ss_cold}
 }
 
 # Read the sizer's predictions, one row a corner, load and load capacitance
@@ -36,17 +39,51 @@ proc read_predictions {} {
     return $result
 }
 
+# Read the pass-width sweep and the VG loading from the sizing report
+#
+# The tsv leaves the sweep out, so it is parsed from sizing.md, which the same
+# sizing wrote. Sizing again here would add 40 s and could read other tables.
+proc read_sweep {} {
+    set path [file join $::cumsize_root build ldo sizing.md]
+    if {![file readable $path]} {
+        error "$path is missing: run make check-sizing first"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {undershoot at ([0-9.]+) pF with the smallest load capacitance} $text -> cload]} {
+        error "$path: the pass-width sweep names no load capacitance"
+    }
+    if {![regexp -line {^\| Width \(um\) \|.*\| Undershoot at tt \(mV\) \| Undershoot at (\w+) \(mV\) \|$} $text -> hot]} {
+        error "$path: the pass-width sweep has no column of its hot corner"
+    }
+    if {![regexp -line {^\| ([0-9.]+) \(drawn\) \| [0-9.]+ \| ([0-9.]+) \| ([0-9.]+) \|$} $text -> width typical worst]} {
+        error "$path: the pass-width sweep has no row of the drawn width"
+    }
+    if {![regexp {Adding ([0-9.]+) pF to VG at (\w+) raises the undershoot from ([0-9.]+) mV to ([0-9.]+) mV} $text -> extra corner base loaded]} {
+        error "$path: no undershoot with added capacitance on VG"
+    }
+    if {$corner ne $hot} {
+        error "$path: VG is loaded at $corner, but the sweep's hot corner is $hot"
+    }
+    dict create hot $hot cload_pf $cload width $width drawn_tt $typical drawn_hot $worst \
+        extra_pf $extra base_mv $base loaded_mv $loaded
+}
+
 # Parse a list of re:im roots
 proc parse_roots {text} {
     lmap item $text {split $item :}
 }
 
 # Run one bench netlist at a corner of the limits with its parameters set
-proc run_bench {bench corner parameters} {
+#
+# A variant names its own run folder and adds its lines to the body of the ldo
+# subcircuit.
+proc run_bench {bench corner parameters {variant ""} {additions {}}} {
     set record [cumsize::limits::corner [file join $::cumsize_root signoff ldo.limits.toml] $corner]
     set process [dict get $record process]
     set passives [expr {[dict exists $record res] ? [dict get $record res] : "nom"}]
-    set name "$bench.$corner.[join [dict values $parameters] .]"
+    set name [join [concat $bench $corner [dict values $parameters] $variant] .]
     set run [file join $::scratch $name]
     file mkdir $run
     set models [file join $::env(PDK_ROOT) sky130A libs.tech combined]
@@ -71,6 +108,12 @@ proc run_bench {bench corner parameters} {
         }
     }
     set netlist [string map [list $defaults $line] $netlist]
+    if {[llength $additions] > 0} {
+        if {![regexp -line {^\.subckt ldo .*$} $netlist header]} {
+            error "bench $bench has no ldo subcircuit to add to"
+        }
+        set netlist [string map [list $header [join [concat [list $header] $additions] \n]] $netlist]
+    }
     set channel [open [file join $run deck.spice] w]
     puts $channel [join $lines \n]
     puts -nonewline $channel [regsub -all -line {^\*\*.*$} $netlist ""]
@@ -83,6 +126,9 @@ proc run_bench {bench corner parameters} {
     cd $run
     set status [catch {exec ngspice -b deck.spice 2>@1} output]
     cd $here
+    set channel [open [file join $run ngspice.log] w]
+    puts $channel $output
+    close $channel
     if {$status || [regexp -line {^Error} $output]} {
         error "ngspice failed on $bench at $corner: [string range $output end-500 end]"
     }
@@ -154,7 +200,38 @@ proc nearest_root {root roots} {
     return $best
 }
 
+# Count the predicted unity crossings below a frequency, downward and upward
+proc predicted_crossings {predicted top} {
+    set down 0
+    set up 0
+    foreach item [dict get $predicted crossings] {
+        lassign [split $item :] frequency margin direction
+        if {$frequency >= $top} continue
+        if {$direction eq "down"} {incr down} else {incr up}
+    }
+    return "$down down, $up up"
+}
+
+# Count the unity crossings that the loop bench printed below a frequency
+proc simulated_crossings {run top} {
+    set channel [open [file join $run ngspice.log] r]
+    set text [read $channel]
+    close $channel
+    set down 0
+    set up 0
+    foreach {line direction frequency} [regexp -all -line -inline \
+            {^unity crossing \d+,? (downward|upward),? at (\S+) Hz} $text] {
+        if {$frequency >= $top} continue
+        if {$direction eq "downward"} {incr down} else {incr up}
+    }
+    if {$down == 0} {
+        error "the loop bench in $run printed no downward unity crossing below $top Hz"
+    }
+    return "$down down, $up up"
+}
+
 set comparisons {}
+set sweep_errors {}
 
 # Record one comparison and return whether it holds
 proc record {figure corner condition predicted measured} {
@@ -166,9 +243,19 @@ proc record {figure corner condition predicted measured} {
     return $holds
 }
 
+# Record a comparison of two counts, which holds only when they are equal
+proc record_count {figure corner condition predicted measured} {
+    set holds [expr {$predicted eq $measured}]
+    lappend ::comparisons [list $figure $corner $condition $predicted $measured "" $holds]
+    puts [format "  %-18s %-8s %-16s predicted %-11s simulated %-11s %s" $figure $corner $condition \
+        $predicted $measured [expr {$holds ? "holds" : "MISSES"}]]
+    return $holds
+}
+
 # Run every comparison once; the tests below read the results
 proc run_comparisons {} {
     set predictions [read_predictions]
+    set sweep [read_sweep]
     set top 3e6
 
     # loop gain at tt at every load and load capacitance
@@ -178,6 +265,10 @@ proc run_comparisons {} {
             set condition "$iload, $cload"
             set figures [run_bench loop tt [dict create iload $iload cload $cload]]
             record gbw_hz tt $condition [dict get $predicted unity_hz] [dict get $figures gbw_hz]
+            record pm_deg tt $condition [dict get $predicted pm_deg] [dict get $figures pm_deg]
+            record gain_margin_db tt $condition [dict get $predicted gain_margin_db] [dict get $figures gain_margin_db]
+            record_count crossings tt $condition [predicted_crossings $predicted $top] \
+                [simulated_crossings [dict get $figures run] $top]
             set fit [fit_loop [dict get $figures run] $predicted $top]
 
             # the lowest complex pair, where the model has one below the band's top
@@ -204,15 +295,52 @@ proc run_comparisons {} {
         }
     }
 
-    # load regulation and gate currents at tt and ss_cold
+    # load regulation at tt and ss_cold
     foreach corner {tt ss_cold} {
         set predicted [dict get $predictions $corner 5e-05 1e-11]
         set figures [run_bench dc $corner {}]
         record load_regulation $corner "50 uA to 10 mA" [dict get $predicted load_reg_uv_ma] [dict get $figures load_reg_uv_ma]
-        set figures [run_bench loadstep $corner [dict create cload 10p]]
-        record gate_pull_down $corner "10 pF" [dict get $predicted pull_down_ua] [dict get $figures gate_pull_down_ua]
-        record gate_pull_up $corner "10 pF" [dict get $predicted pull_up_ua] [dict get $figures gate_pull_up_ua]
     }
+
+    # load step at the sweep's load capacitance, with its hot corner
+    set hot [dict get $sweep hot]
+    set cload [dict get $sweep cload_pf]
+    set key_cap [format %g [expr {$cload * 1e-12}]]
+    set condition "$cload pF"
+    set held "$cload pF, W = [dict get $sweep width] um"
+    set corners {}
+    foreach corner [list tt ss_cold $hot ff_hot] {
+        if {$corner ni $corners} {lappend corners $corner}
+    }
+    foreach corner $corners {
+        set predicted [dict get $predictions $corner 5e-05 $key_cap]
+        set figures [run_bench loadstep $corner [dict create cload ${cload}p]]
+        set steps($corner) $figures
+        record branch_idle $corner $condition [dict get $predicted branch_idle_ua] [dict get $figures branch_idle_ua]
+        if {$corner in [list tt ss_cold $hot]} {
+            record gate_pull_down $corner $condition [dict get $predicted pull_down_ua] [dict get $figures gate_pull_down_ua]
+            record gate_pull_up $corner $condition [dict get $predicted pull_up_ua] [dict get $figures gate_pull_up_ua]
+        }
+
+        # the sweep's held point: its drawn row must be the tsv's excursion
+        if {$corner in [list tt $hot]} {
+            set drawn [dict get $sweep [expr {$corner eq "tt" ? "drawn_tt" : "drawn_hot"}]]
+            if {abs($drawn - [dict get $predicted undershoot_mv]) > 0.06} {
+                lappend ::sweep_errors "$corner: the sweep's drawn row reads $drawn mV, the tsv [dict get $predicted undershoot_mv] mV"
+            }
+            record undershoot $corner $held [dict get $predicted undershoot_mv] [dict get $figures undershoot_mv]
+            record overshoot $corner $held [dict get $predicted overshoot_mv] [dict get $figures overshoot_mv]
+        }
+    }
+
+    # undershoot added by extra capacitance from VG to VIN at the hot corner
+    set extra [dict get $sweep extra_pf]
+    if {abs([dict get $sweep base_mv] - [dict get $predictions $hot 5e-05 $key_cap undershoot_mv]) > 0.06} {
+        lappend ::sweep_errors "$hot: the VG loading starts from [dict get $sweep base_mv] mV, the tsv from [dict get $predictions $hot 5e-05 $key_cap undershoot_mv] mV"
+    }
+    set figures [run_bench loadstep $hot [dict create cload ${cload}p] vg_extra [list "CVGEXTRA VG VIN ${extra}p"]]
+    record vg_loading $hot "$extra pF on VG, $cload pF" [expr {[dict get $sweep loaded_mv] - [dict get $sweep base_mv]}] \
+        [expr {[dict get $figures undershoot_mv] - [dict get $steps($hot) undershoot_mv]}]
 
     # quiescent and reference unit current at 50 uA, with ff_hot, where IQ is highest
     foreach corner {tt ss_cold ff_hot} {
@@ -233,11 +361,13 @@ proc write_report {} {
     append text "| Figure | Corner | Condition | Predicted | Simulated | Ratio | Verdict |\n|---|---|---|---|---|---|---|\n"
     foreach item $::comparisons {
         lassign $item figure corner condition predicted measured ratio holds
-        if {[string is double -strict $measured]} {
-            set measured [format %.4g $measured]
+        foreach name {predicted measured} {
+            if {[string is double -strict [set $name]]} {
+                set $name [format %.4g [set $name]]
+            }
         }
         set ratio [expr {$ratio eq "" ? "-" : [format %.3f $ratio]}]
-        append text [format "| %s | %s | %s | %.4g | %s | %s | %s |\n" $figure $corner $condition $predicted \
+        append text [format "| %s | %s | %s | %s | %s | %s | %s |\n" $figure $corner $condition $predicted \
             $measured $ratio [expr {$holds ? "holds" : "misses"}]]
     }
     file mkdir [file dirname $::report_path]
@@ -253,7 +383,7 @@ proc unexpected {figure} {
     foreach item $::comparisons {
         lassign $item name corner condition predicted measured ratio holds
         if {$name ne $figure} continue
-        set known [expr {[list $name $corner] in $::known_misses}]
+        set known [expr {[list $name $corner] in $::known_misses || [list $name $corner $condition] in $::known_misses}]
         if {!$holds && !$known} {
             lappend result "$corner $condition"
         }
@@ -269,6 +399,14 @@ write_report
 
 test predict-gbw {GBW lies within 1.41 of the loop bench at every load and CL at tt} -body {
     unexpected gbw_hz
+} -result {}
+
+test predict-margins {the least phase margin and the gain margin lie within 1.41 of the loop bench at tt} -body {
+    concat [unexpected pm_deg] [unexpected gain_margin_db]
+} -result {}
+
+test predict-crossings {the unity crossings below 3 MHz match the loop bench in number and direction at tt} -body {
+    unexpected crossings
 } -result {}
 
 test predict-pairs {the lowest complex pair's w0 and Q lie within 1.41 of the fit} -body {
@@ -287,6 +425,22 @@ test predict-bias {quiescent and unit current lie within 1.41 of the iq bench at
     concat [unexpected iq] [unexpected unit_current]
 } -result {}
 
+test predict-branch {the slew branch's idle current lies within 1.41 of the load-step bench} -body {
+    unexpected branch_idle
+} -result {}
+
 test predict-gate-currents {the peak gate currents match the load-step bench, or stay listed as misses} -body {
     concat [unexpected gate_pull_down] [unexpected gate_pull_up]
+} -result {}
+
+test predict-sweep-point {the width sweep's drawn row and VG loading start from the tsv's undershoot} -body {
+    set ::sweep_errors
+} -result {}
+
+test predict-excursions {undershoot and overshoot at the drawn width match the load-step bench} -body {
+    concat [unexpected undershoot] [unexpected overshoot]
+} -result {}
+
+test predict-vg-loading {the undershoot that extra capacitance on VG adds matches the load-step bench} -body {
+    unexpected vg_loading
 } -result {}

@@ -58,6 +58,12 @@ echo "MS2 vds = $&@m.x1.xms2.msky130_fd_pr__pfet_01v8[vds]"
 echo "MS2 vdsat = $&@m.x1.xms2.msky130_fd_pr__pfet_01v8[vdsat]"
 echo "MS2 vgs = $&@m.x1.xms2.msky130_fd_pr__pfet_01v8[vgs]"
 echo "MS2 vth = $&@m.x1.xms2.msky130_fd_pr__pfet_01v8[vth]"
+echo "MS4 id = $&@m.x1.xms4.msky130_fd_pr__pfet_01v8[id]"
+echo "MS4 gm = $&@m.x1.xms4.msky130_fd_pr__pfet_01v8[gm]"
+echo "MS4 vds = $&@m.x1.xms4.msky130_fd_pr__pfet_01v8[vds]"
+echo "MS4 vdsat = $&@m.x1.xms4.msky130_fd_pr__pfet_01v8[vdsat]"
+echo "MS4 vgs = $&@m.x1.xms4.msky130_fd_pr__pfet_01v8[vgs]"
+echo "MS4 vth = $&@m.x1.xms4.msky130_fd_pr__pfet_01v8[vth]"
 echo "MS3 id = $&@m.x1.xms3.msky130_fd_pr__nfet_01v8[id]"
 echo "MS3 gm = $&@m.x1.xms3.msky130_fd_pr__nfet_01v8[gm]"
 echo "MS3 vds = $&@m.x1.xms3.msky130_fd_pr__nfet_01v8[vds]"
@@ -178,6 +184,36 @@ echo "M12 vds = $&@m.x1.xm12.msky130_fd_pr__nfet_01v8[vds]"
 echo "M12 vdsat = $&@m.x1.xm12.msky130_fd_pr__nfet_01v8[vdsat]"
 echo "M12 vgs = $&@m.x1.xm12.msky130_fd_pr__nfet_01v8[vgs]"
 echo "M12 vth = $&@m.x1.xm12.msky130_fd_pr__nfet_01v8[vth]"
+echo "MCB1 id = $&@m.x1.xmcb1.msky130_fd_pr__pfet_01v8[id]"
+echo "MCB1 gm = $&@m.x1.xmcb1.msky130_fd_pr__pfet_01v8[gm]"
+echo "MCB1 vds = $&@m.x1.xmcb1.msky130_fd_pr__pfet_01v8[vds]"
+echo "MCB1 vdsat = $&@m.x1.xmcb1.msky130_fd_pr__pfet_01v8[vdsat]"
+echo "MCB1 vgs = $&@m.x1.xmcb1.msky130_fd_pr__pfet_01v8[vgs]"
+echo "MCB1 vth = $&@m.x1.xmcb1.msky130_fd_pr__pfet_01v8[vth]"
+echo "MCB2 id = $&@m.x1.xmcb2.msky130_fd_pr__nfet_01v8[id]"
+echo "MCB2 gm = $&@m.x1.xmcb2.msky130_fd_pr__nfet_01v8[gm]"
+echo "MCB2 vds = $&@m.x1.xmcb2.msky130_fd_pr__nfet_01v8[vds]"
+echo "MCB2 vdsat = $&@m.x1.xmcb2.msky130_fd_pr__nfet_01v8[vdsat]"
+echo "MCB2 vgs = $&@m.x1.xmcb2.msky130_fd_pr__nfet_01v8[vgs]"
+echo "MCB2 vth = $&@m.x1.xmcb2.msky130_fd_pr__nfet_01v8[vth]"
+echo "MCN id = $&@m.x1.xmcn.msky130_fd_pr__nfet_01v8[id]"
+echo "MCN gm = $&@m.x1.xmcn.msky130_fd_pr__nfet_01v8[gm]"
+echo "MCN vds = $&@m.x1.xmcn.msky130_fd_pr__nfet_01v8[vds]"
+echo "MCN vdsat = $&@m.x1.xmcn.msky130_fd_pr__nfet_01v8[vdsat]"
+echo "MCN vgs = $&@m.x1.xmcn.msky130_fd_pr__nfet_01v8[vgs]"
+echo "MCN vth = $&@m.x1.xmcn.msky130_fd_pr__nfet_01v8[vth]"
+echo "MSN id = $&@m.x1.xmsn.msky130_fd_pr__nfet_01v8[id]"
+echo "MSN gm = $&@m.x1.xmsn.msky130_fd_pr__nfet_01v8[gm]"
+echo "MSN vds = $&@m.x1.xmsn.msky130_fd_pr__nfet_01v8[vds]"
+echo "MSN vdsat = $&@m.x1.xmsn.msky130_fd_pr__nfet_01v8[vdsat]"
+echo "MSN vgs = $&@m.x1.xmsn.msky130_fd_pr__nfet_01v8[vgs]"
+echo "MSN vth = $&@m.x1.xmsn.msky130_fd_pr__nfet_01v8[vth]"
+echo "MPS id = $&@m.x1.xmps.msky130_fd_pr__pfet_01v8[id]"
+echo "MPS gm = $&@m.x1.xmps.msky130_fd_pr__pfet_01v8[gm]"
+echo "MPS vds = $&@m.x1.xmps.msky130_fd_pr__pfet_01v8[vds]"
+echo "MPS vdsat = $&@m.x1.xmps.msky130_fd_pr__pfet_01v8[vdsat]"
+echo "MPS vgs = $&@m.x1.xmps.msky130_fd_pr__pfet_01v8[vgs]"
+echo "MPS vth = $&@m.x1.xmps.msky130_fd_pr__pfet_01v8[vth]"
 echo "MP id = $&@m.x1.xmp.msky130_fd_pr__pfet_01v8[id]"
 echo "MP gm = $&@m.x1.xmp.msky130_fd_pr__pfet_01v8[gm]"
 echo "MP vds = $&@m.x1.xmp.msky130_fd_pr__pfet_01v8[vds]"
@@ -224,6 +260,12 @@ echo "MS2 vds = $&@m.x1.xms2.msky130_fd_pr__pfet_01v8[vds]"
 echo "MS2 vdsat = $&@m.x1.xms2.msky130_fd_pr__pfet_01v8[vdsat]"
 echo "MS2 vgs = $&@m.x1.xms2.msky130_fd_pr__pfet_01v8[vgs]"
 echo "MS2 vth = $&@m.x1.xms2.msky130_fd_pr__pfet_01v8[vth]"
+echo "MS4 id = $&@m.x1.xms4.msky130_fd_pr__pfet_01v8[id]"
+echo "MS4 gm = $&@m.x1.xms4.msky130_fd_pr__pfet_01v8[gm]"
+echo "MS4 vds = $&@m.x1.xms4.msky130_fd_pr__pfet_01v8[vds]"
+echo "MS4 vdsat = $&@m.x1.xms4.msky130_fd_pr__pfet_01v8[vdsat]"
+echo "MS4 vgs = $&@m.x1.xms4.msky130_fd_pr__pfet_01v8[vgs]"
+echo "MS4 vth = $&@m.x1.xms4.msky130_fd_pr__pfet_01v8[vth]"
 echo "MS3 id = $&@m.x1.xms3.msky130_fd_pr__nfet_01v8[id]"
 echo "MS3 gm = $&@m.x1.xms3.msky130_fd_pr__nfet_01v8[gm]"
 echo "MS3 vds = $&@m.x1.xms3.msky130_fd_pr__nfet_01v8[vds]"
@@ -344,6 +386,36 @@ echo "M12 vds = $&@m.x1.xm12.msky130_fd_pr__nfet_01v8[vds]"
 echo "M12 vdsat = $&@m.x1.xm12.msky130_fd_pr__nfet_01v8[vdsat]"
 echo "M12 vgs = $&@m.x1.xm12.msky130_fd_pr__nfet_01v8[vgs]"
 echo "M12 vth = $&@m.x1.xm12.msky130_fd_pr__nfet_01v8[vth]"
+echo "MCB1 id = $&@m.x1.xmcb1.msky130_fd_pr__pfet_01v8[id]"
+echo "MCB1 gm = $&@m.x1.xmcb1.msky130_fd_pr__pfet_01v8[gm]"
+echo "MCB1 vds = $&@m.x1.xmcb1.msky130_fd_pr__pfet_01v8[vds]"
+echo "MCB1 vdsat = $&@m.x1.xmcb1.msky130_fd_pr__pfet_01v8[vdsat]"
+echo "MCB1 vgs = $&@m.x1.xmcb1.msky130_fd_pr__pfet_01v8[vgs]"
+echo "MCB1 vth = $&@m.x1.xmcb1.msky130_fd_pr__pfet_01v8[vth]"
+echo "MCB2 id = $&@m.x1.xmcb2.msky130_fd_pr__nfet_01v8[id]"
+echo "MCB2 gm = $&@m.x1.xmcb2.msky130_fd_pr__nfet_01v8[gm]"
+echo "MCB2 vds = $&@m.x1.xmcb2.msky130_fd_pr__nfet_01v8[vds]"
+echo "MCB2 vdsat = $&@m.x1.xmcb2.msky130_fd_pr__nfet_01v8[vdsat]"
+echo "MCB2 vgs = $&@m.x1.xmcb2.msky130_fd_pr__nfet_01v8[vgs]"
+echo "MCB2 vth = $&@m.x1.xmcb2.msky130_fd_pr__nfet_01v8[vth]"
+echo "MCN id = $&@m.x1.xmcn.msky130_fd_pr__nfet_01v8[id]"
+echo "MCN gm = $&@m.x1.xmcn.msky130_fd_pr__nfet_01v8[gm]"
+echo "MCN vds = $&@m.x1.xmcn.msky130_fd_pr__nfet_01v8[vds]"
+echo "MCN vdsat = $&@m.x1.xmcn.msky130_fd_pr__nfet_01v8[vdsat]"
+echo "MCN vgs = $&@m.x1.xmcn.msky130_fd_pr__nfet_01v8[vgs]"
+echo "MCN vth = $&@m.x1.xmcn.msky130_fd_pr__nfet_01v8[vth]"
+echo "MSN id = $&@m.x1.xmsn.msky130_fd_pr__nfet_01v8[id]"
+echo "MSN gm = $&@m.x1.xmsn.msky130_fd_pr__nfet_01v8[gm]"
+echo "MSN vds = $&@m.x1.xmsn.msky130_fd_pr__nfet_01v8[vds]"
+echo "MSN vdsat = $&@m.x1.xmsn.msky130_fd_pr__nfet_01v8[vdsat]"
+echo "MSN vgs = $&@m.x1.xmsn.msky130_fd_pr__nfet_01v8[vgs]"
+echo "MSN vth = $&@m.x1.xmsn.msky130_fd_pr__nfet_01v8[vth]"
+echo "MPS id = $&@m.x1.xmps.msky130_fd_pr__pfet_01v8[id]"
+echo "MPS gm = $&@m.x1.xmps.msky130_fd_pr__pfet_01v8[gm]"
+echo "MPS vds = $&@m.x1.xmps.msky130_fd_pr__pfet_01v8[vds]"
+echo "MPS vdsat = $&@m.x1.xmps.msky130_fd_pr__pfet_01v8[vdsat]"
+echo "MPS vgs = $&@m.x1.xmps.msky130_fd_pr__pfet_01v8[vgs]"
+echo "MPS vth = $&@m.x1.xmps.msky130_fd_pr__pfet_01v8[vth]"
 echo "MP id = $&@m.x1.xmp.msky130_fd_pr__pfet_01v8[id]"
 echo "MP gm = $&@m.x1.xmp.msky130_fd_pr__pfet_01v8[gm]"
 echo "MP vds = $&@m.x1.xmp.msky130_fd_pr__pfet_01v8[vds]"

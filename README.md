@@ -57,13 +57,13 @@ The reader (`::cumsize::table::load` and `lookup`) finds a point by gm/ID or by 
 
 ## LDO schematic and sizer
 
-The regulator and the four places where it departs from the plan are described in `doc/ldo_topology.md`. The sizer reads the design choices in `spec/ldo_1v2.tcl` (gm/ID and L of each device, bias and mirror ratios, the pass-device margin, CM, the damping network and gm3 as a fraction of gm2). Limits, loads and corners come from `signoff/ldo.limits.toml` alone, and a spec that names a row of that file is refused.
+The regulator and the six places where it departs from the plan are described in `doc/ldo_topology.md`. Its slew-enhancement branch on VG (MCN, fed through CCN from SNS, with the lead capacitor CD2) pulls VG down within nanoseconds of a falling output. The sizer reads the design choices in `spec/ldo_1v2.tcl` (gm/ID and L of each device, bias and mirror ratios, the pass-device margin, CM, the damping network, gm3 as a fraction of gm2, and the branch's idle current in unit currents, the share of it returned from VIN, CCN, CD2 and the gm/ID and L of MCN). Limits, loads and corners come from `signoff/ldo.limits.toml` alone, and a spec that names a row of that file is refused.
 
     bin/cumsize size ldo -spec spec/ldo_1v2.tcl [-out FILE] [-report FILE] [-tables DIR]
 
 Every gm, gds, Cgg and ID/W comes from the gm/ID tables at the corner in question. The sizer solves the bias reference on the tables and the kit's resistor model at every corner, sizes each device at tt, sizes the pass device for the spec's dropout margin (`pass_margin`, 12% in `spec/ldo_1v2.tcl`) at every corner, and predicts the operating point of each device at every corner and load. Mirrors repeat the finger of their reference, so their ratio is a whole number of fingers. It writes W, L and nf of every device, the side of each MIM capacitor and the resistor lengths into the schematic through xschem in batch, and writes `build/ldo/sizing.md` with `build/ldo/sizing.tsv` (operating points). The report is copied to `doc/ldo_sizing.md`.
 
-The report holds, at every corner, the quiescent current, dropout at W and W/2, equation (1) of the published design with both expressions for Q and the published zeros, and the margins, poles and zeros of an eleven-node small-signal model of the open loop broken at SNS. It also holds the gm3 window and the gm3 bound that 45 deg sets at 50 uA, load regulation from the DC gain between SNS and VG, the peak gate currents and load-step excursions, σ(VOUT) pair by pair, and a headroom line for every device at ss_cold and ff_hot. The sizer refuses a gm3 outside gm1/(gmp·R2) < gm3 < gm2/2 at any corner, naming both bounds and the value, and a missing or garbled spec, a missing table or an unknown block.
+The report holds, at every corner, the quiescent current, dropout at W and W/2, equation (1) of the published design with both expressions for Q and the published zeros, and the margins, poles, zeros and every unity crossing of a twelve-node small-signal model of the open loop broken at SNS, which carries SN and the branch. It also holds the gm3 window (of M12, because CCN blocks DC) and the gm3 bound that 45 deg sets at 50 uA, load regulation from the DC gain between SNS and VG, the branch's idle current, the peak gate currents and the load-step excursions from a charge integration with MCN's table law, the undershoot and dropout over a sweep of the pass width, the undershoot's rise for 0.1 pF added on VG, σ(VOUT) pair by pair, and a headroom line for every device at ss_cold and ff_hot. The sizer refuses a gm3 outside gm1/(gmp·R2) < gm3 < gm2/2 at any corner, naming both bounds and the value, and a missing or garbled spec, a missing table or an unknown block.
 
 `make test` sizes from the spec into a copy and fails when it differs from the committed schematic. The test `tests/ldo.test` runs an `.op` of the sized schematic with an ideal 1.2 V VREF at tt and ss_cold, at 50 uA and 10 mA (`tests/cases/ldo_op/`), prints VOUT and the region of each device, and holds every predicted current and gm within a factor of 1.41 of ngspice. The planted fault `gm3_refused` (`tests/faults/gm3_refused.patch`) makes the spec ask for gm3 = 0.6 gm2, and sign-off's faults check confirms that the sizer refuses it.
 
@@ -74,7 +74,7 @@ The report holds, at every corner, the quiescent current, dropout at W and W/2, 
 
 On the same run every predicted device current and gm lay between 0.82 and 1.28 times ngspice's.
 
-The sizer's predictions still miss two budgets of the plan. The peak pull-down into VG at 100 mV of undershoot is about 2 uA at ss_cold against the 40 uA of DR1, and the charge-integrated undershoot at 10 pF is about 0.8 V against the 200 mV row. The transistor-level study behind the topology measured 264 mV to 407 mV of undershoot (`runs/ldo/topology_study.md`). Both stay open in `signoff/pending` under the undershoot row until the benches measure them.
+The sizer sizes MP at 540 um, not the 500 um of the branch's probe, because MPS holds the gate floor of the dropout sweep 37 mV above ground at ss_cold, where it was 7 mV before the branch. The report's width sweep gives the cost: about 3 mV more predicted undershoot at tt and 10 mV less predicted dropout at ss_cold than at 500 um.
 
 ## Testbenches
 
@@ -82,11 +82,11 @@ Each testbench is an xschem schematic `blocks/ldo/xschem/tb_NAME.sch` that insta
 
 | Bench | What it does | Figures |
 |---|---|---|
-| loop | .ac with a Tian probe between VOUT and SNS, 1 Hz to 10 GHz; then a load kick of 10% of iload with 10 ns edges, watched for ten periods of the lowest unity crossing (20 us at least) | `pm_deg` (least over every unity crossing), `gain_margin_db` (least over every -180 deg crossing, or the attenuation at 10 GHz where there is none, which the bench says), `ring_ratio`, `gbw_hz`, `gain_db` |
+| loop | .ac with a Tian probe between VOUT and SNS, 1 Hz to 10 GHz; then a load kick of 10% of iload with 10 ns edges, watched for ten periods of the first downward unity crossing (20 us at least) | `pm_deg` (least over every unity crossing, each printed with its direction), `gain_margin_db` (least over every -180 deg crossing, or the attenuation at 10 GHz where there is none, which the bench says), `ring_ratio`, `gbw_hz` (first downward crossing), `gain_db` |
 | dc | .op at 50 uA and 10 mA, at the corner's VIN and at 1.4 V and 1.8 V | `vout_error_pct`, `load_reg_uv_ma`, `line_reg_mv_v` |
 | iq | .op at 50 uA | `iq_ua`, `iref_na` |
 | dropout | .dc of VIN from 1.8 V to 1.0 V into 1.2 V/iload (120 ohm at 10 mA) | `dropout_mv` |
-| loadstep | .tran, 50 uA to 10 mA and back, 200 ns edges | `undershoot_mv`, `overshoot_mv`, `settle_us` (within 1%), `gate_pull_down_ua`, `gate_pull_up_ua` (peaks of MBG + M12 - M7) |
+| loadstep | .tran, 50 uA to 10 mA and back, 200 ns edges | `undershoot_mv`, `overshoot_mv`, `settle_us` (within 1%), `gate_pull_down_ua`, `gate_pull_up_ua` (peaks of MBG + M12 + MCN - M7 - MPS), `branch_idle_ua` (MCN before the step) |
 | linestep | .tran, VIN 1.4 V to 1.8 V and back, 1 us edges | `dv_mv` |
 | psr | .ac with the source on VIN | `psr_1k_db`, `psr_100k_db` |
 | startup | .tran, VIN ramped from 0 V to its corner value in 10 us, 120 ohm load | `settle_us` (within 1%), `peak_v` |
