@@ -83,7 +83,7 @@ Each testbench is an xschem schematic `blocks/ldo/xschem/tb_NAME.sch` that insta
 | Bench | What it does | Figures |
 |---|---|---|
 | loop | .ac with a Tian probe between VOUT and SNS, 1 Hz to 10 GHz; then a load kick of 10% of iload with 10 ns edges, watched for ten periods of the lowest unity crossing (20 us at least) | `pm_deg` (least over every unity crossing), `gain_margin_db` (least over every -180 deg crossing, or the attenuation at 10 GHz where there is none, which the bench says), `ring_ratio`, `gbw_hz`, `gain_db` |
-| dc | .op at 50 uA and 10 mA, at the corner's VIN and at 1.4 V and 1.8 V | `vout_error_pct`, `load_reg_uv_ma`, `line_reg_mv_v` |
+| dc | .op at 50 uA and 10 mA, at the corner's VIN and at 1.4 V and 1.8 V, each from a reset and confirmed by a load kick | `vout_error_pct`, `load_reg_uv_ma`, `line_reg_mv_v` |
 | iq | .op at 50 uA | `iq_ua`, `iref_na` |
 | dropout | .dc of VIN from 1.8 V to 1.0 V into 1.2 V/iload (120 ohm at 10 mA) | `dropout_mv` |
 | loadstep | .tran, 50 uA to 10 mA and back, 200 ns edges | `undershoot_mv`, `overshoot_mv`, `settle_us` (within 1%), `gate_pull_down_ua`, `gate_pull_up_ua` (peaks of MBG + M12 - M7) |
@@ -95,12 +95,14 @@ A measurement that cannot be made prints no figure and says why, so the run fail
 
     signoff sim signoff/ldo.toml loadstep --corner ss_cold --schematic
 
+The dc bench solves each of its six points after a `reset`, so that no op starts from the previous point's solution, with reltol at 1e-6 and ngspice's transient fallback for op turned off. It then runs 20 us of transient from the same start, with 10% more load for 1 us, and VOUT must lie within 0.1 mV of the op at the first point and at the last. A point with no op, or one that does not hold, is named in a sentence and the bench prints no figure. The chained ops it replaces read false points, more than 1 mV from a fresh op of the same point, in 1 of 100 mismatch samples at ss_cold (seed 4817), where one read 1.131 V at 1.8 V and 10 mA for a true 1.1868 V, and in 13 of 100 at fs_cold. At ss_hot two read 0.75 mV and 0.91 mV off where Newton stopped short at the default reltol. The bench that replaces them read none of the 300 samples more than 5 uV off (`runs/ldo/dc_points.md`). `tests/dcbench.test` runs the bench on that ss_cold sample (`tests/cases/dc_points/`) and reads 1.1868 V, and on two stand-ins for the regulator, a bistable one and one with no DC path at VOUT, which fail with their sentences.
+
 `tests/measure.test` proves the loop bench's lines on linear loops. The least margin reads -22.43 deg on the second review's case R1 (not the 84.6 deg of its first crossing), and 45.0 deg on a two-pole loop whose calculated margin is 45.0 deg. The ring ratio reads 1.51 on R1 closed and 49.8 on the third review's case R8, whose margins pass at 92.5 deg and 116 dB, and 1e-7 on a loop with 45 deg of margin.
 
 | Bench, at ss_cold on one core | Runs | Time a run (s) |
 |---|---|---|
 | loop | 6 | 2.0 |
-| dc | 31 (30 mismatch samples) | 0.6 |
+| dc | 31 (30 mismatch samples) | 1.7 |
 | iq | 1 | 1.0 |
 | dropout | 1 | 9.6 |
 | loadstep | 2 | 17.0 |
@@ -108,7 +110,7 @@ A measurement that cannot be made prints no figure and says why, so the run fail
 | psr | 2 | 0.9 |
 | startup | 1 | 15.8 |
 
-The times come from `taskset -c 0 signoff sim signoff/ldo.toml BENCH --corner ss_cold --schematic` on the commit that added the benches. The whole specification check of `signoff run` (every bench at seven corners) took 72 s on that commit on an 8-core machine.
+The times come from `taskset -c 0 signoff sim signoff/ldo.toml BENCH --corner ss_cold --schematic` on the commit that added the benches, except the dc time, which comes from the commit that confirms each point; on that machine the chained dc bench before it took 0.9 s. The whole specification check of `signoff run` (every bench at seven corners) took 72 s on that commit on an 8-core machine.
 
 ## Prediction check
 

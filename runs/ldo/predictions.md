@@ -28,10 +28,10 @@ Written by `tests/predict.test` (make test) from `build/ldo/sizing_predictions.t
 | pair_w0 | tt | 10m, 100p | 7.354e+05 | 6.088e+05 | 1.208 | holds |
 | pair_q | tt | 10m, 100p | 0.5632 | 0.5552 | 1.014 | holds |
 | zero_w0 | tt | 10m, 100p | 7.291e+05 | 6.041e+05 | 1.207 | holds |
-| load_regulation | tt | 50 uA to 10 mA | 13.3 | 14.07 | 0.945 | holds |
+| load_regulation | tt | 50 uA to 10 mA | 13.3 | 14.28 | 0.932 | holds |
 | gate_pull_down | tt | 10 pF | 2.95 | 37.2 | 0.079 | misses |
 | gate_pull_up | tt | 10 pF | 6.317 | 13.22 | 0.478 | misses |
-| load_regulation | ss_cold | 50 uA to 10 mA | 17.46 | 15.08 | 1.158 | holds |
+| load_regulation | ss_cold | 50 uA to 10 mA | 17.46 | 14.8 | 1.18 | holds |
 | gate_pull_down | ss_cold | 10 pF | 2.08 | 35.35 | 0.059 | misses |
 | gate_pull_up | ss_cold | 10 pF | 4.537 | 11.41 | 0.398 | misses |
 | iq | tt | 50 uA | 3.058 | 2.544 | 1.202 | holds |
