@@ -84,9 +84,11 @@ First review
        15 uA to 23 uA before CF was added (``runs/ldo/topology_study.md``). The
        ``loadstep`` bench now reads 34.9 uA of peak pull-down and 11.2 uA of pull-up at
        ss_cold with 10 pF over the whole step, where the undershoot passes 100 mV,
-       and 225 mV to 406 mV of undershoot over the corners (4, 5). Held out of
-       reach after three recorded attempts (``runs/ldo/attempts.md``) and open in
-       ``ldo:spec:undershoot/schematic``
+       and 225 mV to 406 mV of undershoot over the corners (4, 5), out of reach
+       after three recorded attempts (``runs/ldo/attempts.md``). The slew branch
+       (attempt 4) meets the row at every corner. Its review (S3) dropped the
+       peak-drive budget in favour of the row itself, so the 40 uA and 5 uA are
+       no longer held; the sizer predicts the peaks instead (5a)
    * - DR2
      - tt, 2 mm pass device, ΔVG = 0.38 V from 50 uA to 10 mA, gmp·ro = 7.6 at
        10 mA. A 60 dB loop gain leaves a gain of 132 from SNS to VG, so VOUT moves
@@ -452,20 +454,20 @@ are not recorded in this repository. No finding eased a limit.
        0.60 uA and reaches about 5 uA at 100 mV of undershoot (deck). 40 uA needs
        242 mV of drive, plus 218 mV of VR droop for MR to supply it.
      - DR1 budget missed, which causes C2
-     - None in the drawn topology: any pull-down that adds gm at rest is capped by
-       the gm3 window. A boost branch with no quiescent gm (a deadband) is the
-       proposed fix. The study's class-B booster set up a limit cycle, so the fix
-       is open.
-     - Sizing report, Predicted misses (3); ``loadstep`` bench (4); rows closed in
-       step 5. Open in ``ldo:spec:undershoot``
+     - None in the topology as first drawn: any pull-down that adds gm at rest is
+       capped by the gm3 window. The study's class-B booster set up a limit cycle.
+       Fixed by the slew-enhancement branch, whose coupling capacitor CCN adds no
+       DC transconductance (S1 to S4 below).
+     - ``loadstep`` bench, with the branch: undershoot met at every corner, worst
+       182.4 mV at sf_hot with 10 pF (5a)
    * - C2
      - ss_cold, 50 uA to 10 mA, real MP with CD and RD and a behavioural drive:
        220 mV at 10 pF with ideal VR and VGL, 223 mV with VR as a node, 431 mV
        with VGL pulled down only by MBL; 103 mV with the plan's 40 uA drive.
      - Undershoot row missed at 10 pF and 100 pF
-     - Fix C1. VGL is now coupled to SNS by CF, which the study measured at
-       307 mV (10 pF) and 264 mV (100 pF) at ss_cold.
-     - ``loadstep`` bench (4, 5). Open in ``ldo:spec:undershoot``
+     - Fix C1. VGL is coupled to SNS by CF, which the study measured at 307 mV
+       (10 pF) and 264 mV (100 pF) at ss_cold, and the slew branch closes the row.
+     - ``loadstep`` bench at ss_cold: 142.8 mV (10 pF) and 143.5 mV (100 pF) (5a)
    * - C3
      - ff_hot, 10 pF: moving VG by 0.58 V in 200 ns takes about 12 uA into CD
        (hand). Overshoot 182 mV with CD and RD against 124 mV without (deck).

@@ -67,7 +67,11 @@ proc dc_run {name deck cells} {
     puts "  running the dc bench on $name"
     set here [pwd]
     cd $run
-    set status [catch {exec ngspice -b deck.spice 2>@1} output]
+    # Keep stderr apart, because ngspice buffers stdout and a merged note can split a figure line
+    set status [catch {exec ngspice -b deck.spice 2> ngspice.err} output]
+    set channel [open ngspice.err r]
+    append output \n [read $channel]
+    close $channel
     cd $here
     set channel [open [file join $run output.txt] w]
     puts $channel $output

@@ -172,7 +172,11 @@ proc run_op {corner} {
     close $channel
     set here [pwd]
     cd $run
-    set status [catch {exec ngspice -b op.spice 2>@1} output]
+    # Keep stderr apart, because ngspice buffers stdout and a merged note can split a figure line
+    set status [catch {exec ngspice -b op.spice 2> ngspice.err} output]
+    set channel [open ngspice.err r]
+    append output \n [read $channel]
+    close $channel
     cd $here
     if {$status || [regexp -nocase {error} $output]} {
         error "ngspice .op at $corner failed: [string range $output end-600 end]"

@@ -31,7 +31,11 @@ proc run_measured {name text measurement} {
     close $channel
     set here [pwd]
     cd $run
-    set status [catch {exec ngspice -b deck.spice 2>@1} output]
+    # Keep stderr apart, because ngspice buffers stdout and a merged note can split a figure line
+    set status [catch {exec ngspice -b deck.spice 2> ngspice.err} output]
+    set channel [open ngspice.err r]
+    append output \n [read $channel]
+    close $channel
     cd $here
     if {$status || [regexp -nocase {error} $output]} {
         error "ngspice failed on $name: [string range $output end-400 end]"

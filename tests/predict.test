@@ -7,11 +7,9 @@ file mkdir $scratch
 set report_path [file join $::cumsize_root runs ldo predictions.md]
 
 # Comparisons that are known to miss; each stays listed until it holds
-#
-# An entry is a figure and a corner, or a figure, a corner and a condition
-# where only some conditions of that corner miss.
 set known_misses {
-    {gate_pull_up tt} {gate_pull_up ss_cold}
+    {gate_pull_up tt} {gate_pull_up ss_cold} {gate_pull_up ss_hot}
+    {branch_idle ss_hot} {branch_idle ff_hot}
 }
 
 # Read the sizer's predictions, one row a corner, load and load capacitance
@@ -124,13 +122,18 @@ proc run_bench {bench corner parameters {variant ""} {additions {}}} {
     puts "  running $bench at $corner with $parameters"
     set here [pwd]
     cd $run
-    set status [catch {exec ngspice -b deck.spice 2>@1} output]
+
+    # Keep stderr apart: ngspice buffers stdout in blocks, so a merged note can split a figure line.
+    set status [catch {exec ngspice -b deck.spice 2> ngspice.err} output]
     cd $here
     set channel [open [file join $run ngspice.log] w]
     puts $channel $output
     close $channel
-    if {$status || [regexp -line {^Error} $output]} {
-        error "ngspice failed on $bench at $corner: [string range $output end-500 end]"
+    set channel [open [file join $run ngspice.err] r]
+    set notes [read $channel]
+    close $channel
+    if {$status || [regexp -line {^Error} $output] || [regexp -line {^Error} $notes]} {
+        error "ngspice failed on $bench at $corner: [string range $output end-500 end] [string range $notes end-500 end]"
     }
     set figures [dict create run $run]
     foreach line [split $output \n] {
@@ -255,7 +258,7 @@ proc record_count {figure corner condition predicted measured} {
 # Run every comparison once; the tests below read the results
 proc run_comparisons {} {
     set predictions [read_predictions]
-    set sweep [read_sweep]
+    set sweep $::sweep
     set top 3e6
 
     # loop gain at tt at every load and load capacitance
@@ -353,11 +356,25 @@ proc run_comparisons {} {
 
 # Write the table of every comparison
 proc write_report {} {
+    set hot [dict get $::sweep hot]
+    set cload [dict get $::sweep cload_pf]
+    set extra [dict get $::sweep extra_pf]
     set text "# Sizer predictions against simulation\n\n"
-    append text "Written by `tests/predict.test` (make test) from `build/ldo/sizing_predictions.tsv` and the benches run in ngspice on the sized schematic. "
-    append text "GBW is the loop bench's first unity crossing. Pairs and zeros come from a rational fit of the Tian loop gain from 1 Hz to 3 MHz, with as many poles and zeros as the sizer's model has below 3 MHz; each predicted zero a decade inside that band is held against the nearest fitted zero, and a complex zero by its magnitude, negative in the right half-plane. "
-    append text "A comparison holds within a factor of 1.41. The gate currents are predicted at 100 mV of excursion and measured as the bench's peaks over the whole step, so they are listed misses until the sizer predicts the peak itself. "
-    append text "IQ and the reference's unit current come from the iq bench at 50 uA. The sizer applies the kit's temperature coefficients of res_xhigh_po, which ngspice leaves out of that model's body (runs/ldo/resistor_temperature.md), so the ratio of its unit current to the bench's grows when hot and shrinks when cold.\n\n"
+    append text "Written by `tests/predict.test` (make test) from `build/ldo/sizing_predictions.tsv`, the pass-width sweep in `build/ldo/sizing.md` and the benches run in ngspice on the sized schematic. "
+    append text "A comparison holds when prediction and simulation lie within a factor of 1.41 of each other, and a count of crossings holds when both counts are equal. "
+    append text "A listed miss is a comparison known to miss; it stays in the table, and the test fails if it starts to hold.\n\n"
+    append text "The loop bench runs at tt at every load and CL. GBW is the first downward unity crossing on both sides. "
+    append text "The phase margin is the least over every unity crossing, and the gain margin the least over every -180 deg crossing, or the attenuation at 10 GHz where the phase never reaches -180 deg; both ratios are taken on degrees and dB. "
+    append text "The crossings are counted below 3 MHz by direction, from the model's list and from the bench's printed crossings. "
+    append text "Pairs and zeros come from a rational fit of the Tian loop gain from 1 Hz to 3 MHz, with as many poles and zeros as the sizer's model has below 3 MHz; each predicted zero a decade inside that band is held against the nearest fitted zero, and a complex zero by its magnitude, negative in the right half-plane.\n\n"
+    append text "The load-step bench runs at $cload pF, the load capacitance of the sizer's pass-width sweep, and $hot is the sweep's hot corner, the one with the largest predicted undershoot. "
+    append text "The branch's idle current is MCN's drain current before the step, at tt, ss_cold, $hot and ff_hot. "
+    append text "The gate currents are the peaks of the net current out of and into VG through MBG, M12, MCN, M7 and MPS during the rising and the falling load; the sizer takes them from its charge integration over the whole step, at tt, ss_cold and $hot. "
+    append text "Undershoot and overshoot are compared at tt and $hot at the drawn pass width, which is the sweep's held point: the test checks that the sweep's drawn row reads the tsv's undershoot, and no other width of the sweep is simulated. "
+    append text "The VG loading is the undershoot that $extra pF adds at $hot: the sizer's rise from `sizing.md` against the bench run again on a copy of its deck with $extra pF from VG to VIN inside the ldo subcircuit, less the run without it.\n\n"
+    append text "Load regulation comes from the dc bench at tt and ss_cold, and IQ and the reference's unit current from the iq bench at 50 uA at tt, ss_cold and ff_hot.\n\n"
+    append text "The pull-up is a listed miss. The sizer holds the linear path's increment (M7, driven by M5) at its value at 100 mV of excursion, and the bench's overshoot runs past 100 mV. "
+    append text "The branch's idle current is a listed miss at the hot corners. MSN mirrors the reference, and the sizer applies the kit's temperature coefficients of res_xhigh_po, which ngspice leaves out of that model's body (runs/ldo/resistor_temperature.md), so the ratio of the sizer's unit current to the bench's, and of the idle current with it, grows when hot and shrinks when cold.\n\n"
     append text "| Figure | Corner | Condition | Predicted | Simulated | Ratio | Verdict |\n|---|---|---|---|---|---|---|\n"
     foreach item $::comparisons {
         lassign $item figure corner condition predicted measured ratio holds
@@ -367,8 +384,9 @@ proc write_report {} {
             }
         }
         set ratio [expr {$ratio eq "" ? "-" : [format %.3f $ratio]}]
+        set verdict [expr {$holds ? "holds" : [list $figure $corner] in $::known_misses ? "misses, listed" : "misses"}]
         append text [format "| %s | %s | %s | %s | %s | %s | %s |\n" $figure $corner $condition $predicted \
-            $measured $ratio [expr {$holds ? "holds" : "misses"}]]
+            $measured $ratio $verdict]
     }
     file mkdir [file dirname $::report_path]
     set channel [open $::report_path w]
@@ -383,7 +401,7 @@ proc unexpected {figure} {
     foreach item $::comparisons {
         lassign $item name corner condition predicted measured ratio holds
         if {$name ne $figure} continue
-        set known [expr {[list $name $corner] in $::known_misses || [list $name $corner $condition] in $::known_misses}]
+        set known [expr {[list $name $corner] in $::known_misses}]
         if {!$holds && !$known} {
             lappend result "$corner $condition"
         }
@@ -394,6 +412,7 @@ proc unexpected {figure} {
     return $result
 }
 
+set sweep [read_sweep]
 run_comparisons
 write_report
 

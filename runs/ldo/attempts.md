@@ -1,6 +1,6 @@
 # LDO undershoot: attempts and verdict
 
-Every binding row of `signoff/ldo.limits.toml` is met on the schematic at all seven corners except `undershoot`: 50 uA to 10 mA in 200 ns must leave VOUT at most 200 mV low, with 10 pF and with 100 pF. This page records what was tried, in three attempts, and why the row is held out of reach for this topology and its quiescent-current budget.
+The undershoot row of `signoff/ldo.limits.toml` asks that a load step from 50 uA to 10 mA in 200 ns leave VOUT at most 200 mV low, with 10 pF and with 100 pF. With M12 as the only large-signal pull-down into VG it missed at every corner, and three attempts on that topology failed to close it. A fourth attempt, the slew-enhancement branch on VG, closed it. This page records all four.
 
 ## Why it is hard
 
@@ -14,6 +14,7 @@ The load ramps at 50 mA/us. With the pass device still at 50 uA, the charge defi
 | 1 | spec only: eight variants of gm3, the damping network, the first-stage mirror length, the pass width and the GmL gm/ID; A3 met every other row at the seven corners | 365 / 302 (ss_hot, A3) | A3 with M3, M4 and M12 back at L = 1 um: 387 / 310 | `attempts_spec.md`, and below |
 | 2 | topology: a class-B pull-down booster into VG with no quiescent gm, in three forms and ten sizings, on the starting spec | 384 / 331 (ff_hot, best form) | no | `attempts_booster.md` |
 | 3 | topology: the damping network CD and RD returned to VOUT instead of VIN, on the starting spec and then with A3's mirror lengths and pass width and gm3 at 0.3 gm2 | 343 / 274 (ss_hot), then 291 / 232 (ss_hot) | no | below |
+| 4 | topology: a capacitively coupled common-gate pull-down on VG (MCN through CCN from SNS), damped by the lead capacitor CD2, with the pass device at 540 um and gm3 at 0.13 gm2 | 182.4 / 177.4 (sf_hot) | yes | below |
 
 ### Attempt 3: damping returned to VOUT
 
@@ -25,6 +26,12 @@ The form was not kept, because the benches could not be made to converge reliabl
 
 A3 shortened M3, M4 and M12 to L = 0.5 um. The crossings run (`runs/ldo/crossings.md`) then read 3.6 dB of gain margin at sf, 125 C, 1.8 V and 4.6 dB at fs, 125 C, 1.8 V, both at 1 mA with 10 pF, against 6 dB. CD at 4 pF instead of 2 pF left those figures unchanged, while the mirrors back at L = 1 um restored 6.2 dB and 7.5 dB there and 11.1 dB at tt. The committed spec is therefore A3 with the mirrors at L = 1 um: CD 2 pF, RD about 66 kohm, a 500 um pass device and gm3 at 0.2 gm2. `signoff run signoff/ldo.toml --only spec` on it reads 225 mV to 387 mV of undershoot (ss_hot, 10 pF) and meets every other binding row at the seven corners, with at least 90.5 deg and 8.7 dB of margin.
 
+### Attempt 4: the slew-enhancement branch
+
+The branch acts on a falling output at VG directly. CCN couples the fall of SNS onto SN, the source of MCN, whose gate VBC is held, so MCN's current rises exponentially within nanoseconds and pulls VG down, while at rest it idles at ten unit currents and CCN blocks DC. MPS returns half of that idle current into VG from VIN. Without damping the branch closes a local loop through VG and VOUT that read 10.7 deg at sf_hot_1v8, and the lead capacitor CD2 (0.3 pF from SNS to VG) restores the margins. `doc/ldo_topology.md` records the forms of damping that were tried without it.
+
+`signoff sim signoff/ldo.toml loop loadstep dc iq dropout startup --schematic` on the commit that added the branch met every binding row at all eight corners of `signoff/ldo.toml`: undershoot at most 182.4 mV (sf_hot, 10 pF), overshoot at most 164.5 mV (ss_hot, 10 pF), least phase margin 61.6 deg (sf_hot_1v8, 1 mA, 100 pF), least gain margin 30.1 dB, IQ at most 7.19 uA (ff_hot), dropout at most 159.5 mV (ss_cold). The crossings run (`runs/ldo/crossings.md`) read at most 177.3 mV of undershoot.
+
 ## Verdict
 
-The committed design reads 225 mV to 387 mV on the schematic at the seven corners of the limits, worst at ss_hot with 10 pF, and 406 mV at the crossing sf_hot_1v8 that sign-off now also runs, and meets every other binding row at every corner (`README.md`, Rows on the schematic). The best figure of any attempt that kept every other row at the seven corners was A3's 365 mV, which the crossings ruled out, and attempt 3 reached 291 mV in a form whose benches did not converge reliably. Analysis and the three attempts show the row out of reach with this topology within the 10 uA IQ limit: the response that the row needs in the first 10 ns is an order faster than the loop, and the one large-signal path is bounded by the gain margin. The row stays in `signoff/pending` with its best figure. Closing it needs a change of architecture, such as an output stage with a fast local loop or a damping path to VOUT that the simulator handles, and that change needs its own review.
+The undershoot row is met with attempt 4 at every corner and both load capacitances on the schematic, worst 182.4 mV at sf_hot with 10 pF. Attempts 1 to 3, which kept M12 as the only large-signal pull-down, stayed 225 mV to 406 mV, and their record above is kept for the reasons that they failed.
