@@ -956,11 +956,12 @@ proc ::cumsize::ldo::law_current {law width vgs vds} {
     return [expr {$width * ($low + (min($vds, $to) - $from) / ($to - $from) * ($high - $low))}]
 }
 
-# Gate-drive increments of the linear path at 100 mV of output excursion
+# Gate-drive increments of the linear path over the output excursion
 #
 # A fast excursion of VOUT moves VO1 by about as much through CM, and VGL
 # follows SNS through CF and the diode MLa. A fall raises M12, which mirrors
-# the surge of MLb, and lowers M7; a rise does the opposite.
+# the surge of MLb, and lowers M7; a rise does the opposite. The increment is
+# listed every 25 mV up to 300 mV.
 proc ::cumsize::ldo::linear_drive {design directory corner} {
     set name [dict get $corner name]
     set nfet [table $directory $name nfet]
@@ -972,14 +973,19 @@ proc ::cumsize::ldo::linear_drive {design directory corner} {
     foreach {direction iload} [list down $light up $heavy] {
         set p [dict get $design points $name $iload]
         set sign [expr {$direction eq "down" ? 1 : -1}]
-        set lb [current $pfet [dict get $devices MLb L] [dict get $devices MLb W] \
-            [expr {[dict get $p MLb vgs] + 0.1 * $sign}] [dict get $p MLb vds]]
-        set five [current $nfet [dict get $devices M5 L] [dict get $devices M5 W] \
-            [expr {[dict get $p M5 vgs] - 0.1 * $sign}] [dict get $p M5 vds]]
-        set seven [expr {$five * [dict get $devices M7 ratio]}]
-        set twelve [expr {$lb * [dict get $devices M12 ratio]}]
-        set change [expr {($twelve - [dict get $p M12 id]) - ($seven - [dict get $p M7 id])}]
-        dict set result $direction [expr {max(0.0, $sign * $change)}]
+        set values {}
+        for {set i 0} {$i <= 12} {incr i} {
+            set excursion [expr {0.025 * $i}]
+            set lb [current $pfet [dict get $devices MLb L] [dict get $devices MLb W] \
+                [expr {max(0.0, [dict get $p MLb vgs] + $excursion * $sign)}] [dict get $p MLb vds]]
+            set five [current $nfet [dict get $devices M5 L] [dict get $devices M5 W] \
+                [expr {max(0.0, [dict get $p M5 vgs] - $excursion * $sign)}] [dict get $p M5 vds]]
+            set seven [expr {$five * [dict get $devices M7 ratio]}]
+            set twelve [expr {$lb * [dict get $devices M12 ratio]}]
+            set change [expr {($twelve - [dict get $p M12 id]) - ($seven - [dict get $p M7 id])}]
+            lappend values [expr {max(0.0, $sign * $change)}]
+        }
+        dict set result $direction $values
     }
     return $result
 }
@@ -989,7 +995,7 @@ proc ::cumsize::ldo::linear_drive {design directory corner} {
 # VOUT, VG, SN and the node between CD and RD are stepped through the 200 ns
 # ramp. MCN follows its table law on the held VBC, with CCN coupling the fall
 # of VOUT onto SN and MSN sinking from it; the linear path adds its increment
-# in proportion to the excursion, up to its value at 100 mV. The pass device's
+# at the excursion reached, held beyond 300 mV. The pass device's
 # own mismatch to the table at the start is taken out. Options: -width of the
 # pass device and -extra capacitance on VG.
 proc ::cumsize::ldo::excursion {design directory corner kind cload args} {
@@ -1064,7 +1070,9 @@ proc ::cumsize::ldo::excursion {design directory corner kind cload args} {
         set worst [expr {max($worst, $error)}]
         set mcn [law_current $top [dict get $devices MCN W] [expr {max(0.0, $vbc - $sn)}] [expr {max(0.0, $vg - $sn)}]]
         set msn [law_current $bottom [dict get $devices MSN W] $vbn [expr {max(0.0, $sn)}]]
-        set push [expr {$linear * max(0.0, min(1.0, $error / 0.1))}]
+        set position [expr {max(0.0, min(11.999, $error / 0.025))}]
+        set index [expr {int($position)}]
+        set push [expr {[lindex $linear $index] + ($position - $index) * ([lindex $linear [expr {$index + 1}]] - [lindex $linear $index])}]
         set pull [expr {$mcn - $idle - $sign * $push}]
         set peak [expr {max($peak, -$sign * $pull)}]
         set rdcurrent [expr {($nd - $vin) / $rd}]
@@ -1337,7 +1345,7 @@ proc ::cumsize::ldo::report {design} {
         append text [format "| %s | %.0f | %.1f, %.1f | %.2f |\n" $name [expr {[dict get $r swing] * 1e3}] \
             [expr {20 * log10([dict get $r gain_light])}] [expr {20 * log10([dict get $r gain_heavy])}] [dict get $r uv_ma]]
     }
-    append text "\n## Load step\n\nThe excursions come from a charge integration through the 200 ns ramp. VOUT, VG, SN and the node between CD and RD are stepped in time. MCN follows its table law on the held VBC while CCN couples the fall of VOUT onto SN and MSN sinks from it. The linear path adds its increment at 100 mV of excursion (M12, which mirrors the surge of MLb, and M7, driven by M5) in proportion to the excursion. The idle current is MCN's before the step. The peak pull-down is the greatest net current out of VG (MBG, M12 and MCN less M7 and MPS, over its idle value) during the rising load, and the peak pull-up the greatest net current into VG during the falling load. These are predictions held against the load-step bench, not limits.\n\n"
+    append text "\n## Load step\n\nThe excursions come from a charge integration through the 200 ns ramp. VOUT, VG, SN and the node between CD and RD are stepped in time. MCN follows its table law on the held VBC while CCN couples the fall of VOUT onto SN and MSN sinks from it. The linear path (M12, which mirrors the surge of MLb, and M7, driven by M5) adds its increment at the excursion reached, read from the tables every 25 mV up to 300 mV. The idle current is MCN's before the step. The peak pull-down is the greatest net current out of VG (MBG, M12 and MCN less M7 and MPS, over its idle value) during the rising load, and the peak pull-up the greatest net current into VG during the falling load. These are predictions held against the load-step bench, not limits.\n\n"
     append text "| Corner | Branch idle (uA) | Peak pull-down (uA) | Peak pull-up (uA) |"
     foreach cload [dict get $design cload] {
         append text " Undershoot at [engineering $cload F] (mV) | Overshoot at [engineering $cload F] (mV) |"

@@ -8,7 +8,6 @@ set report_path [file join $::cumsize_root runs ldo predictions.md]
 
 # Comparisons that are known to miss; each stays listed until it holds
 set known_misses {
-    {gate_pull_up tt} {gate_pull_up ss_cold} {gate_pull_up ss_hot}
     {branch_idle ss_hot} {branch_idle ff_hot}
 }
 
@@ -373,7 +372,6 @@ proc write_report {} {
     append text "Undershoot and overshoot are compared at tt and $hot at the drawn pass width, which is the sweep's held point: the test checks that the sweep's drawn row reads the tsv's undershoot, and no other width of the sweep is simulated. "
     append text "The VG loading is the undershoot that $extra pF adds at $hot: the sizer's rise from `sizing.md` against the bench run again on a copy of its deck with $extra pF from VG to VIN inside the ldo subcircuit, less the run without it.\n\n"
     append text "Load regulation comes from the dc bench at tt and ss_cold, and IQ and the reference's unit current from the iq bench at 50 uA at tt, ss_cold and ff_hot.\n\n"
-    append text "The pull-up is a listed miss. The sizer holds the linear path's increment (M7, driven by M5) at its value at 100 mV of excursion, and the bench's overshoot runs past 100 mV. "
     append text "The branch's idle current is a listed miss at the hot corners. MSN mirrors the reference, and the sizer applies the kit's temperature coefficients of res_xhigh_po, which ngspice leaves out of that model's body (runs/ldo/resistor_temperature.md), so the ratio of the sizer's unit current to the bench's, and of the idle current with it, grows when hot and shrinks when cold.\n\n"
     append text "| Figure | Corner | Condition | Predicted | Simulated | Ratio | Verdict |\n|---|---|---|---|---|---|---|\n"
     foreach item $::comparisons {

@@ -74,7 +74,7 @@ The report holds, at every corner, the quiescent current, dropout at W and W/2, 
 
 On the same run every predicted device current and gm lay between 0.82 and 1.28 times ngspice's.
 
-The sizer sizes MP at 540 um, not the 500 um of the branch's probe, because MPS holds the gate floor of the dropout sweep 37 mV above ground at ss_cold, where it was 7 mV before the branch. The report's width sweep gives the cost: about 3 mV more predicted undershoot at tt and 10 mV less predicted dropout at ss_cold than at 500 um.
+The sizer sizes MP at 540 um, not the 500 um of the branch's probe, because MPS holds the gate floor of the dropout sweep 37 mV above ground at ss_cold, where it was 7 mV before the branch. The report's width sweep gives the cost: about 2 mV more predicted undershoot at tt and 10 mV less predicted dropout at ss_cold than at 500 um.
 
 ## Testbenches
 
@@ -114,9 +114,9 @@ The times come from `taskset -c 0 signoff sim signoff/ldo.toml BENCH --corner ss
 
 ## Prediction check
 
-`tests/predict.test` holds the sizer's predictions against the benches on the sized schematic and writes `runs/ldo/predictions.md`. GBW comes from the loop bench's first unity crossing. The lowest pole pair and the zeros come from a rational fit (`lib/fit.tcl`) of the Tian loop gain from 1 Hz to 3 MHz, with as many poles and zeros as the sizer's model has in that band, never from a pole-zero analysis of the closed loop. Load regulation comes from the dc bench and the peak gate currents from the load-step bench, at tt and ss_cold, and IQ and the unit current of the reference from the iq bench at tt, ss_cold and ff_hot. Each must lie within a factor of 1.41. `tests/fit.test` proves the fit on linear decks of known poles and zeros, where a prediction off by a factor of 2 is flagged.
+`tests/predict.test` holds the sizer's predictions against the benches on the sized schematic and writes `runs/ldo/predictions.md`. At tt and every load and CL, the loop bench gives GBW (the first downward unity crossing), the least phase and gain margins and the count of crossings below 3 MHz in each direction. The lowest pole pair and the zeros come from a rational fit (`lib/fit.tcl`) of the Tian loop gain from 1 Hz to 3 MHz, with as many poles and zeros as the sizer's model has in that band, never from a pole-zero analysis of the closed loop. The load-step bench at 10 pF gives the branch's idle current (tt, ss_cold, ss_hot, ff_hot), the peak gate currents (tt, ss_cold, ss_hot), and the undershoot and overshoot at tt and at ss_hot, the hot corner of the sizer's width sweep, whose drawn width is the sweep's held point. One more load-step run at ss_hot with 0.1 pF added from VG to VIN is held against the sizer's rise in undershoot for that capacitance. Load regulation comes from the dc bench at tt and ss_cold, and IQ and the unit current of the reference from the iq bench at tt, ss_cold and ff_hot. Each must lie within a factor of 1.41, and a count must be equal. `tests/fit.test` proves the fit on linear decks of known poles and zeros, where a prediction off by a factor of 2 is flagged.
 
-On the commit that recorded the undershoot attempts, GBW, the lowest pair, its Q and the zeros held at every load and CL at tt (ratios 1.01 to 1.23), and load regulation held at tt and ss_cold (0.97 and 1.00). The peak gate currents miss, because the sizer predicts them at 100 mV of excursion while the bench reads the peaks over the whole step. They are listed misses in the test and in `signoff/pending`. On the commit that added the IQ comparison, IQ and the unit current held at tt, ss_cold and ff_hot (ratios 1.06 to 1.40, highest for the unit current at ff_hot; `runs/ldo/resistor_temperature.md` gives the reason).
+On the commit that added the slew branch's comparisons, every comparison held except two listed misses: the branch's idle current at ss_hot and ff_hot (1.54 and 1.48), because it mirrors the reference's unit current, which misses there for the reason that `runs/ldo/resistor_temperature.md` gives. On that run the undershoot read 0.83 (tt) and 0.80 (ss_hot) of the bench, the peak pull-down 0.78 to 0.90 and the pull-up 0.74 to 0.86, the 0.1 pF loading 1.18 (13.7 mV predicted, 11.6 mV simulated), GBW 1.22, and the phase margins 1.00 to 1.20.
 
 ## Rows on the schematic
 

@@ -185,17 +185,17 @@ The swing of VG between the lightest and the heaviest load is divided by the DC 
 
 ## Load step
 
-The excursions come from a charge integration through the 200 ns ramp. VOUT, VG, SN and the node between CD and RD are stepped in time. MCN follows its table law on the held VBC while CCN couples the fall of VOUT onto SN and MSN sinks from it. The linear path adds its increment at 100 mV of excursion (M12, which mirrors the surge of MLb, and M7, driven by M5) in proportion to the excursion. The idle current is MCN's before the step. The peak pull-down is the greatest net current out of VG (MBG, M12 and MCN less M7 and MPS, over its idle value) during the rising load, and the peak pull-up the greatest net current into VG during the falling load. These are predictions held against the load-step bench, not limits.
+The excursions come from a charge integration through the 200 ns ramp. VOUT, VG, SN and the node between CD and RD are stepped in time. MCN follows its table law on the held VBC while CCN couples the fall of VOUT onto SN and MSN sinks from it. The linear path (M12, which mirrors the surge of MLb, and M7, driven by M5) adds its increment at the excursion reached, read from the tables every 25 mV up to 300 mV. The idle current is MCN's before the step. The peak pull-down is the greatest net current out of VG (MBG, M12 and MCN less M7 and MPS, over its idle value) during the rising load, and the peak pull-up the greatest net current into VG during the falling load. These are predictions held against the load-step bench, not limits.
 
 | Corner | Branch idle (uA) | Peak pull-down (uA) | Peak pull-up (uA) | Undershoot at 10 pF (mV) | Overshoot at 10 pF (mV) | Undershoot at 100 pF (mV) | Overshoot at 100 pF (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.49 | 17.5 | 10.6 | 122 | 120 | 114 | 81 |
-| ss_hot | 2.35 | 22.2 | 10.7 | 146 | 146 | 132 | 110 |
-| ss_cold | 0.81 | 12.7 | 8.0 | 110 | 114 | 107 | 82 |
-| ff_hot | 3.11 | 23.4 | 14.4 | 131 | 134 | 120 | 89 |
-| ff_cold | 1.16 | 12.4 | 10.8 | 93 | 91 | 92 | 63 |
-| sf_hot | 2.66 | 23.0 | 11.8 | 140 | 140 | 127 | 104 |
-| fs_cold | 0.97 | 12.9 | 10.0 | 103 | 99 | 101 | 69 |
+| tt | 1.49 | 18.4 | 14.8 | 121 | 123 | 113 | 93 |
+| ss_hot | 2.35 | 24.6 | 16.8 | 145 | 138 | 130 | 114 |
+| ss_cold | 0.81 | 13.2 | 11.1 | 110 | 119 | 107 | 97 |
+| ff_hot | 3.11 | 25.8 | 20.5 | 132 | 131 | 121 | 97 |
+| ff_cold | 1.16 | 12.4 | 12.5 | 93 | 103 | 93 | 79 |
+| sf_hot | 2.66 | 25.3 | 17.7 | 139 | 134 | 126 | 110 |
+| fs_cold | 0.97 | 13.1 | 12.1 | 103 | 110 | 101 | 85 |
 
 ### Pass width
 
@@ -203,14 +203,14 @@ A wider pass device lowers dropout and adds gate charge that the branch must mov
 
 | Width (um) | Dropout at ss_cold (mV) | Undershoot at tt (mV) | Undershoot at ss_hot (mV) |
 |---|---|---|---|
-| 400 | 219.0 | 112.4 | 134.2 |
-| 500 | 184.1 | 119.1 | 143.0 |
-| 540 (drawn) | 173.7 | 122.0 | 146.2 |
-| 600 | 159.9 | 126.1 | 150.8 |
-| 700 | 141.7 | 132.5 | 158.7 |
-| 1000 | 106.5 | 149.9 | 179.4 |
+| 400 | 219.0 | 112.1 | 133.5 |
+| 500 | 184.1 | 118.6 | 141.3 |
+| 540 (drawn) | 173.7 | 121.3 | 144.5 |
+| 600 | 159.9 | 125.4 | 149.1 |
+| 700 | 141.7 | 131.7 | 155.8 |
+| 1000 | 106.5 | 148.3 | 174.8 |
 
-Adding 0.1 pF to VG at ss_hot raises the undershoot from 146.2 mV to 161.5 mV, so each 0.1 pF of wiring or shield on VG costs 15.3 mV there.
+Adding 0.1 pF to VG at ss_hot raises the undershoot from 144.5 mV to 158.2 mV, so each 0.1 pF of wiring or shield on VG costs 13.7 mV there.
 
 ## Output accuracy
 

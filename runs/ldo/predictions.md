@@ -8,7 +8,7 @@ The load-step bench runs at 10 pF, the load capacitance of the sizer's pass-widt
 
 Load regulation comes from the dc bench at tt and ss_cold, and IQ and the reference's unit current from the iq bench at 50 uA at tt, ss_cold and ff_hot.
 
-The pull-up is a listed miss. The sizer holds the linear path's increment (M7, driven by M5) at its value at 100 mV of excursion, and the bench's overshoot runs past 100 mV. The branch's idle current is a listed miss at the hot corners. MSN mirrors the reference, and the sizer applies the kit's temperature coefficients of res_xhigh_po, which ngspice leaves out of that model's body (runs/ldo/resistor_temperature.md), so the ratio of the sizer's unit current to the bench's, and of the idle current with it, grows when hot and shrinks when cold.
+The branch's idle current is a listed miss at the hot corners. MSN mirrors the reference, and the sizer applies the kit's temperature coefficients of res_xhigh_po, which ngspice leaves out of that model's body (runs/ldo/resistor_temperature.md), so the ratio of the sizer's unit current to the bench's, and of the idle current with it, grows when hot and shrinks when cold.
 
 | Figure | Corner | Condition | Predicted | Simulated | Ratio | Verdict |
 |---|---|---|---|---|---|---|
@@ -57,20 +57,20 @@ The pull-up is a listed miss. The sizer holds the linear path's increment (M7, d
 | load_regulation | tt | 50 uA to 10 mA | 13.02 | 12.79 | 1.018 | holds |
 | load_regulation | ss_cold | 50 uA to 10 mA | 16.09 | 12.68 | 1.268 | holds |
 | branch_idle | tt | 10 pF | 1.49 | 1.234 | 1.208 | holds |
-| gate_pull_down | tt | 10 pF | 17.53 | 21.47 | 0.817 | holds |
-| gate_pull_up | tt | 10 pF | 10.61 | 17.34 | 0.612 | misses, listed |
-| undershoot | tt | 10 pF, W = 540 um | 122 | 145.4 | 0.839 | holds |
-| overshoot | tt | 10 pF, W = 540 um | 119.7 | 143 | 0.837 | holds |
+| gate_pull_down | tt | 10 pF | 18.39 | 21.47 | 0.857 | holds |
+| gate_pull_up | tt | 10 pF | 14.84 | 17.34 | 0.856 | holds |
+| undershoot | tt | 10 pF, W = 540 um | 121.3 | 145.4 | 0.834 | holds |
+| overshoot | tt | 10 pF, W = 540 um | 123.3 | 143 | 0.863 | holds |
 | branch_idle | ss_cold | 10 pF | 0.8111 | 0.7874 | 1.03 | holds |
-| gate_pull_down | ss_cold | 10 pF | 12.72 | 16.82 | 0.757 | holds |
-| gate_pull_up | ss_cold | 10 pF | 7.979 | 15.09 | 0.529 | misses, listed |
+| gate_pull_down | ss_cold | 10 pF | 13.16 | 16.82 | 0.782 | holds |
+| gate_pull_up | ss_cold | 10 pF | 11.14 | 15.09 | 0.738 | holds |
 | branch_idle | ss_hot | 10 pF | 2.346 | 1.525 | 1.539 | misses, listed |
-| gate_pull_down | ss_hot | 10 pF | 22.22 | 27.46 | 0.809 | holds |
-| gate_pull_up | ss_hot | 10 pF | 10.69 | 19.4 | 0.551 | misses, listed |
-| undershoot | ss_hot | 10 pF, W = 540 um | 146.2 | 181.6 | 0.805 | holds |
-| overshoot | ss_hot | 10 pF, W = 540 um | 146 | 165.6 | 0.882 | holds |
+| gate_pull_down | ss_hot | 10 pF | 24.58 | 27.46 | 0.895 | holds |
+| gate_pull_up | ss_hot | 10 pF | 16.76 | 19.4 | 0.864 | holds |
+| undershoot | ss_hot | 10 pF, W = 540 um | 144.5 | 181.6 | 0.796 | holds |
+| overshoot | ss_hot | 10 pF, W = 540 um | 137.6 | 165.6 | 0.831 | holds |
 | branch_idle | ff_hot | 10 pF | 3.109 | 2.102 | 1.479 | misses, listed |
-| vg_loading | ss_hot | 0.1 pF on VG, 10 pF | 15.3 | 11.64 | 1.314 | holds |
+| vg_loading | ss_hot | 0.1 pF on VG, 10 pF | 13.7 | 11.64 | 1.177 | holds |
 | iq | tt | 50 uA | 4.89 | 4.042 | 1.21 | holds |
 | unit_current | tt | 50 uA | 165 | 137.3 | 1.202 | holds |
 | iq | ss_cold | 50 uA | 2.509 | 2.464 | 1.018 | holds |
