@@ -97,7 +97,7 @@ A measurement that cannot be made prints no figure and says why, so the run fail
 
 The dc bench solves each of its six points after a `reset`, so that no op starts from the previous point's solution, with reltol at 1e-6 and ngspice's transient fallback for op turned off. It then runs 20 us of transient from the same start, with 10% more load for 1 us, and VOUT must lie within 0.1 mV of the op at the first point and at the last. A point with no op, or one that does not hold, is named in a sentence and the bench prints no figure. The chained ops it replaces read false points, more than 1 mV from a fresh op of the same point, in 1 of 100 mismatch samples at ss_cold (seed 4817), where one read 1.131 V at 1.8 V and 10 mA for a true 1.1868 V, and in 13 of 100 at fs_cold. At ss_hot two read 0.75 mV and 0.91 mV off where Newton stopped short at the default reltol. The bench that replaces them read none of the 300 samples more than 5 uV off (`runs/ldo/dc_points.md`). `tests/dcbench.test` runs the bench on that ss_cold sample (`tests/cases/dc_points/`) and reads 1.1868 V, and on two stand-ins for the regulator, a bistable one and one with no DC path at VOUT, which fail with their sentences.
 
-`tests/measure.test` proves the loop bench's lines on linear loops. The least margin reads -22.43 deg on the second review's case R1 (not the 84.6 deg of its first crossing), and 45.0 deg on a two-pole loop whose calculated margin is 45.0 deg. The ring ratio reads 1.51 on R1 closed and 49.8 on the third review's case R8, whose margins pass at 92.5 deg and 116 dB, and 1e-7 on a loop with 45 deg of margin.
+`tests/measure.test` proves the loop bench's lines on linear loops. The least margin reads -22.43 deg on the second review's case R1 (not the 84.6 deg of its first crossing), and 45.0 deg on a two-pole loop whose calculated margin is 45.0 deg. The ring ratio reads 1.51 on R1 closed and 49.8 on the third review's case R8, whose margins pass at 92.5 deg and 116 dB, and 1e-7 on a loop with 45 deg of margin. A loop that rises through unity at 12.8 Hz before it falls at 139.3 kHz reads `gbw_hz` at the fall, within 1% of the calculated 139.3 kHz, and `tests/smallsignal.test` holds the sizer's own margin reader to the same case.
 
 | Bench, at ss_cold on one core | Runs | Time a run (s) |
 |---|---|---|
@@ -120,29 +120,30 @@ On the commit that added the slew branch's comparisons, every comparison held ex
 
 ## Rows on the schematic
 
-The worst figure of every row at every corner, from the `signoff run signoff/ldo.toml` of `.ci/run` on a clean clone of the commit that kept sf_hot_1v8 as a corner (`tclsh bin/cumsize corners` prints it after each sign-off run). A dash marks a corner where the row does not run.
+The worst figure of every row at every corner, from the `signoff run signoff/ldo.toml` of `.ci/run` on a clean clone of the commit that added the slew branch's prediction comparisons (`tclsh bin/cumsize corners` prints it after each sign-off run). A dash marks a corner where the row does not run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_hot | fs_cold | sf_hot_1v8 |
 |---|---|---|---|---|---|---|---|---|---|
-| iq | at most 10 uA | 2.544 | 2.997 | 1.517 | 4.606 | 2.38 | 3.151 | 2.349 | 3.602 |
-| dropout | at most 200 mV | 126 | 126.3 | 165.8 | 100.4 | 124.7 | 122.9 | 123.3 | 122.9 |
-| pm | at least 45 deg | 104.2 | 91.08 | 96.16 | 90.76 | 103.1 | 90.46 | 104.6 | 101.5 |
-| gain_margin | at least 6 dB | 11.12 | 11.29 | 11.96 | 8.736 | 12.87 | 12.36 | 11.38 | 6.237 |
-| stability | at most 0.5 | 0.0001429 | 0.0004275 | 0.0001822 | 3.323e-5 | 0.0002018 | 0.0003645 | 0.0001805 | 0.000235 |
-| undershoot | at most 200 mV | 330.5 | 387.3 | 304.1 | 353.9 | 266.4 | 380.6 | 282.5 | 406.4 |
-| overshoot | at most 200 mV | 156.6 | 174.9 | 146.6 | 168.8 | 126.4 | 170.3 | 130.9 | 176.6 |
-| load_regulation | at most 100 uV/mA | 14.07 | 18.09 | 14.07 | 22.11 | 13.07 | 20.1 | 12.06 | 17.09 |
-| vout_mc | at most 3 % | - | 1.228 | 1.154 | - | - | - | - | - |
-| vout | at most 3 % | 0.0425 | 0.03833 | 0.01333 | 0.0925 | 0.05083 | 0.02333 | 0.06583 | 0.06833 |
-| startup | at most 100 us | 18.24 | 16.31 | 30.41 | 19.2 | 17.66 | 14.15 | 19.14 | 21.89 |
-| psr | at most -40 dB | -36.81 | -34.86 | -33.42 | -39.68 | -38.95 | -36.79 | -36.89 | -37.44 |
-| line_regulation | at most 1 mV/V | 1.275 | 1.3 | 1.225 | 1.775 | 1.525 | 1.425 | 1.225 | 1.425 |
+| iq | at most 10 uA | 4.042 | 4.845 | 2.464 | 7.193 | 3.673 | 5.015 | 3.71 | 5.657 |
+| dropout | at most 200 mV | 120 | 119.9 | 159.5 | 95.13 | 119.5 | 117 | 117.4 | 117 |
+| pm | at least 45 deg | 65.54 | 66.72 | 70.14 | 64.96 | 73.27 | 69.57 | 66.57 | 61.6 |
+| gain_margin | at least 6 dB | 31.33 | 33.79 | 32.32 | 33.29 | 30.87 | 34.49 | 30.11 | 31.99 |
+| stability | at most 0.5 | 0.0001327 | 5.771e-5 | 0.0001628 | 3.739e-5 | 0.0002614 | 6.965e-5 | 0.0002115 | 9.066e-5 |
+| undershoot | at most 200 mV | 143.6 | 179.1 | 143.5 | 169.2 | 119.3 | 182.4 | 115.4 | 178.3 |
+| overshoot | at most 200 mV | 141.9 | 164.5 | 135.3 | 149.3 | 114.6 | 161 | 116.2 | 162.3 |
+| load_regulation | at most 100 uV/mA | 12.62 | 16.5 | 11.91 | 20.05 | 11.89 | 18.7 | 10.41 | 16.07 |
+| vout_mc | at most 3 % | - | 1.229 | 1.157 | - | - | - | - | - |
+| vout | at most 3 % | 0.03891 | 0.03549 | 0.007766 | 0.09285 | 0.04585 | 0.0253 | 0.0565 | 0.07068 |
+| startup | at most 100 us | 17.7 | 13.73 | 29.1 | 19.84 | 16.79 | 13.31 | 18.48 | 22.67 |
+| psr | at most -40 dB | -36.82 | -34.88 | -33.5 | -39.68 | -38.95 | -36.81 | -36.89 | -37.43 |
+| line_regulation | at most 1 mV/V | 1.255 | 1.266 | 1.201 | 1.765 | 1.54 | 1.427 | 1.214 | 1.427 |
+| line_step | none mV | 284.8 | 291.8 | 294.8 | 275.3 | 280.6 | 284.9 | 316.6 | 284.9 |
 
-Every binding row is met at every corner except `undershoot`, which misses everywhere (225 mV to 406 mV against 200 mV). Analysis and three recorded attempts (`runs/ldo/attempts.md`) show it out of reach for this topology within the IQ limit, and it stays open with that figure. The binding corners are sf_hot_1v8 and ss_hot for undershoot, ss_cold for dropout and start-up, ff_hot for IQ and load regulation, sf_hot for the phase margin and sf_hot_1v8 for the gain margin (6.2 dB). `psr` and `line_regulation` are stretch rows and miss. Every row stays in `signoff/pending` until the regulator is laid out.
+Every binding row is met at every corner on the schematic. The binding corners are sf_hot for undershoot (182.4 mV with 10 pF), ss_hot for overshoot (164.5 mV), ss_cold for dropout (159.5 mV) and start-up (29.1 us), ff_hot for IQ (7.19 uA) and load regulation (20.1 uV/mA), sf_hot_1v8 for the phase margin (61.6 deg at 1 mA and 100 pF) and fs_cold for the gain margin (30.1 dB). `psr` and `line_regulation` are stretch rows and miss. `line_step` has no limit and is printed, 275 mV to 317 mV, worst at fs_cold, because the step moves VIN by 400 mV in 1 us. Every binding row stays in `signoff/pending` until the regulator is laid out.
 
 The mismatch samples of `vout_mc` are summarised after each sign-off run by `tclsh bin/cumsize mcstats`, which prints the mean, σ and the margin in σ to the nearer 3% limit of each corner and load beside the sizer's σ. On the same run σ(VOUT) read 6.2 mV at ss_cold and 6.9 mV at ss_hot against predictions of 6.0 mV and 7.4 mV, with at least 5.0σ of margin.
 
-The crossings of the specification's ranges are recorded in `runs/ldo/crossings.md`. Every binding row of the loop and dc benches holds at each of them. The tightest, sf at 125 C and 1.8 V, read 6.2 dB of gain margin and is kept as an eighth corner of `signoff/ldo.toml`.
+The crossings of the specification's ranges are recorded in `runs/ldo/crossings.md`. Every binding row of the loop, load-step and dc benches holds at each of them, and none binds a row more tightly than the eight corners of `signoff/ldo.toml`. sf at 125 C and 1.8 V, which bound the gain margin before the slew branch, stays an eighth corner.
 
 ngspice leaves the kit's temperature coefficients out of res_xhigh_po, so RREF and RD read their 25 C value at every corner, while the sizer applies the coefficients. `runs/ldo/resistor_temperature.md` records the difference and the rows at ss_cold, ss_hot and ff_hot with the resistors resized to carry the coefficients, run outside CI: every row met above stays met, and the largest moves are IQ at ff_hot (4.61 uA to 5.74 uA) and its least phase margin (90.8 deg to 71.9 deg).
 
@@ -154,7 +155,7 @@ ngspice leaves the kit's temperature coefficients out of res_xhigh_po, so RREF a
 | `ldo_cgpair` | two devices of W = 16 um, L = 0.5 um, 4 fingers each, ABBA over BAAB | 223.1 | no violation | 2 devices and 6 ports match | 58.6 |
 | `ldo` | the whole regulator, schematic only | not laid out | not run | not run | not run |
 
-The cell figures come from `signoff run signoff/ldo.toml` on the commit that added this table. DRC covers the kit's KLayout deck and Magic's full rules, without density and antenna rules. The verdict is `SIGNOFF OPEN`, because the whole LDO is not laid out yet and its binding `undershoot` row misses on the schematic. A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 13 s on the commit that added `ldo_cgpair`, 100 s on the commit that added the sizer, 276 s on the commit that added the mismatch statistics (the specification check took 146 s of it, while other runs shared the machine), and 214 s on the commit that kept sf_hot_1v8 as a corner (77 s of specification check and 21 s of faults).
+The cell figures come from `signoff run signoff/ldo.toml` on the commit that added this table. DRC covers the kit's KLayout deck and Magic's full rules, without density and antenna rules. The verdict is `SIGNOFF OPEN`, because the whole LDO is not laid out yet, so every binding row is held on the schematic only. A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 13 s on the commit that added `ldo_cgpair`, 100 s on the commit that added the sizer, 276 s on the commit that added the mismatch statistics (the specification check took 146 s of it, while other runs shared the machine), and 214 s on the commit that kept sf_hot_1v8 as a corner (77 s of specification check and 21 s of faults).
 
 The `ldo_pass` cell is drawn from its own schematic, `blocks/ldo/xschem/ldo_pass.sch`, at W = 1000 um in 200 fingers; the sizer's MP in `blocks/ldo/xschem/ldo.sch` is W = 500 um in 100 fingers, and the cell is not redrawn at that size yet. The drop in the pass array's straps at 10 mA is recorded in `runs/ldo_pass/straps.md`.
 
