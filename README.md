@@ -139,7 +139,7 @@ The worst figure of every row at every corner, from the `signoff run signoff/ldo
 | line_regulation | at most 1 mV/V | 1.255 | 1.266 | 1.201 | 1.765 | 1.54 | 1.427 | 1.214 | 1.427 |
 | line_step | none mV | 284.8 | 291.8 | 294.8 | 275.3 | 280.6 | 284.9 | 316.6 | 284.9 |
 
-Every binding row is met at every corner on the schematic. The binding corners are sf_hot for undershoot (182.4 mV with 10 pF), ss_hot for overshoot (164.5 mV), ss_cold for dropout (159.5 mV) and start-up (29.1 us), ff_hot for IQ (7.19 uA) and load regulation (20.1 uV/mA), sf_hot_1v8 for the phase margin (61.6 deg at 1 mA and 100 pF) and fs_cold for the gain margin (30.1 dB). `psr` and `line_regulation` are stretch rows and miss. `line_step` has no limit and is printed, 275 mV to 317 mV, worst at fs_cold, because the step moves VIN by 400 mV in 1 us. Every binding row stays in `signoff/pending` until the regulator is laid out.
+Every binding row is met at every corner on the schematic. The binding corners are sf_hot for undershoot (182.4 mV with 10 pF), ss_hot for overshoot (164.5 mV), ss_cold for dropout (159.5 mV) and start-up (29.1 us), ff_hot for IQ (7.19 uA) and load regulation (20.1 uV/mA), sf_hot_1v8 for the phase margin (61.6 deg at 1 mA and 100 pF) and fs_cold for the gain margin (30.1 dB). `psr` and `line_regulation` are stretch rows and miss. `line_step` has no limit and is printed, 275 mV to 317 mV, worst at fs_cold, because the step moves VIN by 400 mV in 1 us. Every binding row stays in `signoff/pending` until the regulator is laid out. IQ at ff_hot has the least room of the rows that a model change could move: the sizer predicts 10.14 uA there, above the 10 uA limit, because it applies res_xhigh_po's temperature coefficients, which ngspice leaves out. Scaled by the 1.25 that those coefficients added to IQ at ff_hot in `runs/ldo/resistor_temperature.md` (before the branch), the bench's 7.19 uA would become about 9.0 uA. That is an estimate, not a run.
 
 The mismatch samples of `vout_mc` are summarised after each sign-off run by `tclsh bin/cumsize mcstats`, which prints the mean, σ and the margin in σ to the nearer 3% limit of each corner and load beside the sizer's σ. On the same run σ(VOUT) read 6.2 mV at ss_cold and 6.9 mV at ss_hot against predictions of 6.0 mV and 7.4 mV, with at least 5.0σ of margin.
 
