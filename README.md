@@ -155,7 +155,7 @@ ngspice leaves the kit's temperature coefficients out of res_xhigh_po, so RREF a
 | `ldo_cgpair` | two devices of W = 16 um, L = 0.5 um, 4 fingers each, ABBA over BAAB | 223.1 | no violation | 2 devices and 6 ports match | 58.6 |
 | `ldo` | the whole regulator, schematic only | not laid out | not run | not run | not run |
 
-The cell figures come from `signoff run signoff/ldo.toml` on the commit that added this table. DRC covers the kit's KLayout deck and Magic's full rules, without density and antenna rules. The verdict is `SIGNOFF OPEN`, because the whole LDO is not laid out yet, so every binding row is held on the schematic only. A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 13 s on the commit that added `ldo_cgpair`, 100 s on the commit that added the sizer, 276 s on the commit that added the mismatch statistics (the specification check took 146 s of it, while other runs shared the machine), and 214 s on the commit that kept sf_hot_1v8 as a corner (77 s of specification check and 21 s of faults).
+The cell figures come from `signoff run signoff/ldo.toml` on the commit that added this table. DRC covers the kit's KLayout deck and Magic's full rules, without density and antenna rules. The verdict is `SIGNOFF OPEN`, because the whole LDO is not laid out yet, so every binding row is held on the schematic only. A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 13 s on the commit that added `ldo_cgpair`, 100 s on the commit that added the sizer, 276 s on the commit that added the mismatch statistics (the specification check took 146 s of it, while other runs shared the machine), 214 s on the commit that kept sf_hot_1v8 as a corner (77 s of specification check and 21 s of faults), and 556 s held to two cores (`taskset -c 0,1 .ci/run`) on the commit that rewrote the rows with the slew branch (346 s of specification check and 46 s of faults).
 
 The `ldo_pass` cell is drawn from its own schematic, `blocks/ldo/xschem/ldo_pass.sch`, at W = 1000 um in 200 fingers; the sizer's MP in `blocks/ldo/xschem/ldo.sch` is W = 500 um in 100 fingers, and the cell is not redrawn at that size yet. The drop in the pass array's straps at 10 mA is recorded in `runs/ldo_pass/straps.md`.
 
