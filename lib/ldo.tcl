@@ -924,6 +924,21 @@ proc ::cumsize::ldo::law {table length {thermal ""}} {
     set first [::cumsize::table::sweep $table $length [lindex $columns 0]]
     set start [lindex $first 0 0]
     set pitch [expr {([lindex $first end 0] - $start) / ([llength $first] - 1)}]
+
+    # refuse a sweep whose |VGS| steps are uneven, because lookups index the grid
+    foreach vds $columns {
+        set sweep [::cumsize::table::sweep $table $length $vds]
+        if {[llength $sweep] != [llength $first]} {
+            error "[dict get $table path]: the sweep at L=$length |VDS|=$vds has [llength $sweep] rows, not [llength $first]"
+        }
+        set i 0
+        foreach row $sweep {
+            if {abs([lindex $row 0] - ($start + $i * $pitch)) > 1e-6} {
+                error "[dict get $table path]: |VGS| steps are uneven at L=$length |VDS|=$vds, row [expr {$i + 1}]"
+            }
+            incr i
+        }
+    }
     return [dict create vds $columns start $start pitch $pitch count [llength $first] grid $grid thermal $thermal]
 }
 

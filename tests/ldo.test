@@ -260,3 +260,37 @@ test ldo-op-tt {at tt, VOUT lies within 3% and every predicted current and gm wi
 test ldo-op-ss-cold {at ss_cold, VOUT lies within 3% and every predicted current and gm within 1.41 of ngspice} -body {
     compare_op ss_cold
 } -result {}
+
+# Device laws of the load-step integration
+
+set small_table [cumsize::table::load [file join $::cumsize_root tests cases table_reader small.tsv]]
+
+test ldo-law-between {a law reads the same current as the table search between grid points, 2 nA by hand} -body {
+    set law [cumsize::ldo::law $small_table 0.5]
+    set fast [cumsize::ldo::law_current $law 2.0 0.3 0.45]
+    set searched [cumsize::ldo::current $small_table 0.5 2.0 0.3 0.45]
+    list [expr {abs($fast / 2e-9 - 1) < 1e-9}] [expr {abs($searched / 2e-9 - 1) < 1e-9}]
+} -result {1 1}
+
+test ldo-law-below {below the lowest |VDS| a law falls linearly, or with a thermal voltage as 1 - exp(-VDS/Ut)} -body {
+    set linear [cumsize::ldo::law_current [cumsize::ldo::law $small_table 0.5] 2.0 0.3 0.15]
+    set weak [cumsize::ldo::law_current [cumsize::ldo::law $small_table 0.5 0.026] 2.0 0.3 0.15]
+    set expected [expr {2e-9 * (1 - exp(-0.15 / 0.026)) / (1 - exp(-0.3 / 0.026))}]
+    list [expr {abs($linear / 1e-9 - 1) < 1e-9}] [expr {abs($weak / $expected - 1) < 1e-9}]
+} -result {1 1}
+
+test ldo-law-uneven {a sweep whose |VGS| steps are uneven is refused} -body {
+    set table $small_table
+    set sweep [dict get $table sweeps {0.5 0.6}]
+    lset sweep 1 0 0.201
+    dict set table sweeps {0.5 0.6} $sweep
+    cumsize::ldo::law $table 0.5
+} -returnCodes error -match glob -result {*|VGS| steps are uneven at L=0.5 |VDS|=0.6, row 2}
+
+test ldo-law-even {a step within a microvolt of the grid is accepted} -body {
+    set table $small_table
+    set sweep [dict get $table sweeps {0.5 0.6}]
+    lset sweep 1 0 0.2000001
+    dict set table sweeps {0.5 0.6} $sweep
+    dict get [cumsize::ldo::law $table 0.5] count
+} -result 4
