@@ -1154,13 +1154,20 @@ proc ::cumsize::ldo::sigma {design name gm1} {
     return [dict create total [expr {sqrt($total)}] parts $parts]
 }
 
-# Side of a square cap_mim_m3_1 for a capacitance, with the kit symbol's fringe term
-proc ::cumsize::ldo::mim_side {capacitance} {
-    set side [expr {sqrt($capacitance / 2e-15)}]
+# Side and count of square cap_mim_m3_1 units for a capacitance, with the kit symbol's fringe term
+#
+# The kit's Magic generator draws no side over 30 um, so a larger capacitor is
+# split into the fewest equal units that fit, written as MF on one instance.
+proc ::cumsize::ldo::mim_array {capacitance} {
+    set largest [expr {2e-15 * 30 * 30 + 0.76e-15 * 30}]
+    set count [expr {int(ceil($capacitance / $largest - 1e-9))}]
+    if {$count < 1} {set count 1}
+    set unit [expr {$capacitance / $count}]
+    set side [expr {sqrt($unit / 2e-15)}]
     for {set i 0} {$i < 20} {incr i} {
-        set side [expr {sqrt(($capacitance - 4 * $side * 0.38e-15 / 2) / 2e-15)}]
+        set side [expr {sqrt(($unit - 4 * $side * 0.38e-15 / 2) / 2e-15)}]
     }
-    return [format %.2f $side]
+    return [list [format %.2f $side] $count]
 }
 
 # Write sizes into the schematic through xschem
@@ -1170,8 +1177,8 @@ proc ::cumsize::ldo::write_schematic {design input output} {
         dict set changes $name [dict create W [dict get $device W] L [dict get $device L] nf [dict get $device nf]]
     }
     dict for {name capacitance} [dict get $design capacitors] {
-        set side [mim_side $capacitance]
-        dict set changes $name [dict create W $side L $side]
+        lassign [mim_array $capacitance] side count
+        dict set changes $name [dict create W $side L $side MF $count]
     }
     dict set changes RREF [dict create L [dict get $design resistor_length]]
     dict set changes RD [dict create L [dict get $design rd_length]]
@@ -1267,15 +1274,16 @@ proc ::cumsize::ldo::report {design} {
     append text "\n| Passive | Value | Drawn |\n|---|---|---|\n"
     set area 0.0
     dict for {name capacitance} [dict get $design capacitors] {
-        set side [mim_side $capacitance]
-        set area [expr {$area + $side * $side}]
-        append text [format "| %s | %.3g pF | cap_mim_m3_1 %s um x %s um (%.0f um2) |\n" $name [expr {$capacitance * 1e12}] $side $side [expr {$side * $side}]]
+        lassign [mim_array $capacitance] side count
+        set area [expr {$area + $count * $side * $side}]
+        append text [format "| %s | %.3g pF | cap_mim_m3_1 %s x %s um x %s um (%.0f um2) |\n" $name [expr {$capacitance * 1e12}] $count $side $side [expr {$count * $side * $side}]]
     }
     append text [format "| RREF | %.4g Mohm at tt | res_xhigh_po_0p35, L = %s um |\n" [expr {[dict get $design resistance tt] * 1e-6}] [dict get $design resistor_length]]
     append text [format "| RD | %.4g kohm at tt | res_xhigh_po_0p35, L = %s um |\n\n" \
         [expr {[resistance [dict get $design rd_length] [corner_record $design tt]] * 1e-3}] [dict get $design rd_length]]
+    lassign [mim_array [dict get $design capacitors CM]] side count
     append text [format "CM is %.3g pF in %.0f um2. All capacitors together take %.0f um2.\n\n" \
-        [expr {[dict get $design capacitors CM] * 1e12}] [expr {[mim_side [dict get $design capacitors CM]] ** 2}] $area]
+        [expr {[dict get $design capacitors CM] * 1e12}] [expr {$count * $side * $side}] $area]
 
     # bias and quiescent current
     append text "## Bias and quiescent current\n\n| Corner | Unit current (nA) | RREF (Mohm) | IQ at [engineering $light A] (uA) |\n|---|---|---|---|\n"

@@ -109,6 +109,7 @@ proc draw {schematic output} {
     set stripes [expr {max(2, int(($span + $stripe_gap) / ($stripe + $stripe_gap)))}]
     if {$stripes % 2 == 1} {incr stripes -1}
     set stripe [expr {($span + $stripe_gap) / $stripes - $stripe_gap}]
+    puts "ldo_pass: $stripes met3 stripes of [format %.3f $stripe] um, row pitch [format %.3f $row_pitch] um"
 
     # Place the rings around the array
     set ring_n_left [expr {$spine_left - 1.4}]
@@ -126,6 +127,7 @@ proc draw {schematic output} {
     set bus_top [expr {$ring_n_top + 0.4}]
     set bus_bottom [expr {$ring_n_bottom - 0.4}]
     set bus_height 2.0
+    puts "ldo_pass: VIN bus top [format %.3f $bus_top] um, top row at [format %.3f [lindex $row_y end]] um, VOUT bus bottom [format %.3f $bus_bottom] um"
     for {set i 0} {$i < $stripes} {incr i} {
         set x1 [expr {$left - 0.2 + $i * ($stripe + $stripe_gap)}]
         set x2 [expr {$x1 + $stripe}]

@@ -91,8 +91,8 @@ N 860 350 860 370 {lab=N3}
 N 800 320 820 320 {lab=VGL}
 N 860 270 860 290 {lab=VR}
 N 860 320 880 320 {lab=VR}
-N 840 430 840 450 {lab=SNS}
-N 840 510 840 530 {lab=VGL}
+N 840 430 840 450 {lab=VGL}
+N 840 510 840 530 {lab=SNS}
 N 1140 -50 1140 -30 {lab=N3}
 N 1080 0 1100 0 {lab=N3}
 N 1140 30 1140 50 {lab=GND}
@@ -101,8 +101,8 @@ N 1140 110 1140 130 {lab=VO1}
 N 1080 160 1100 160 {lab=N3}
 N 1140 190 1140 210 {lab=GND}
 N 1140 160 1160 160 {lab=GND}
-N 1120 270 1120 290 {lab=VOUT}
-N 1120 350 1120 370 {lab=VO1}
+N 1120 270 1120 290 {lab=VO1}
+N 1120 350 1120 370 {lab=VOUT}
 N 1420 -50 1420 -30 {lab=N6}
 N 1360 0 1380 0 {lab=VO1}
 N 1420 30 1420 50 {lab=GND}
@@ -423,10 +423,10 @@ C {devices/lab_pin.sym} 300 850 3 0 {name=l61 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 240 800 0 0 {name=l62 sig_type=std_logic lab=VRG}
 C {devices/lab_pin.sym} 300 750 1 0 {name=l63 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 320 800 2 0 {name=l64 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 960 0 0 {name=CB model=cap_mim_m3_1 W=31.98 L=31.98 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 960 0 0 {name=CB model=cap_mim_m3_1 W=22.56 L=22.56 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 280 910 1 0 {name=l65 sig_type=std_logic lab=VRG}
 C {devices/lab_pin.sym} 280 1010 3 0 {name=l66 sig_type=std_logic lab=VR}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 1120 0 0 {name=CR model=cap_mim_m3_1 W=54.99 L=54.99 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 1120 0 0 {name=CR model=cap_mim_m3_1 W=27.40 L=27.40 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 280 1070 1 0 {name=l67 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 280 1170 3 0 {name=l68 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/nfet_01v8.sym} 560 0 0 0 {name=MBH
@@ -538,8 +538,8 @@ C {devices/lab_pin.sym} 800 320 0 0 {name=l90 sig_type=std_logic lab=VGL}
 C {devices/lab_pin.sym} 860 270 1 0 {name=l91 sig_type=std_logic lab=VR}
 C {devices/lab_pin.sym} 880 320 2 0 {name=l92 sig_type=std_logic lab=VR}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 480 0 0 {name=CF model=cap_mim_m3_1 W=16.00 L=16.00 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 840 430 1 0 {name=l93 sig_type=std_logic lab=SNS}
-C {devices/lab_pin.sym} 840 530 3 0 {name=l94 sig_type=std_logic lab=VGL}
+C {devices/lab_pin.sym} 840 430 1 0 {name=l93 sig_type=std_logic lab=VGL}
+C {devices/lab_pin.sym} 840 530 3 0 {name=l94 sig_type=std_logic lab=SNS}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 0 0 0 {name=M3
 W=1.94
 L=1
@@ -576,9 +576,9 @@ C {devices/lab_pin.sym} 1140 110 1 0 {name=l99 sig_type=std_logic lab=VO1}
 C {devices/lab_pin.sym} 1080 160 0 0 {name=l100 sig_type=std_logic lab=N3}
 C {devices/lab_pin.sym} 1140 210 3 0 {name=l101 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1160 160 2 0 {name=l102 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 320 0 0 {name=CM model=cap_mim_m3_1 W=31.98 L=31.98 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 270 1 0 {name=l103 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 1120 370 3 0 {name=l104 sig_type=std_logic lab=VO1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 320 0 0 {name=CM model=cap_mim_m3_1 W=22.56 L=22.56 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 1120 270 1 0 {name=l103 sig_type=std_logic lab=VO1}
+C {devices/lab_pin.sym} 1120 370 3 0 {name=l104 sig_type=std_logic lab=VOUT}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M5
 W=1.31
 L=1
@@ -669,7 +669,7 @@ C {devices/lab_pin.sym} 1700 110 1 0 {name=l121 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 1640 160 0 0 {name=l122 sig_type=std_logic lab=N3}
 C {devices/lab_pin.sym} 1700 210 3 0 {name=l123 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1720 160 2 0 {name=l124 sig_type=std_logic lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 320 0 0 {name=CD model=cap_mim_m3_1 W=31.43 L=31.43 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 320 0 0 {name=CD model=cap_mim_m3_1 W=22.17 L=22.17 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 270 1 0 {name=l125 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 1680 370 3 0 {name=l126 sig_type=std_logic lab=ND}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1680 480 0 0 {name=RD
@@ -773,7 +773,7 @@ C {devices/lab_pin.sym} 1980 850 3 0 {name=l148 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 1920 800 0 0 {name=l149 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1980 750 1 0 {name=l150 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 2000 800 2 0 {name=l151 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 960 0 0 {name=CCN model=cap_mim_m3_1 W=38.54 L=38.54 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 960 0 0 {name=CCN model=cap_mim_m3_1 W=27.20 L=27.20 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1960 910 1 0 {name=l152 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 1960 1010 3 0 {name=l153 sig_type=std_logic lab=SNS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 1120 0 0 {name=CD2 model=cap_mim_m3_1 W=12.06 L=12.06 MF=1 spiceprefix=X}

@@ -41,12 +41,12 @@ set groups {
         MBL nfet {D VGL G VBN S GND B GND}
         MLa pfet {D VGL G VGL S SNS B SNS}
         MLb pfet {D N3 G VGL S VR B VR}
-        CF cap {c0 SNS c1 VGL}
+        CF cap {c0 VGL c1 SNS}
     }
     first {
         M3 nfet {D N3 G N3 S GND B GND}
         M4 nfet {D VO1 G N3 S GND B GND}
-        CM cap {c0 VOUT c1 VO1}
+        CM cap {c0 VO1 c1 VOUT}
     }
     second {
         M5 nfet {D N6 G VO1 S GND B GND}

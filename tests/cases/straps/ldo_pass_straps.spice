@@ -4,7 +4,7 @@ Pass array strap drop at 10 mA, tt 27 C
 .include ../../../build/extracted/ldo_pass.spice
 
 * Gate fully on, 10 mA drawn from VOUT
-X1 VIN VOUT VG GND ldo_pass
+X1 GND VG VIN VOUT ldo_pass
 VSUPPLY VIN 0 1.4
 VGATE VG 0 0
 ILOAD VOUT 0 10m

@@ -57,18 +57,18 @@ These predictions miss a row of `signoff/ldo.limits.toml` or a budget of the pla
 
 | Passive | Value | Drawn |
 |---|---|---|
-| CM | 2.07 pF | cap_mim_m3_1 31.98 um x 31.98 um (1023 um2) |
-| CD | 2 pF | cap_mim_m3_1 31.43 um x 31.43 um (988 um2) |
-| CF | 0.524 pF | cap_mim_m3_1 16.00 um x 16.00 um (256 um2) |
-| CB | 2.07 pF | cap_mim_m3_1 31.98 um x 31.98 um (1023 um2) |
-| CR | 6.09 pF | cap_mim_m3_1 54.99 um x 54.99 um (3024 um2) |
-| CCN | 3 pF | cap_mim_m3_1 38.54 um x 38.54 um (1485 um2) |
-| CD2 | 0.3 pF | cap_mim_m3_1 12.06 um x 12.06 um (145 um2) |
-| CBC | 0.5 pF | cap_mim_m3_1 15.62 um x 15.62 um (244 um2) |
+| CM | 2.07 pF | cap_mim_m3_1 2 x 22.56 um x 22.56 um (1018 um2) |
+| CD | 2 pF | cap_mim_m3_1 2 x 22.17 um x 22.17 um (983 um2) |
+| CF | 0.524 pF | cap_mim_m3_1 1 x 16.00 um x 16.00 um (256 um2) |
+| CB | 2.07 pF | cap_mim_m3_1 2 x 22.56 um x 22.56 um (1018 um2) |
+| CR | 6.09 pF | cap_mim_m3_1 4 x 27.40 um x 27.40 um (3003 um2) |
+| CCN | 3 pF | cap_mim_m3_1 2 x 27.20 um x 27.20 um (1480 um2) |
+| CD2 | 0.3 pF | cap_mim_m3_1 1 x 12.06 um x 12.06 um (145 um2) |
+| CBC | 0.5 pF | cap_mim_m3_1 1 x 15.62 um x 15.62 um (244 um2) |
 | RREF | 0.5388 Mohm at tt | res_xhigh_po_0p35, L = 73.44 um |
 | RD | 65.85 kohm at tt | res_xhigh_po_0p35, L = 9 um |
 
-CM is 2.07 pF in 1023 um2. All capacitors together take 8188 um2.
+CM is 2.07 pF in 1018 um2. All capacitors together take 8147 um2.
 
 ## Bias and quiescent current
 
