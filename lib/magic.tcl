@@ -47,7 +47,8 @@ proc ::cumsize::magic::shapes {cell layer} {
     set lines [split [read $channel] \n]
     close $channel
 
-    set scale 1.0
+    # A cell wholly on the lambda grid is saved without magscale, in lambda of 0.01 um
+    set scale 0.01
     set rects {}
     set current ""
     foreach line $lines {
@@ -131,7 +132,11 @@ proc ::cumsize::magic::finish {cell output} {
     set height [magic::i2u [expr {$y2 - $y1}]]
     puts "$cell: cell [format %.2f $width] um x [format %.2f $height] um, [format %.1f [expr {$width * $height}]] um2"
     save $cell
+    file delete -force $output
     gds write $output
+    if {![file exists $output]} {
+        error "gds write made no $output"
+    }
     puts "$cell: wrote $output"
 }
 
@@ -152,7 +157,7 @@ proc ::cumsize::magic::main {root block cell draw} {
     set schematic [file join $root blocks $block xschem $cell.sch]
     set output [file join $root build $block $cell.gds]
     if {[info exists ::env(SCHEMATIC)]} {set schematic $::env(SCHEMATIC)}
-    if {[info exists ::env(OUTPUT)]} {set output $::env(OUTPUT)}
+    if {[info exists ::env(OUTPUT)]} {set output [file normalize $::env(OUTPUT)]}
     if {[catch {$draw $schematic $output} message]} {
         puts stderr "$cell: $message"
         exit 1

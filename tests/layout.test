@@ -59,13 +59,13 @@ test layout-pass-garbled-width {the pass array refuses a width that is not a num
 } -result {1 0 1}
 
 test layout-pass-narrow-finger {a finger just under 1.66 um is refused} -body {
-    set path [edit_schematic ldo_pass pass_narrow {^W=\S+$} "W=330"]
+    set path [edit_schematic ldo_pass pass_narrow {^W=\S+$} "W=178.2"]
     lassign [draw_cell ldo_pass $path pass_narrow] status text written
     list $status $written [string match "*finger width W/nf = 1.65 um is under the 1.66 um*" $text]
 } -result {1 0 1}
 
 test layout-pass-finger-inside {a finger of 1.7 um is drawn clean} -body {
-    set path [edit_schematic ldo_pass pass_inside {^W=\S+$} "W=340"]
+    set path [edit_schematic ldo_pass pass_inside {^W=\S+$} "W=183.6"]
     lassign [draw_cell ldo_pass $path pass_inside] status text written
     list $status $written [regexp {Magic DRC errors 0} $text]
 } -result {0 1 1}

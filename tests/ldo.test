@@ -294,3 +294,18 @@ test ldo-law-even {a step within a microvolt of the grid is accepted} -body {
     dict set table sweeps {0.5 0.6} $sweep
     dict get [cumsize::ldo::law $table 0.5] count
 } -result 4
+
+test ldo-mim-one-unit {a capacitor just under the largest 30 um unit is one square} -body {
+    lassign [cumsize::ldo::mim_array 1.82e-12] side count
+    list $count $side [format %.4f [expr {($count * (2 * $side * $side + 0.76 * $side)) / 1820.0}]]
+} -result {1 29.98 1.0002}
+
+test ldo-mim-two-units {a capacitor just past the largest unit is split into two equal squares} -body {
+    lassign [cumsize::ldo::mim_array 1.83e-12] side count
+    list $count $side [format %.4f [expr {($count * (2 * $side * $side + 0.76 * $side)) / 1830.0}]]
+} -result {2 21.20 1.0000}
+
+test ldo-mim-four-units {6.09 pF takes four units of 27.4 um} -body {
+    lassign [cumsize::ldo::mim_array 6.09e-12] side count
+    list $count $side
+} -result {4 27.40}
