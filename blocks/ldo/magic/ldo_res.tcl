@@ -52,23 +52,9 @@ proc extracted_length {cell top} {
     return [magic::i2u $length]
 }
 
-# Return the rectangles of one layer of a cell, in um
-# The library reader assumes a magscale line, but Magic leaves it out of a cell
-# drawn wholly on the lambda grid, as a snake can be, so the scale is mended here.
-proc layer_rects {cell layer} {
-    set rects [cumsize::magic::shapes $cell $layer]
-    set channel [open [file join [pwd] $cell.mag] r]
-    set text [read $channel]
-    close $channel
-    if {[regexp -line {^magscale } $text]} {
-        return $rects
-    }
-    return [lmap r $rects {lmap v $r {expr {$v * 0.01}}}]
-}
-
 # Return the head contacts of a resistor cell, lowest first
 proc heads {cell} {
-    return [lsort -real -index 1 [layer_rects $cell xpolycontact]]
+    return [lsort -real -index 1 [cumsize::magic::shapes $cell xpolycontact]]
 }
 
 # Put mcon and met1 over a snake head, which the generator leaves on li
@@ -121,7 +107,7 @@ proc draw {schematic output} {
     set probe [cumsize::magic::device $device(RREF) l $probe_length nx 2 snake 1 guard 0]
     set probe_heads [heads $probe]
     set pitch [expr {([lindex $probe_heads 1 0] - [lindex $probe_heads 0 0])}]
-    lassign [extent [concat $probe_heads [layer_rects $probe xpolyres]]] - probe_bottom - probe_top
+    lassign [extent [concat $probe_heads [cumsize::magic::shapes $probe xpolyres]]] - probe_bottom - probe_top
     set overhang [expr {$probe_top - $probe_bottom - $probe_length}]
 
     # Fold RREF into the even finger count that gives the smallest cell
@@ -158,7 +144,7 @@ proc draw {schematic output} {
 
     # Measure the snake
     set reference_heads [lsort -real -index 0 [heads $reference]]
-    lassign [extent [layer_rects $reference xpolyres]] - body_bottom - body_top
+    lassign [extent [cumsize::magic::shapes $reference xpolyres]] - body_bottom - body_top
     lassign [lindex $reference_heads 0] - snake_bottom - snake_head_top
     set first_x [expr {([lindex $reference_heads 0 0] + [lindex $reference_heads 0 2]) / 2.0}]
     set last_x [expr {([lindex $reference_heads 1 0] + [lindex $reference_heads 1 2]) / 2.0}]
@@ -170,7 +156,7 @@ proc draw {schematic output} {
     # Generate a dummy whose body spans the snake's fingers
     set dummy_length [on_grid $body_height]
     set dummy [cumsize::magic::device $device(RREF) l $dummy_length guard 0]
-    lassign [extent [layer_rects $dummy xpolyres]] - dummy_body_bottom - dummy_body_top
+    lassign [extent [cumsize::magic::shapes $dummy xpolyres]] - dummy_body_bottom - dummy_body_top
     set dummy_length [on_grid [expr {$dummy_length + $body_height - ($dummy_body_top - $dummy_body_bottom)}]]
     set dummy [cumsize::magic::device $device(RREF) l $dummy_length guard 0]
     set dummy_heads [heads $dummy]
