@@ -120,3 +120,26 @@ test layout-pair-odd-fingers {an odd finger count is refused} -body {
     lassign [draw_cell ldo_cgpair $path pair_odd] status text written
     list $status $written [string match "*nf = 3 is odd*" $text]
 } -result {1 0 1}
+
+test layout-res-drawn {the resistors are drawn from their schematic} -body {
+    lassign [draw_cell ldo_res [file join $::cumsize_root blocks ldo xschem ldo_res.sch] res_drawn] status text written
+    list $status $written [regexp {Magic DRC errors 0} $text]
+} -result {0 1 1}
+
+test layout-res-missing-length {the resistors refuse a schematic without L on RREF} -body {
+    set path [edit_schematic ldo_res res_no_l {(name=RREF\n)L=\S+\n} {\1}]
+    lassign [draw_cell ldo_res $path res_no_l] status text written
+    list $status $written [string match "*instance RREF has no property L*" $text]
+} -result {1 0 1}
+
+test layout-res-garbled-length {the resistors refuse a length that is not a number on RD} -body {
+    set path [edit_schematic ldo_res res_garbled {(name=RD\n)L=\S+} {\1L=9um}]
+    lassign [draw_cell ldo_res $path res_garbled] status text written
+    list $status $written [string match "*instance RD property L is '9um', not a positive number*" $text]
+} -result {1 0 1}
+
+test layout-res-other-length {a resized RREF is drawn clean at its new length} -body {
+    set path [edit_schematic ldo_res res_other {(name=RREF\n)L=\S+} {\1L=120}]
+    lassign [draw_cell ldo_res $path res_other] status text written
+    list $status $written [regexp {Magic DRC errors 0} $text]
+} -result {0 1 1}
