@@ -76,47 +76,53 @@ test layout-pass-odd-fingers {a finger count that no row split serves is refused
     list $status $written [string match "*nf = 201 cannot be split into rows*" $text]
 } -result {1 0 1}
 
-test layout-pair-drawn {the common-gate pair is drawn from its schematic} -body {
+test layout-pair-drawn {the common-gate pairs are drawn from their schematic} -body {
     lassign [draw_cell ldo_cgpair [file join $::cumsize_root blocks ldo xschem ldo_cgpair.sch] pair_drawn] status text written
     list $status $written [regexp {Magic DRC errors 0} $text]
 } -result {0 1 1}
 
-test layout-pair-missing-width {the pair refuses a schematic without W on MA} -body {
-    set path [edit_schematic ldo_cgpair pair_no_w {(name=MA\n)W=\S+\n} {\1}]
+test layout-pair-missing-width {the pairs refuse a schematic without W on MLa} -body {
+    set path [edit_schematic ldo_cgpair pair_no_w {(name=MLa\n)W=\S+\n} {\1}]
     lassign [draw_cell ldo_cgpair $path pair_no_w] status text written
-    list $status $written [string match "*instance MA has no property W*" $text]
+    list $status $written [string match "*instance MLa has no property W*" $text]
 } -result {1 0 1}
 
-test layout-pair-garbled-length {the pair refuses a length that is not a number on MB} -body {
-    set path [edit_schematic ldo_cgpair pair_garbled {(name=MB\nW=\S+\n)L=\S+} {\1L=0,5}]
+test layout-pair-garbled-length {the pairs refuse a length that is not a number on MHb} -body {
+    set path [edit_schematic ldo_cgpair pair_garbled {(name=MHb\nW=\S+\n)L=\S+} {\1L=0,5}]
     lassign [draw_cell ldo_cgpair $path pair_garbled] status text written
-    list $status $written [string match "*instance MB property L is '0,5', not a positive number*" $text]
+    list $status $written [string match "*instance MHb property L is '0,5', not a positive number*" $text]
 } -result {1 0 1}
 
-test layout-pair-unequal {the pair refuses devices of unequal width, either way round} -body {
+test layout-pair-unequal {a pair of unequal widths is refused, whichever device is wider} -body {
     set results {}
-    foreach device {MA MB} {
+    foreach device {MHa MHb} {
         set path [edit_schematic ldo_cgpair pair_unequal_$device "(name=$device\\n)W=\\S+" {\1W=20}]
         lassign [draw_cell ldo_cgpair $path pair_unequal_$device] status text written
-        lappend results $status $written [string match "*MA and MB must have the same W, L and nf*" $text]
+        lappend results $status $written [string match "*MHa and MHb must have the same W, L and nf*" $text]
     }
     set results
 } -result {1 0 1 1 0 1}
 
-test layout-pair-narrow-finger {a pair finger just under 2.77 um is refused} -body {
-    set path [edit_schematic ldo_cgpair pair_narrow {(name=MA\n)W=\S+} {\1W=11.04} {(name=MB\n)W=\S+} {\1W=11.04}]
+test layout-pair-narrow-finger {a finger just under 2.77 um is refused} -body {
+    set edits {}
+    foreach device {MHa MHb MLa MLb} {lappend edits "(name=$device\\n)W=\\S+" {\1W=11.04}}
+    set path [edit_schematic ldo_cgpair pair_narrow {*}$edits]
     lassign [draw_cell ldo_cgpair $path pair_narrow] status text written
     list $status $written [string match "*W/nf = 2.76 um is under the 2.77 um*" $text]
 } -result {1 0 1}
 
-test layout-pair-finger-inside {a pair finger of 2.78 um is drawn clean} -body {
-    set path [edit_schematic ldo_cgpair pair_inside {(name=MA\n)W=\S+} {\1W=11.12} {(name=MB\n)W=\S+} {\1W=11.12}]
+test layout-pair-finger-inside {a finger of 2.78 um is drawn clean} -body {
+    set edits {}
+    foreach device {MHa MHb MLa MLb} {lappend edits "(name=$device\\n)W=\\S+" {\1W=11.12}}
+    set path [edit_schematic ldo_cgpair pair_inside {*}$edits]
     lassign [draw_cell ldo_cgpair $path pair_inside] status text written
     list $status $written [regexp {Magic DRC errors 0} $text]
 } -result {0 1 1}
 
 test layout-pair-odd-fingers {an odd finger count is refused} -body {
-    set path [edit_schematic ldo_cgpair pair_odd {(name=MA\n(?:.*\n){2})nf=\S+} {\1nf=3} {(name=MB\n(?:.*\n){2})nf=\S+} {\1nf=3}]
+    set edits {}
+    foreach device {MHa MHb MLa MLb} {lappend edits "(name=$device\\n(?:.*\\n)\{2\})nf=\\S+" {\1nf=3}}
+    set path [edit_schematic ldo_cgpair pair_odd {*}$edits]
     lassign [draw_cell ldo_cgpair $path pair_odd] status text written
     list $status $written [string match "*nf = 3 is odd*" $text]
 } -result {1 0 1}
