@@ -2,14 +2,20 @@
 
 cumsize sizes analog blocks on SKY130 from design equations and gm/ID tables, writes the sizes into xschem schematics, lays the blocks out in Magic through Tcl, and proves each block over corners and mismatch. The first block is a capacitor-less push-pull flipped-voltage-follower LDO (1.4 V to 1.8 V in, 1.2 V out, 50 uA to 10 mA). The second is a bootstrapped sampling switch that the LDO supplies.
 
-The whole LDO is drawn as a schematic (`blocks/ldo/xschem/ldo.sch`, with its symbol `ldo.sym`) and sized by `cumsize size ldo`. It is not laid out yet. Two of its central cells are drawn and signed off through layout:
+The whole LDO is drawn as a schematic (`blocks/ldo/xschem/ldo.sch`, with its symbol `ldo.sym`) and sized by `cumsize size ldo`. Its devices are laid out in six cells, each signed off through DRC, LVS and extraction. The cells are not yet assembled into the whole regulator, so every row of the specification is still held on the schematic.
 
-| Cell | Contents | Schematic | Layout script |
-|---|---|---|---|
-| `ldo_pass` | pass device, pfet_01v8 with L = 0.15 um, in its own n-well with an n-tap ring on VIN and a p-tap ring on GND | `blocks/ldo/xschem/ldo_pass.sch` | `blocks/ldo/magic/ldo_pass.tcl` |
-| `ldo_cgpair` | common-gate pMOS pair of GmH and GmL, common-centroid with dummies | `blocks/ldo/xschem/ldo_cgpair.sch` | `blocks/ldo/magic/ldo_cgpair.tcl` |
+| Cell | Contents |
+|---|---|
+| `ldo_pass` | the pass device MP in its own n-well, with an n-tap ring on VIN and a p-tap ring on GND |
+| `ldo_cgpair` | the common-gate pairs of GmH (MHa, MHb) and GmL (MLa, MLb), each row common-centroid with dummies, in n-wells on VR and SNS |
+| `ldo_mirrors` | the reference mirrors MRN1 and MRN2 (1 to 8) and MRP1 and MRP2, their copies (MCB1, MPS) and bias sinks (MBR, MBH, MBL, MBG, MS3, MSN), and the first-stage mirror M3, M4 with its copy M12 |
+| `ldo_core` | the VREF buffer (M01 to M04, MR), the second stage (M5, M6, M7), the start-up devices (MS1, MS2, MS4) and the slew branch (MCB2, MCN) |
+| `ldo_caps` | every MIM capacitor (CM, CB, CR, CF, CD, CBC, CCN, CD2), each with its bottom plate on the node of lower impedance |
+| `ldo_res` | RREF with a dummy strip at each end, and RD |
 
-Each layout script reads W, L and nf from the instance properties of its schematic, so a resized schematic gives a matching layout. A schematic whose sizes are missing or cannot be read is refused with a message that names the instance and the property.
+`blocks/ldo/cells.tcl` lists the instances of `ldo.sch` that each cell holds. `blocks/ldo/xschem/cells_draw.tcl` copies those instances, with the wires and labels on their pins, into the schematic of each cell (`blocks/ldo/xschem/CELL.sch`), and makes a port of every net that leaves the cell, and of GND in every cell. `make size` runs it after every sizing, so a resized `ldo.sch` reaches every layout without an edit by hand, and `make cells` runs it alone. The cell schematics are generated, and each says so. `make test` fails when they differ from what the writer gives for `ldo.sch` (`make check-cells`), and when a device of a cell's netlist differs from the same instance of `ldo.sch` in model, nets or any size, or when an instance of `ldo.sch` is in no cell or in two (`tests/cells.test`, which also runs a copy of `ldo.sch` with MP's width changed and must name MP).
+
+Each layout script (`blocks/ldo/magic/CELL.tcl`) reads W, L, nf, MF and the resistor lengths from the instance properties of its cell schematic and places the kit's device generators. A schematic whose sizes are missing or cannot be read is refused with a message that names the instance and the property.
 
 ## What you need
 
@@ -61,7 +67,7 @@ The regulator and the six places where it departs from the plan are described in
 
     bin/cumsize size ldo -spec spec/ldo_1v2.tcl [-out FILE] [-report FILE] [-tables DIR]
 
-Every gm, gds, Cgg and ID/W comes from the gm/ID tables at the corner in question. The sizer solves the bias reference on the tables and the kit's resistor model at every corner, sizes each device at tt, sizes the pass device for the spec's dropout margin (`pass_margin`, 12% in `spec/ldo_1v2.tcl`) at every corner, and predicts the operating point of each device at every corner and load. Mirrors repeat the finger of their reference, so their ratio is a whole number of fingers. It writes W, L and nf of every device, the side of each MIM capacitor and the resistor lengths into the schematic through xschem in batch, and writes `build/ldo/sizing.md` with `build/ldo/sizing.tsv` (operating points). The report is copied to `doc/ldo_sizing.md`.
+Every gm, gds, Cgg and ID/W comes from the gm/ID tables at the corner in question. The sizer solves the bias reference on the tables and the kit's resistor model at every corner, sizes each device at tt, sizes the pass device for the spec's dropout margin (`pass_margin`, 12% in `spec/ldo_1v2.tcl`) at every corner, and predicts the operating point of each device at every corner and load. Mirrors repeat the finger of their reference, so their ratio is a whole number of fingers. It writes W, L and nf of every device, the side and count of each MIM capacitor and the resistor lengths into the schematic through xschem in batch, and writes `build/ldo/sizing.md` with `build/ldo/sizing.tsv` (operating points). The report is copied to `doc/ldo_sizing.md`. The kit's MIM generator draws no side over 30 um, so a capacitor larger than one 30 um square (1.82 pF with the fringe term) is written as the fewest equal squares that hold it, in the instance's MF (CR is four squares of 27.4 um).
 
 The report holds, at every corner, the quiescent current, dropout at W and W/2, equation (1) of the published design with both expressions for Q and the published zeros, and the margins, poles, zeros and every unity crossing of a twelve-node small-signal model of the open loop broken at SNS, which carries SN and the branch. It also holds the gm3 window (of M12, because CCN blocks DC) and the gm3 bound that 45 deg sets at 50 uA, load regulation from the DC gain between SNS and VG, the branch's idle current, the peak gate currents and the load-step excursions from a charge integration with MCN's table law, the undershoot and dropout over a sweep of the pass width, the undershoot's rise for 0.1 pF added on VG, σ(VOUT) pair by pair, and a headroom line for every device at ss_cold and ff_hot. The sizer refuses a gm3 outside gm1/(gmp·R2) < gm3 < gm2/2 at any corner, naming both bounds and the value, and a missing or garbled spec, a missing table or an unknown block.
 
