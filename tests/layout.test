@@ -149,3 +149,30 @@ test layout-res-other-length {a resized RREF is drawn clean at its new length} -
     lassign [draw_cell ldo_res $path res_other] status text written
     list $status $written [regexp {Magic DRC errors 0} $text]
 } -result {0 1 1}
+
+test layout-caps-drawn {the capacitors are drawn from their schematic} -body {
+    lassign [draw_cell ldo_caps [file join $::cumsize_root blocks ldo xschem ldo_caps.sch] caps_drawn] status text written
+    list $status $written [regexp {Magic DRC errors 0} $text]
+} -result {0 1 1}
+
+test layout-caps-garbled-width {the capacitors refuse a width that is not a number on CF} -body {
+    set path [edit_schematic ldo_caps caps_garbled {(name=CF model=cap_mim_m3_1 )W=\S+} {\1W=16.0x}]
+    lassign [draw_cell ldo_caps $path caps_garbled] status text written
+    list $status $written [string match "*instance CF property W is '16.0x', not a positive number*" $text]
+} -result {1 0 1}
+
+test layout-caps-missing-count {the capacitors refuse a schematic without MF on CM} -body {
+    set path [edit_schematic ldo_caps caps_no_mf {(name=CM model=cap_mim_m3_1 W=\S+ L=\S+) MF=\S+} {\1}]
+    lassign [draw_cell ldo_caps $path caps_no_mf] status text written
+    list $status $written [string match "*instance CM has no property MF*" $text]
+} -result {1 0 1}
+
+test layout-caps-side-limits {a side just past 30 um is refused and one of 30 um is drawn clean} -body {
+    set results {}
+    foreach {name side} {caps_wide 30.01 caps_widest 30} {
+        set path [edit_schematic ldo_caps $name {(name=CCN model=cap_mim_m3_1 )W=\S+ L=\S+} "\\1W=$side L=$side"]
+        lassign [draw_cell ldo_caps $path $name] status text written
+        lappend results $status $written [expr {[string match "*side $side um is outside the 2 to 30 um*" $text] || [regexp {Magic DRC errors 0} $text]}]
+    }
+    set results
+} -result {1 0 1 0 1 1}
