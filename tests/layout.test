@@ -176,3 +176,30 @@ test layout-caps-side-limits {a side just past 30 um is refused and one of 30 um
     }
     set results
 } -result {1 0 1 0 1 1}
+
+test layout-core-drawn {the core is drawn from its schematic} -body {
+    lassign [draw_cell ldo_core [file join $::cumsize_root blocks ldo xschem ldo_core.sch] core_drawn] status text written
+    list $status $written [regexp {Magic DRC errors 0} $text]
+} -result {0 1 1}
+
+test layout-core-garbled-width {the core refuses a width that is not a number on MR} -body {
+    set path [edit_schematic ldo_core core_garbled {(name=MR\n)W=\S+} {\1W=94.56.1}]
+    lassign [draw_cell ldo_core $path core_garbled] status text written
+    list $status $written [string match "*instance MR property W is '94.56.1', not a positive number*" $text]
+} -result {1 0 1}
+
+test layout-core-unequal-pair {an input pair of unequal lengths is refused, whichever device is longer} -body {
+    set results {}
+    foreach device {M01 M02} {
+        set path [edit_schematic ldo_core core_unequal_$device "(name=$device\\nW=\\S+\\n)L=\\S+" {\1L=12}]
+        lassign [draw_cell ldo_core $path core_unequal_$device] status text written
+        lappend results $status $written [string match "*M01 and M02 must have the same W, L and nf*" $text]
+    }
+    set results
+} -result {1 0 1 1 0 1}
+
+test layout-core-copy {an M7 whose finger no longer copies M6 is refused} -body {
+    set path [edit_schematic ldo_core core_copy {(name=M7\nW=\S+\n)L=\S+} {\1L=0.3}]
+    lassign [draw_cell ldo_core $path core_copy] status text written
+    list $status $written [string match "*M7 fingers*must copy M6*" $text]
+} -result {1 0 1}
