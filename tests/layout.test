@@ -203,3 +203,26 @@ test layout-core-copy {an M7 whose finger no longer copies M6 is refused} -body 
     lassign [draw_cell ldo_core $path core_copy] status text written
     list $status $written [string match "*M7 fingers*must copy M6*" $text]
 } -result {1 0 1}
+
+test layout-mirrors-drawn {the mirrors are drawn from their schematic} -body {
+    lassign [draw_cell ldo_mirrors [file join $::cumsize_root blocks ldo xschem ldo_mirrors.sch] mirrors_drawn] status text written
+    list $status $written [regexp {Magic DRC errors 0} $text]
+} -result {0 1 1}
+
+test layout-mirrors-garbled-width {the mirrors refuse a width that is not a number on MBG} -body {
+    set path [edit_schematic ldo_mirrors mirrors_garbled {(name=MBG\n)W=\S+} {\1W=14,42}]
+    lassign [draw_cell ldo_mirrors $path mirrors_garbled] status text written
+    list $status $written [string match "*instance MBG property W is '14,42', not a positive number*" $text]
+} -result {1 0 1}
+
+test layout-mirrors-finger {a sink whose finger differs from MRN1's is refused} -body {
+    set path [edit_schematic ldo_mirrors mirrors_finger {(name=MSN\n)W=\S+} {\1W=21.00}]
+    lassign [draw_cell ldo_mirrors $path mirrors_finger] status text written
+    list $status $written [string match "*instance MSN finger width W/nf = 2.1000 um differs from MRN1's 2.0600 um*" $text]
+} -result {1 0 1}
+
+test layout-mirrors-length {a mirror copy whose length differs from its reference is refused} -body {
+    set path [edit_schematic ldo_mirrors mirrors_length {(name=M12\nW=\S+\n)L=\S+} {\1L=1.5}]
+    lassign [draw_cell ldo_mirrors $path mirrors_length] status text written
+    list $status $written [string match "*instance M12 L = 1.5 um differs from*" $text]
+} -result {1 0 1}
