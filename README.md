@@ -155,26 +155,34 @@ ngspice leaves the kit's temperature coefficients out of res_xhigh_po, so RREF a
 
 ## Sign-off results
 
-| Cell | Sizes | Area (um2) | DRC | LVS | Wiring capacitance (fF) |
+| Cell | Devices and sizes | Area (um2) | DRC | LVS | Wiring capacitance (fF) |
 |---|---|---|---|---|---|
-| `ldo_pass` | W = 1000 um, L = 0.15 um, 200 fingers in 4 rows | 1090.3 | no violation | 1 device and 4 ports match | 448.9 |
-| `ldo_cgpair` | two devices of W = 16 um, L = 0.5 um, 4 fingers each, ABBA over BAAB | 223.1 | no violation | 2 devices and 6 ports match | 58.6 |
-| `ldo` | the whole regulator, schematic only | not laid out | not run | not run | not run |
+| `ldo_pass` | MP, W = 540 um, L = 0.15 um, 108 fingers in 3 rows of 36 | 694.8 | no violation | 1 device and 4 ports match | 256.5 |
+| `ldo_cgpair` | MHa, MHb, MLa, MLb, each W = 16.32 um, L = 0.5 um, 4 fingers, in rows ABBAABBA with a dummy at each end | 269.3 | no violation | 4 devices and 7 ports match | 87.4 |
+| `ldo_mirrors` | 15 devices in units of 2.06 um at L = 2 um (30 units on VBN), 1.94 um at L = 1 um (4 units on N3) and 4.82 um at L = 0.5 um (8 units on VBP), MRN1 at the centre of MRN2's eight | 916.1 | no violation | 15 devices and 14 ports match | 140.9 |
+| `ldo_core` | 13 devices, M03/M04 in one row A BB AA BB A with dummies, M01/M02 (L = 10 um) stacked between dummies, MS2 and MS4 at L = 20 um | 527.6 | no violation | 13 devices and 13 ports match | 140.8 |
+| `ldo_caps` | 8 capacitors in 16 units of cap_mim_m3_1, 16.5 pF in all | 11508 | no violation | 8 devices and 11 ports match | 889.0 |
+| `ldo_res` | RREF (73.44 um, a snake of 8 segments, drawn 73.47 um) between two dummy strips, RD (9 um) | 164.5 | no violation | 2 devices and 4 ports match | 3.3 |
+| `ldo` | the whole regulator, schematic only | not assembled | not run | not run | not run |
 
-The cell figures come from `signoff run signoff/ldo.toml` on the commit that added this table. DRC covers the kit's KLayout deck and Magic's full rules, without density and antenna rules. The verdict is `SIGNOFF OPEN`, because the whole LDO is not laid out yet, so every binding row is held on the schematic only. A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 13 s on the commit that added `ldo_cgpair`, 100 s on the commit that added the sizer, 276 s on the commit that added the mismatch statistics (the specification check took 146 s of it, while other runs shared the machine), 214 s on the commit that kept sf_hot_1v8 as a corner (77 s of specification check and 21 s of faults), and 556 s held to two cores (`taskset -c 0,1 .ci/run`) on the commit that rewrote the rows with the slew branch (346 s of specification check and 46 s of faults).
+The cell figures come from `signoff run signoff/ldo.toml` on the commit that drew every cell. DRC covers the kit's KLayout deck and Magic's full rules, without density and antenna rules. `ldo_caps` and `ldo_res` are extracted with capacitance only (`parasitics = "c"`), because Magic's resistance extraction can fail on cells without transistors, and the other cells with resistance too. The wiring capacitance of `ldo_caps` includes the coupling that Magic counts between met4 and met3 inside each MIM, about 4% of each capacitor.
 
-The `ldo_pass` cell is drawn from its own schematic, `blocks/ldo/xschem/ldo_pass.sch`, at W = 1000 um in 200 fingers; the sizer's MP in `blocks/ldo/xschem/ldo.sch` is W = 500 um in 100 fingers, and the cell is not redrawn at that size yet. The drop in the pass array's straps at 10 mA is recorded in `runs/ldo_pass/straps.md`.
+The cells take 14080 um2 together, 47% of the 30000 um2 stretch row of the whole regulator. The plan's budget gave the pass device about 1500 um2, CM and CB about 12500 um2, the resistors about 500 um2 and the core with its routing about 6500 um2. `ldo_caps` holds every capacitor in 11508 um2, so the top level has about 15900 um2 for routing and the gate shield before it reaches the stretch row. The cells alone fail the kit's met3 and met4 density rules (0.21 and 0.28 of clear area against at least 0.4 in `ldo_caps`, run outside CI with `density = true`), which can only be met by the block that contains them.
+
+RREF's drawn length is 0.03 um over the schematic's, because the generator draws segment lengths in 0.01 um steps, and it reads 420.03 kohm in ngspice at tt against 419.86 kohm on the schematic (0.04% more). RD reads 52.00 kohm on both. By hand, with the kit's 2000 ohm per square and 588 ohm at each head, RREF is 420.4 kohm and RD 52.02 kohm.
+
+The verdict is `SIGNOFF OPEN`, because the whole LDO is not assembled yet, so every binding row is held on the schematic only. The drop in the pass array's straps at 10 mA is 1.26 mV on VIN and 1.27 mV on VOUT against 5 mV (`runs/ldo_pass/straps.md`). A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 13 s on the commit that added `ldo_cgpair`, 100 s on the commit that added the sizer, 276 s on the commit that added the mismatch statistics (the specification check took 146 s of it, while other runs shared the machine), 214 s on the commit that kept sf_hot_1v8 as a corner (77 s of specification check and 21 s of faults), and 556 s held to two cores (`taskset -c 0,1 .ci/run`) on the commit that rewrote the rows with the slew branch (346 s of specification check and 46 s of faults).
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `bin/cumsize` | launcher |
-| `lib/` | schematic reader and writer, TOML, limits and spec readers, gm/ID tables, small-signal models, the LDO sizer, Magic drawing helpers, launcher commands |
-| `blocks/ldo/` | xschem schematics, symbol and testbenches with their writers (`ldo_draw.tcl`, `tb_draw.tcl`), shared bench measurements (`benches/`), Magic layout scripts |
+| `lib/` | schematic reader and writer, TOML, limits and spec readers, gm/ID tables, small-signal models, the LDO sizer, the comparison of cells with the whole schematic, Magic drawing helpers, launcher commands |
+| `blocks/ldo/` | the list of layout cells (`cells.tcl`), xschem schematics, symbol and testbenches with their writers (`ldo_draw.tcl`, `cells_draw.tcl`, `tb_draw.tcl`), shared bench measurements (`benches/`), Magic layout scripts |
 | `spec/` | design choices of each block |
 | `signoff/` | sign-off configurations, the locked limits, the open list |
 | `tests/` | tcltest suites, their inputs (`cases/`, the gm/ID tables among them) and planted faults (`faults/`) |
 | `doc/design_review.rst` | the design review of the plan and the cases that cover each finding |
 | `doc/ldo_topology.md`, `doc/ldo_sizing.md` | the LDO as drawn, and the sizer's report (generated) |
-| `runs/` | short reports of recorded runs: the topology study, the prediction check |
+| `runs/` | short reports of recorded runs: the topology study, the prediction check, the pass array's straps with their script |
