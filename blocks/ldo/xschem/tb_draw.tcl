@@ -2,16 +2,21 @@
 # LDO testbench writer
 
 # Types out tb_NAME.sch for every bench below: the regulator's symbol, the
-# sources as kit-free xschem devices, and a code block with the bench's
-# parameters and .control measurements. The measurement lines shared with the
-# tests (margins.ngspice, ring.ngspice) are read from blocks/ldo/benches.
+# sources as kit-free xschem devices, the replicas of probed devices, and a
+# code block with the bench's parameters and .control measurements. The
+# measurement lines shared with the tests (margins.ngspice, ring.ngspice) are
+# read from blocks/ldo/benches.
 
 set here [file dirname [file normalize [info script]]]
 set shared [file join [file dirname $here] benches]
 set root [file dirname [file dirname [file dirname $here]]]
 source [file join $root lib schematic.tcl]
 source [file join $root lib xschem.tcl]
+
+# Output folder, sized schematic and its netlist, each optional
 set output [expr {$argc > 0 ? [lindex $argv 0] : $here}]
+set schematic [expr {$argc > 1 ? [lindex $argv 1] : [file join $here ldo.sch]}]
+set netlist [expr {$argc > 2 ? [lindex $argv 2] : [file join $root build ldo ldo.spice]}]
 
 # Read one shared measurement file
 proc shared {name} {
@@ -197,12 +202,13 @@ end}
 # iq: current from VIN and VREF less the load
 dict set benches iq sns vout
 dict set benches iq devices [concat $common {VIN vsource {{vdd}} {p vin m 0}} $load_sink]
+dict set benches iq replicas {MRN1}
 dict set benches iq control {set num_threads=1
 
-* Measure the quiescent current at the load
+* Measure the quiescent current at the load and the unit current in MRN1's replica
 op
 let iq = (-i(vin) - i(vref) - @iload[dc])*1e6
-let iref = @m.x1.xmrn1.msky130_fd_pr__nfet_01v8[id]*1e9
+let iref = DRAIN(MRN1)*1e9
 echo iq_ua = $&iq
 echo iref_na = $&iref}
 
@@ -249,14 +255,15 @@ dict set benches loadstep devices [concat $common {
     ILOAD isource {dc 50u pwl(0 50u 10u 50u 10.2u 10m 30u 10m 30.2u 50u)} {p vout m 0}
     CL capa {{cload}} {p vout m 0}
 }]
+dict set benches loadstep replicas {MBG M12 MCN M7 MPS}
 dict set benches loadstep control {set num_threads=1
 
-* Step the load and keep the currents of the gate drivers, pMOS currents read positive
-save v(vout) v(x1.vg) @m.x1.xm7.msky130_fd_pr__pfet_01v8[id] @m.x1.xmbg.msky130_fd_pr__nfet_01v8[id] @m.x1.xm12.msky130_fd_pr__nfet_01v8[id]
-save @m.x1.xmcn.msky130_fd_pr__nfet_01v8[id] @m.x1.xmps.msky130_fd_pr__pfet_01v8[id]
+* Step the load and keep the gate drivers' currents from their replicas, pMOS currents read positive
+save v(vout) v(x1.vg) DRAIN(M7) DRAIN(MBG) DRAIN(M12)
+save DRAIN(MCN) DRAIN(MPS)
 tran 1n 50u
-let drive = @m.x1.xmbg.msky130_fd_pr__nfet_01v8[id] + @m.x1.xm12.msky130_fd_pr__nfet_01v8[id] + @m.x1.xmcn.msky130_fd_pr__nfet_01v8[id] - @m.x1.xm7.msky130_fd_pr__pfet_01v8[id] - @m.x1.xmps.msky130_fd_pr__pfet_01v8[id]
-let branch = @m.x1.xmcn.msky130_fd_pr__nfet_01v8[id]
+let drive = DRAIN(MBG) + DRAIN(M12) + DRAIN(MCN) - DRAIN(M7) - DRAIN(MPS)
+let branch = DRAIN(MCN)
 meas tran branch_idle find branch at=9.9u
 meas tran before find v(vout) at=9.9u
 meas tran heavy find v(vout) at=29.9u
@@ -381,26 +388,166 @@ dict set benches startup params {rload=120 cload=10p}
 
 # Pin offsets of the symbols
 set pins {
-    vsource {p {0 -30} m {0 30}}
-    isource {p {0 -30} m {0 30}}
-    capa {p {0 -30} m {0 30}}
-    res {p {0 -30} m {0 30}}
+    devices/vsource.sym {p {0 -30} m {0 30}}
+    devices/isource.sym {p {0 -30} m {0 30}}
+    devices/capa.sym {p {0 -30} m {0 30}}
+    devices/res.sym {p {0 -30} m {0 30}}
+    devices/bsource.sym {p {0 -30} m {0 30}}
+    sky130_fd_pr/nfet_01v8.sym {D {20 -30} G {-20 0} S {20 30} B {20 0}}
+    sky130_fd_pr/pfet_01v8.sym {D {20 30} G {-20 0} S {20 -30} B {20 0}}
+}
+
+# Wire one pin of a symbol at x y out to a net label
+proc stub {counter x y offset net} {
+    upvar $counter label
+    lassign $offset dx dy
+    set x0 [expr {$x + $dx}]
+    set y0 [expr {$y + $dy}]
+    if {abs($dy) == 30} {
+        set x1 $x0
+        set y1 [expr {$y0 + ($dy < 0 ? -20 : 20)}]
+        set rotation [expr {$dy < 0 ? 1 : 3}]
+    } else {
+        set x1 [expr {$x0 + ($dx < 0 ? -20 : 20)}]
+        set y1 $y0
+        set rotation [expr {$dx < 0 ? 0 : 2}]
+    }
+    incr label
+    return [list "N $x0 $y0 $x1 $y1 {lab=$net}" \
+        "C {devices/lab_pin.sym} $x1 $y1 $rotation 0 {name=l$label sig_type=std_logic lab=$net}"]
+}
+
+# Read the device lines of the ldo subcircuit: name to {nets model parameters}
+proc read_netlist {path} {
+    if {![file readable $path]} {
+        error "$path not found: run make build/ldo/ldo.spice"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    # join continuation lines inside the subcircuit
+    set lines {}
+    set state outside
+    foreach line [split $text \n] {
+        if {$state eq "outside"} {
+            if {[regexp -nocase {^\.subckt\s+ldo\s+(.*)$} $line -> ports]} {
+                if {[string toupper [regexp -all -inline {\S+} $ports]] ne {VIN VOUT SNS VREF GND}} {
+                    error "$path: the ldo subcircuit has the ports '$ports', not VIN VOUT SNS VREF GND"
+                }
+                set state inside
+            }
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            set state closed
+            break
+        }
+        if {[string match +* $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    if {$state ne "closed"} {
+        error "$path holds no complete ldo subcircuit"
+    }
+
+    # split each subcircuit call into nets, model and parameters
+    set devices [dict create]
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![string match -nocase x* [lindex $fields 0]]} continue
+        set name [string toupper [lindex $fields 0]]
+        set words {}
+        set parameters [dict create]
+        foreach field [lrange $fields 1 end] {
+            if {[regexp {^([^=]+)=(.+)$} $field -> key value]} {
+                dict set parameters $key $value
+            } elseif {[dict size $parameters] > 0} {
+                error "$path: the line of $name has '$field' among its parameters"
+            } else {
+                lappend words $field
+            }
+        }
+        if {[llength $words] < 2} {
+            error "$path: the line of $name names no nets and model"
+        }
+        dict set devices $name [list [lrange $words 0 end-1] [lindex $words end] $parameters]
+    }
+    return $devices
+}
+
+# Gather a device's replica: ldo.sch's symbol and properties, and the nets of its netlist line
+#
+# W, L, nf and the multiplier are held against the netlist line, so that a
+# netlist older than ldo.sch stops the writer instead of wiring a resized
+# device to the nets of the old one.
+proc replica {name} {
+    if {![dict exists $::instances $name]} {
+        error "$::schematic has no instance $name to copy"
+    }
+    set symbol [dict get $::instances $name symbol]
+    set properties [dict remove [dict get $::instances $name properties] name]
+    if {![string match sky130_fd_pr/?fet_01v8.sym $symbol]} {
+        error "$::schematic: $name is a $symbol, for which no replica is drawn"
+    }
+    foreach key {model spiceprefix W L nf mult} {
+        if {![dict exists $properties $key]} {
+            error "$::schematic: $name has no property $key"
+        }
+    }
+    if {[dict get $properties spiceprefix] ne "X"} {
+        error "$::schematic: $name is not called as a subcircuit of the kit"
+    }
+    set key X[string toupper $name]
+    if {![dict exists $::devices $key]} {
+        error "$::netlist has no device $key: run make build/ldo/ldo.spice"
+    }
+    lassign [dict get $::devices $key] nets model parameters
+    if {[llength $nets] != 4} {
+        error "$::netlist: the line of $key names the nets '$nets', not drain, gate, source and body"
+    }
+    if {$model ne "sky130_fd_pr__[dict get $properties model]"} {
+        error "$::netlist: $key is a $model, but $::schematic draws a [dict get $properties model]: run make build/ldo/ldo.spice"
+    }
+    foreach {property parameter} {W W L L nf nf mult m} {
+        set drawn [dict get $properties $property]
+        set listed [expr {[dict exists $parameters $parameter] ? [dict get $parameters $parameter] : "nothing"}]
+        if {![string is double -strict $listed] || ![string is double -strict $drawn] || $listed != $drawn} {
+            error "$::netlist gives $key $parameter=$listed, but $::schematic gives $name $property=$drawn: run make build/ldo/ldo.spice"
+        }
+    }
+    return [dict create symbol $symbol properties $properties nets $nets \
+        probe "@m.x[string tolower $name]_replica.m$model\[id\]"]
 }
 
 # Write one bench
 #
 # The skeleton carries placeholder values, and xschem itself then sets the
-# sources' values and the code block, so that its own quoting holds the
-# braces and quotes of the SPICE text.
+# sources' values, the replicas' properties and the code block, so that its
+# own quoting holds the braces and quotes of the SPICE text.
+#
+# A probed device is copied into the bench as NAME_REPLICA, because the
+# extracted regulator renames and splits its devices and keeps only its net
+# names. Each replica terminal sits on a behavioural source that copies the
+# real device's net (V = v(x1.vg)), so the replica draws nothing from the
+# regulator. A VCVS symbol is not used, because xschem rejects x1.vg as an
+# undriven net. The replica's own @m drain current is read, since a 0 V source
+# in series would add its charging currents (1.2 uA at the load edges at tt).
+# A net missing from the extracted netlist leaves the node in v() floating, so
+# ngspice stops on a singular matrix.
 proc write_bench {name bench path} {
     set lines [list "v {xschem version=3.4.7 file_version=1.2}" "G {}" "K {}" "V {}" "S {}" "E {}"]
+    lappend lines "T {Generated by blocks/ldo/xschem/tb_draw.tcl (make benches) from ldo.sch. Do not edit.} -400 -460 0 0 0.4 0.4 {}"
     set label 0
     set values [dict create]
+    set ports [dict create VIN vin VOUT vout SNS [dict get $bench sns] VREF vref GND 0]
 
     # the regulator
     lappend lines "C {ldo.sym} 0 0 0 0 {name=x1}"
-    foreach {pin x y dx dy net} [list VIN 0 -80 0 -1 vin VOUT 100 0 1 0 vout SNS -100 20 -1 0 [dict get $bench sns] \
-            VREF -100 -20 -1 0 vref GND 0 80 0 1 0] {
+    foreach {pin x y dx dy} {VIN 0 -80 0 -1 VOUT 100 0 1 0 SNS -100 20 -1 0 VREF -100 -20 -1 0 GND 0 80 0 1} {
+        set net [dict get $ports $pin]
         set x1 [expr {$x + 20 * $dx}]
         set y1 [expr {$y + 20 * $dy}]
         incr label
@@ -415,12 +562,38 @@ proc write_bench {name bench path} {
         lappend lines "C {devices/$symbol.sym} $x 300 0 0 {$properties}"
         dict set values $device [dict create value $value]
         dict for {pin net} $connections {
-            lassign [dict get $::pins $symbol $pin] dx dy
-            set y0 [expr {300 + $dy}]
-            set y1 [expr {$y0 + ($dy < 0 ? -20 : 20)}]
-            incr label
-            lappend lines "N $x $y0 $x $y1 {lab=$net}"
-            lappend lines "C {devices/lab_pin.sym} $x $y1 [expr {$dy < 0 ? 1 : 3}] 0 {name=l$label sig_type=std_logic lab=$net}"
+            lappend lines {*}[stub label $x 300 [dict get $::pins devices/$symbol.sym $pin] $net]
+        }
+        incr x 160
+    }
+
+    # replicas of the probed devices, each terminal on a copy of its net
+    set x -400
+    set copies {}
+    set probes {}
+    dict for {device replica} [dict get $bench replicas] {
+        set symbol [dict get $replica symbol]
+        lappend lines "C {$symbol} $x 500 0 0 {name=${device}_REPLICA}"
+        dict set values ${device}_REPLICA [dict get $replica properties]
+        foreach pin {D G S B} net [dict get $replica nets] {
+            set net [string toupper $net]
+            if {$net eq "GND"} {
+                set node 0
+            } else {
+                set node [string tolower $net]_copy
+                if {$net ni $copies} {lappend copies $net}
+            }
+            lappend lines {*}[stub label $x 500 [dict get $::pins $symbol $pin] $node]
+        }
+        lappend probes DRAIN($device) [dict get $replica probe]
+        incr x 160
+    }
+    set x -400
+    foreach net $copies {
+        set control [expr {[dict exists $ports $net] ? [dict get $ports $net] : "x1.[string tolower $net]"}]
+        lappend lines "C {devices/bsource.sym} $x 700 0 0 {name=B${net}_COPY VAR=V FUNC=v($control) m=1}"
+        foreach {pin node} [list p [string tolower $net]_copy m 0] {
+            lappend lines {*}[stub label $x 700 [dict get $::pins devices/bsource.sym $pin] $node]
         }
         incr x 160
     }
@@ -432,7 +605,11 @@ proc write_bench {name bench path} {
     # for ^") on the way to the same point, so the single-point benches skip it,
     # while the dropout sweep needs it to stay on its branch
     set start [expr {$name in {startup dropout} ? "" : ".nodeset v(vout)=1.2\n.option gminsteps=0\n"}]
-    dict set values MEASURE [dict create value ".param [dict get $bench params]\n$start.control\n[dict get $bench control]\nquit\n.endc"]
+    set control [string map $probes [dict get $bench control]]
+    if {[regexp {DRAIN\(\w*\)} $control token]} {
+        error "bench $name reads $token, but has no replica of that device"
+    }
+    dict set values MEASURE [dict create value ".param [dict get $bench params]\n$start.control\n$control\nquit\n.endc"]
 
     set skeleton $path.skeleton
     set channel [open $skeleton w]
@@ -443,6 +620,24 @@ proc write_bench {name bench path} {
     puts "tb_draw: wrote $path"
 }
 
-dict for {name bench} $benches {
-    write_bench $name $bench [file join $output tb_$name.sch]
+# Copy the probed devices from the sized schematic, then write every bench
+if {[catch {
+    set instances [::cumsize::schematic::instances $schematic]
+    set devices [read_netlist $netlist]
+    dict for {name bench} $benches {
+        set replicas [dict create]
+        if {[dict exists $bench replicas]} {
+            foreach device [dict get $bench replicas] {
+                dict set replicas $device [replica $device]
+            }
+        }
+        dict set benches $name replicas $replicas
+    }
+    file mkdir $output
+    dict for {name bench} $benches {
+        write_bench $name $bench [file join $output tb_$name.sch]
+    }
+} message]} {
+    puts stderr "tb_draw: $message"
+    exit 1
 }
