@@ -17,7 +17,7 @@ TABLE_DEVICES := sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8
 TABLE_CORNERS := tt ss_hot ss_cold ff_hot ff_cold sf_hot fs_cold
 TABLE_LENGTHS := 0.15 0.25 0.5 1 2 4 10
 
-.PHONY: all netlists layout tables check-tables size check-sizing cells check-cells straps benches check-benches signoff test unit clean
+.PHONY: all netlists layout lef tables check-tables size check-sizing cells check-cells straps benches check-benches signoff test unit clean
 
 all: netlists layout
 
@@ -55,8 +55,15 @@ build/ldo/%.gds: blocks/ldo/magic/%.tcl blocks/ldo/xschem/%.sch $(LIBRARY)
 	$(MAGIC) $< </dev/null > build/ldo/$*.magic.log 2>&1 || { cat build/ldo/$*.magic.log; exit 1; }
 	@grep '^$*:' build/ldo/$*.magic.log
 
-# Assemble the whole regulator from the drawn cells
+# Assemble the whole regulator from the drawn cells; Magic writes its LEF beside it
 build/ldo/ldo.gds: $(LDO_CELLS:%=build/ldo/%.gds)
+
+build/ldo/ldo.lef: build/ldo/ldo.gds
+
+# Copy the regulator's LEF into the committed view
+lef: build/ldo/ldo.lef
+	@mkdir -p blocks/ldo/lef
+	cp build/ldo/ldo.lef blocks/ldo/lef/ldo.lef
 
 # Sweep every device at every corner into tests/cases/tables
 tables:

@@ -336,7 +336,7 @@ proc draw {output} {
     foreach net {SN VGL VGH NT ST VBN VBP NR} {set mirrors_side($net) [to_track mirrors $net $right_track($net)]}
     lassign [terminal core VREF] - x1 y1 x2 y2
     set vref [expr {($y1 + $y2) / 2.0}]
-    wire metal2 $x2 $vref $right $vref 0.32
+    wire metal2 $x2 $vref [expr {$right - 0.16}] $vref 0.32
 
     # Drop the common-gate pairs' bottom ports into the gap above the mirrors
     foreach net {VGH VO1 N3 VGL} {
@@ -394,7 +394,7 @@ proc draw {output} {
     foreach {net x y1 y2} $vertical {
         wire metal3 $x $y1 $x $y2 $track_width
     }
-    wire metal3 $top_x(SNS) $top_track(SNS) $top_x(SNS) $top 0.6
+    wire metal3 $top_x(SNS) $top_track(SNS) $top_x(SNS) [expr {$top - 0.3}] 0.6
 
     # Label the pins
     pin VIN metal4 [expr {$right - 2.0}] 30.0 $right $bus_top 1
@@ -408,8 +408,15 @@ proc draw {output} {
         puts [format "ldo: VG drawn on %s over %.2f um" $layer $vg_length($layer)]
     }
 
-    # Check and write
+    # Check and write the layout and its abstract
     cumsize::magic::finish ldo $output
+    set abstract [file rootname $output].lef
+    file delete -force $abstract
+    lef write [file rootname $output] -hide
+    if {![file exists $abstract]} {
+        error "lef write made no $abstract"
+    }
+    puts "ldo: wrote $abstract"
 }
 
 set output [file join $root build ldo ldo.gds]

@@ -35,6 +35,24 @@ set load_sink {
     CL capa {{cload}} {p vout m 0}
 }
 
+# Return a source whose corners hold the time step to step seconds after each start
+#   The tran runs with a 20 ns ceiling, and ngspice lands a time point on every
+#   corner of a PWL source, so VOUT's dip after each load edge is still read
+#   at 1 ns, as a 1 ns ceiling over the whole run would read it.
+proc ticks {starts step count} {
+    set corners [list 0 0]
+    foreach start $starts {
+        for {set k 0} {$k <= $count} {incr k} {
+            lappend corners [format %.12g [expr {$start + $k * $step}]] 0
+        }
+    }
+    set lines {}
+    for {set i 0} {$i < [llength $corners]} {incr i 20} {
+        lappend lines "+ [join [lrange $corners $i [expr {$i + 19}]] { }]"
+    }
+    return "VTICK tick 0 pwl(\n[join $lines \n]\n+ )\nRTICK tick 0 1k\n"
+}
+
 set benches [dict create]
 
 # loop: Tian probe between VOUT and SNS, then a small load kick
@@ -74,7 +92,7 @@ end
 let window_s = \$window
 let kick_s = 2e-6
 let tran_stop = kick_s + window_s
-let tran_step = window_s/4000
+let tran_step = window_s/1000
 tran \$&tran_step \$&tran_stop
 let window_s = \$window
 let kick_s = 2e-6
@@ -102,20 +120,41 @@ set vin_list = ( $&corner_vin $&corner_vin 1.4 1.4 1.8 1.8 )
 set load_list = ( 0.05 10 0.05 10 0.05 10 )
 set unconfirmed = 0
 
+* Solve every point once; at a corner whose VIN is 1.4 V the first two points
+* are the next two, so those are copied rather than solved again
+let same_vin = abs(corner_vin - 1.4) lt 1e-9
+set repeated = $&same_vin
 foreach point 1 2 3 4 5 6
   set vin = $vin_list[$point]
   set load_ma = $load_list[$point]
   let load = $load_ma*1e-3
   set load = $&load
+  set copied = 0
+  if $repeated = 1
+    if $point = 3
+      set vout_3 = $vout_1
+      set plot_3 = $plot_1
+      set copied = 1
+    end
+    if $point = 4
+      set vout_4 = $vout_2
+      set plot_4 = $plot_2
+      set copied = 1
+    end
+  end
+  if $copied = 1
+    echo VOUT at VIN = $vin V and $load_ma mA is the point solved at the corner
+  else
 
   * Solve the point from the netlist's own start
   * The reset drops the previous point's solution and alters, because an op
   * inherits the state of the one before; chained ops once failed their source
   * stepping that way. The reset also restores the default reltol of 1e-3, at
   * which Newton stopped 0.75 mV short at 50 uA in an ss_hot sample, so reltol
-  * is set again after every reset.
+  * is set again after every reset. vntol is 10 uV, because Newton never met
+  * the default 1 uV on the extracted regulator at VIN = 1.8 V.
   reset
-  option reltol=1e-6
+  option reltol=1e-6 vntol=1e-5
   alter VIN dc = $vin
   alter ILOAD dc = $load
   set vout_op = 0
@@ -134,7 +173,7 @@ foreach point 1 2 3 4 5 6
   * than 0.2 mV proves nothing and fails the point.
   if $vout_op > 0
     reset
-    option reltol=1e-6
+    option reltol=1e-6 vntol=1e-5
     alter VIN dc = $vin
     alter ILOAD dc = $load
     let kick = 0.1*$load
@@ -170,6 +209,7 @@ foreach point 1 2 3 4 5 6
   else
     echo No operating point was found at VIN = $vin V and $load_ma mA
     set unconfirmed = 1
+  end
   end
 end
 
@@ -222,7 +262,7 @@ dict set benches dropout devices [concat $common {
 dict set benches dropout control {set num_threads=1
 
 * Sweep VIN down from 1.8 V
-dc VIN 1.8 1.0 -0.002
+dc VIN 1.8 1.0 -0.01
 let sweep_vin = v(vin)
 let sweep_vout = v(vout)
 let points = length(sweep_vin)
@@ -256,12 +296,13 @@ dict set benches loadstep devices [concat $common {
     CL capa {{cload}} {p vout m 0}
 }]
 dict set benches loadstep replicas {MBG M12 MCN M7 MPS}
+dict set benches loadstep extra [ticks {10e-6 30e-6} 1e-9 800]
 dict set benches loadstep control {set num_threads=1
 
 * Step the load and keep the gate drivers' currents from their replicas, pMOS currents read positive
 save v(vout) v(x1.vg) DRAIN(M7) DRAIN(MBG) DRAIN(M12)
 save DRAIN(MCN) DRAIN(MPS)
-tran 1n 50u
+tran 1n 50u 0 20n
 let drive = DRAIN(MBG) + DRAIN(M12) + DRAIN(MCN) - DRAIN(M7) - DRAIN(MPS)
 let branch = DRAIN(MCN)
 meas tran branch_idle find branch at=9.9u
@@ -323,7 +364,7 @@ dict set benches linestep devices [concat $common {
 dict set benches linestep control {set num_threads=1
 
 * Step VIN and read the largest deviation
-tran 2n 50u
+tran 2n 50u 0 20n
 meas tran before find v(vout) at=9.9u
 meas tran highest max v(vout) from=10u to=50u
 meas tran lowest min v(vout) from=10u to=50u
@@ -353,7 +394,7 @@ dict set benches startup devices [concat $common {
 dict set benches startup control {set num_threads=1
 
 * Ramp VIN and time the settling within 1%
-tran 5n 150u
+tran 5n 150u 0 50n
 meas tran final find v(vout) at=149u
 meas tran peak max v(vout) from=0 to=150u
 let out = v(vout)
@@ -604,12 +645,18 @@ proc write_bench {name bench path} {
     # the voltage term of the res_xhigh_po model out of range ("out of range
     # for ^") on the way to the same point, so the single-point benches skip it,
     # while the dropout sweep needs it to stay on its branch
-    set start [expr {$name in {startup dropout} ? "" : ".nodeset v(vout)=1.2\n.option gminsteps=0\n"}]
+    # the dc bench keeps gmin stepping, without which mismatch samples of the
+    # extracted regulator found no operating point
+    set start [expr {$name in {startup dropout} ? "" : $name eq "dc" ? ".nodeset v(vout)=1.2\n" : ".nodeset v(vout)=1.2\n.option gminsteps=0\n"}]
+    if {[dict exists $bench extra]} {append start [dict get $bench extra]}
     set control [string map $probes [dict get $bench control]]
     if {[regexp {DRAIN\(\w*\)} $control token]} {
         error "bench $name reads $token, but has no replica of that device"
     }
-    dict set values MEASURE [dict create value ".param [dict get $bench params]\n$start.control\n$control\nquit\n.endc"]
+    # KLU factors the extracted regulator's matrix about four times faster than
+    # Sparse. Its default pivoting lost the operating point of one mismatch
+    # sample at ss_cold (sample 12), which the stricter pivot thresholds find.
+    dict set values MEASURE [dict create value ".param [dict get $bench params]\n.option klu pivtol=1e-10 pivrel=1e-2\n$start.control\n$control\nquit\n.endc"]
 
     set skeleton $path.skeleton
     set channel [open $skeleton w]
