@@ -226,3 +226,53 @@ test layout-mirrors-length {a mirror copy whose length differs from its referenc
     lassign [draw_cell ldo_mirrors $path mirrors_length] status text written
     list $status $written [string match "*instance M12 L = 1.5 um differs from*" $text]
 } -result {1 0 1}
+
+# Run the top-level script on a folder of drawn cells
+proc draw_top {cells name} {
+    set output [file join $::scratch $name.gds]
+    file delete -force $output
+    set ::env(CELLS) $cells
+    set ::env(OUTPUT) $output
+    set status 0
+    if {[catch {exec magic -dnull -noconsole -rcfile $::magicrc [file join $::cumsize_root blocks ldo magic ldo.tcl] <@ [open /dev/null] 2>@1} text options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    unset ::env(CELLS) ::env(OUTPUT)
+    return [list $status $text [file exists $output]]
+}
+
+# Copy the drawn cells into the scratch folder
+proc copy_cells {name} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file copy [file join $::cumsize_root build ldo magic] $folder
+    file delete -force [file join $folder ldo]
+    return $folder
+}
+
+test layout-top-drawn {the whole regulator is assembled from its cells} -body {
+    lassign [draw_top [copy_cells top_cells] top_drawn] status text written
+    list $status $written [regexp {Magic DRC errors 0} $text] [regexp {VG drawn on metal2 over [0-9.]+ um} $text]
+} -result {0 1 1 1}
+
+test layout-top-missing-cell {the top level refuses a cell that is not drawn} -body {
+    set folder [copy_cells top_missing]
+    file delete [file join $folder ldo_res ldo_res.mag]
+    lassign [draw_top $folder top_missing] status text written
+    list $status $written [string match "*cell ldo_res is not drawn*" $text]
+} -result {1 0 1}
+
+test layout-top-missing-port {the top level refuses a cell without one of its ports} -body {
+    set folder [copy_cells top_port]
+    set path [file join $folder ldo_pass ldo_pass.mag]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    regsub -all -line {^rlabel metal2 .* VG\n(port .*\n)?} $text {} text
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    lassign [draw_top $folder top_port] status text written
+    list $status $written [string match "*cell ldo_pass has no port VG*" $text]
+} -result {1 0 1}

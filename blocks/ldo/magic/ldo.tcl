@@ -21,8 +21,8 @@ proc pin {name layer x1 y1 x2 y2 index} {
 }
 
 # Read the port labels of a drawn cell, in its own um
-proc cell_ports {root cell} {
-    set path [file join $root build ldo magic $cell $cell.mag]
+proc cell_ports {cell} {
+    set path [file join $::cells $cell $cell.mag]
     if {![file readable $path]} {
         error "cell $cell is not drawn: $path is missing"
     }
@@ -49,8 +49,11 @@ proc cell_ports {root cell} {
 }
 
 # Place a cell with its lower left corner at x y, mirrored left to right if asked
-proc place_cell {root cell name x y mirrored} {
-    addpath [file join $root build ldo magic $cell]
+proc place_cell {cell name x y mirrored} {
+    if {![file readable [file join $::cells $cell $cell.mag]]} {
+        error "cell $cell is not drawn: [file join $::cells $cell $cell.mag] is missing"
+    }
+    addpath [file join $::cells $cell]
     box values 0 0 0 0
     getcell $cell child 0 0
     identify $name
@@ -60,7 +63,7 @@ proc place_cell {root cell name x y mirrored} {
     move to ${x}um ${y}um
     select clear
     set ::placed($name) [list $cell $left $bottom $right $top $x $y $mirrored]
-    set ::ports($name) [cell_ports $root $cell]
+    set ::ports($name) [cell_ports $cell]
     puts [format "ldo: %s (%s) at %.2f %.2f, %.2f um x %.2f um%s" $name $cell $x $y \
         [expr {$right - $left}] [expr {$top - $bottom}] [expr {$mirrored ? ", mirrored" : ""}]]
 }
@@ -135,17 +138,16 @@ proc to_track {name net track {which 0}} {
 }
 
 proc draw {output} {
-    global root
 
     cumsize::magic::start ldo $output
 
     # Place the cells
-    place_cell $root ldo_caps caps 6 10 0
-    place_cell $root ldo_pass pass 160 10 0
-    place_cell $root ldo_res res 122 18 0
-    place_cell $root ldo_core core 121 44 1
-    place_cell $root ldo_mirrors mirrors 121 70 0
-    place_cell $root ldo_cgpair cgpair 121 95 0
+    place_cell ldo_caps caps 6 10 0
+    place_cell ldo_pass pass 160 10 0
+    place_cell ldo_res res 122 18 0
+    place_cell ldo_core core 121 44 1
+    place_cell ldo_mirrors mirrors 121 70 0
+    place_cell ldo_cgpair cgpair 121 95 0
 
     # Set the outline, the channels and their tracks
     set right 202.0
@@ -419,7 +421,10 @@ proc draw {output} {
     puts "ldo: wrote $abstract"
 }
 
+# CELLS and OUTPUT in the environment replace the folder of drawn cells and the layout
+set cells [file join $root build ldo magic]
 set output [file join $root build ldo ldo.gds]
+if {[info exists ::env(CELLS)]} {set cells [file normalize $::env(CELLS)]}
 if {[info exists ::env(OUTPUT)]} {set output [file normalize $::env(OUTPUT)]}
 if {[catch {draw $output} message]} {
     puts stderr "ldo: $message"
