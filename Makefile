@@ -2,6 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory'
@@ -17,7 +18,7 @@ TABLE_DEVICES := sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8
 TABLE_CORNERS := tt ss_hot ss_cold ff_hot ff_cold sf_hot fs_cold
 TABLE_LENGTHS := 0.15 0.25 0.5 1 2 4 10
 
-.PHONY: all netlists layout lef tables check-tables size check-sizing cells check-cells straps benches check-benches signoff test unit clean
+.PHONY: all netlists layout lef picture tables check-tables size check-sizing cells check-cells straps benches check-benches signoff test unit clean
 
 all: netlists layout
 
@@ -60,6 +61,10 @@ build/ldo/ldo.gds: $(LDO_CELLS:%=build/ldo/%.gds)
 
 build/ldo/ldo.lef: build/ldo/ldo.gds
 
+# Render the committed picture of the regulator's layout
+picture: build/ldo/ldo.gds
+	$(PYTHON_EXE) blocks/ldo/klayout/render.py build/ldo/ldo.gds doc/ldo_layout.png 900 600
+
 # Copy the regulator's LEF into the committed view
 lef: build/ldo/ldo.lef
 	@mkdir -p blocks/ldo/lef
@@ -98,10 +103,11 @@ check-cells:
 	    || { echo "check-cells: $$cell.sch differs from what ldo.sch gives; run make cells"; exit 1; }; done
 	@echo "check-cells: every cell schematic is the writer's output from ldo.sch"
 
-# Measure the drop in the pass array's straps on its extracted netlist
-straps: build/ldo/ldo_pass.gds build/ldo/ldo_pass.spice
-	signoff extract signoff/ldo.toml ldo_pass
-	tclsh runs/ldo_pass/straps.tcl
+# Measure the drop in the VIN and VOUT straps of the pass array and of the whole regulator
+straps: build/ldo/ldo_pass.gds build/ldo/ldo_pass.spice build/ldo/ldo.gds build/ldo/ldo.spice
+	signoff extract signoff/ldo.toml ldo_pass ldo
+	tclsh runs/ldo_pass/straps.tcl ldo_pass
+	tclsh runs/ldo_pass/straps.tcl ldo
 
 # Size the LDO into a copy and compare it with the committed schematic
 check-sizing:

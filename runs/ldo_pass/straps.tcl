@@ -151,10 +151,12 @@ proc ::straps::main {deck netlist budget} {
     return 0
 }
 
+# Run on the pass array, or on the cell that the first argument names
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set root [file normalize [file join [file dirname [info script]] .. ..]]
-    if {[catch {::straps::main [file join $root tests cases straps ldo_pass_straps.spice] \
-            [file join $root build extracted ldo_pass.spice] 5.0} status]} {
+    set cell [expr {$argc > 0 ? [lindex $argv 0] : "ldo_pass"}]
+    if {[catch {::straps::main [file join $root tests cases straps ${cell}_straps.spice] \
+            [file join $root build extracted $cell.spice] 5.0} status]} {
         puts stderr "straps: $status"
         exit 1
     }

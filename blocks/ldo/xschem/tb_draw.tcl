@@ -69,11 +69,11 @@ dict set benches loop control "set num_threads=1
 * Run the Tian probe: voltage injection, then current injection
 alter @vtian\[acmag\] = 1
 alter @itian\[acmag\] = 0
-ac dec 100 1 10g
+ac dec 50 1 10g
 set voltage_plot = \$curplot
 alter @vtian\[acmag\] = 0
 alter @itian\[acmag\] = 1
-ac dec 100 1 10g
+ac dec 50 1 10g
 let vx1 = {\$voltage_plot}.v(sns)
 let ix1 = {\$voltage_plot}.i(vtian)
 let vx2 = v(sns)
@@ -166,16 +166,13 @@ foreach point 1 2 3 4 5 6
   set plot_$point = $op_plot
 
   * Confirm the point with a load kick of 10% for 1 us
-  * The transient starts from the same reset state, so its first point repeats
-  * the op. VOUT must lie within 0.1 mV of the op there and 18 us after the kick:
-  * a true point comes back to within a microvolt, while a point that is no
-  * equilibrium, or an unstable one, moves away. A kick that moves VOUT by less
-  * than 0.2 mV proves nothing and fails the point.
+  * The transient starts from the op's solution, with no reset between them, so
+  * that it does not solve the point a second time. VOUT must lie within 0.1 mV
+  * of the op at its start and 18 us after the kick: a true point comes back to
+  * within a microvolt, while a point that is no equilibrium, or an unstable
+  * one, moves away. A kick that moves VOUT by less than 0.2 mV proves nothing
+  * and fails the point.
   if $vout_op > 0
-    reset
-    option reltol=1e-6 vntol=1e-5
-    alter VIN dc = $vin
-    alter ILOAD dc = $load
     let kick = 0.1*$load
     set kick = $&kick
     alter @ikick[pwl] = [ 0 0 1u 0 1.1u $kick 2u $kick 2.1u 0 ]

@@ -90,9 +90,9 @@ Each testbench is an xschem schematic `blocks/ldo/xschem/tb_NAME.sch` that insta
 |---|---|---|
 | loop | .ac with a Tian probe between VOUT and SNS, 1 Hz to 10 GHz; then a load kick of 10% of iload with 10 ns edges, watched for ten periods of the first downward unity crossing (20 us at least) | `pm_deg` (least over every unity crossing, each printed with its direction), `gain_margin_db` (least over every -180 deg crossing, or the attenuation at 10 GHz where there is none, which the bench says), `ring_ratio`, `gbw_hz` (first downward crossing), `gain_db` |
 | dc | .op at 50 uA and 10 mA, at the corner's VIN and at 1.4 V and 1.8 V, each from a reset and confirmed by a load kick | `vout_error_pct`, `load_reg_uv_ma`, `line_reg_mv_v` |
-| iq | .op at 50 uA | `iq_ua`, `iref_na` |
-| dropout | .dc of VIN from 1.8 V to 1.0 V into 1.2 V/iload (120 ohm at 10 mA) | `dropout_mv` |
-| loadstep | .tran, 50 uA to 10 mA and back, 200 ns edges | `undershoot_mv`, `overshoot_mv`, `settle_us` (within 1%), `gate_pull_down_ua`, `gate_pull_up_ua` (peaks of MBG + M12 + MCN - M7 - MPS), `branch_idle_ua` (MCN before the step) |
+| iq | .op at 50 uA | `iq_ua`, `iref_na` (MRN1's replica) |
+| dropout | .dc of VIN from 1.8 V to 1.0 V in 10 mV steps into 1.2 V/iload (120 ohm at 10 mA) | `dropout_mv` |
+| loadstep | .tran, 50 uA to 10 mA and back, 200 ns edges | `undershoot_mv`, `overshoot_mv`, `settle_us` (within 1%), `gate_pull_down_ua`, `gate_pull_up_ua` (peaks of MBG + M12 + MCN - M7 - MPS, from their replicas), `branch_idle_ua` (MCN's replica before the step) |
 | linestep | .tran, VIN 1.4 V to 1.8 V and back, 1 us edges | `dv_mv` |
 | psr | .ac with the source on VIN | `psr_1k_db`, `psr_100k_db` |
 | startup | .tran, VIN ramped from 0 V to its corner value in 10 us, 120 ohm load | `settle_us` (within 1%), `peak_v` |
@@ -101,9 +101,11 @@ A measurement that cannot be made prints no figure and says why, so the run fail
 
     signoff sim signoff/ldo.toml loadstep --corner ss_cold --schematic
 
-The dc bench solves each of its six points after a `reset`, so that no op starts from the previous point's solution, with reltol at 1e-6 and ngspice's transient fallback for op turned off. It then runs 20 us of transient from the same start, with 10% more load for 1 us, and VOUT must lie within 0.1 mV of the op at the first point and at the last. A point with no op, or one that does not hold, is named in a sentence and the bench prints no figure. The chained ops it replaces read false points, more than 1 mV from a fresh op of the same point, in 1 of 100 mismatch samples at ss_cold (seed 4817), where one read 1.131 V at 1.8 V and 10 mA for a true 1.1868 V, and in 13 of 100 at fs_cold. At ss_hot two read 0.75 mV and 0.91 mV off where Newton stopped short at the default reltol. The bench that replaces them read none of the 300 samples more than 5 uV off (`runs/ldo/dc_points.md`). `tests/dcbench.test` runs the bench on that ss_cold sample (`tests/cases/dc_points/`) and reads 1.1868 V, and on two stand-ins for the regulator, a bistable one and one with no DC path at VOUT, which fail with their sentences.
+The dc bench solves each of its points after a `reset`, so that no op starts from the previous point's solution, with reltol at 1e-6, vntol at 10 uV and ngspice's transient fallback for op turned off. It then runs 20 us of transient from the same start, with 10% more load for 1 us, and VOUT must lie within 0.1 mV of the op at the first point and at the last. A point with no op, or one that does not hold, is named in a sentence and the bench prints no figure. At a corner whose VIN is 1.4 V the corner's points are the 1.4 V points, so they are solved once. The chained ops it replaces read false points, more than 1 mV from a fresh op of the same point, in 1 of 100 mismatch samples at ss_cold (seed 4817), where one read 1.131 V at 1.8 V and 10 mA for a true 1.1868 V, and in 13 of 100 at fs_cold. At ss_hot two read 0.75 mV and 0.91 mV off where Newton stopped short at the default reltol. The bench that replaces them read none of the 300 samples more than 5 uV off (`runs/ldo/dc_points.md`). `tests/dcbench.test` runs the bench on that ss_cold sample (`tests/cases/dc_points/`) and reads 1.1868 V, and on two stand-ins for the regulator, a bistable one and one with no DC path at VOUT, which fail with their sentences.
 
-`tests/measure.test` proves the loop bench's lines on linear loops. The least margin reads -22.43 deg on the second review's case R1 (not the 84.6 deg of its first crossing), and 45.0 deg on a two-pole loop whose calculated margin is 45.0 deg. The ring ratio reads 1.51 on R1 closed and 49.8 on the third review's case R8, whose margins pass at 92.5 deg and 116 dB, and 1e-7 on a loop with 45 deg of margin. A loop that rises through unity at 12.8 Hz before it falls at 139.3 kHz reads `gbw_hz` at the fall, within 1% of the calculated 139.3 kHz, and `tests/smallsignal.test` holds the sizer's own margin reader to the same case.
+Device currents are read from replicas, because the extracted regulator renames and splits its devices and keeps only its net names. `tb_draw.tcl` copies each probed device of `ldo.sch` into the bench as NAME_REPLICA with all of its instance properties. Each terminal sits on a behavioural source that copies the real device's net (for example `V = v(x1.vg)`), so the replica draws no current from the regulator. `iref_na` is the drain current of MRN1's replica. The gate currents and `branch_idle_ua` come from the replicas of MBG, M12, MCN, M7 and MPS. Each current is the replica's own conduction current, as the probes of the devices themselves read it on the schematic, because a 0 V source in series would add the replica's charging currents and read the peaks 3% to 5% low. The nets come from `build/ldo/ldo.spice`, and the writer stops when that netlist's sizes differ from `ldo.sch`. `make size` rewrites the benches, and `make check-benches` fails when a committed `tb_*.sch` is not the writer's output. `tests/probes.test` runs both benches at tt on the schematic with the devices' own probes added and holds every figure to them within 1%. On that run every figure agreed to every digit that ngspice printed. On the extracted regulator at tt, MRN1's replica read 137.455 nA against 137.252 nA for the extracted device, 0.15% apart, because the replica sees its net's voltage at the labelled node rather than at each finger.
+
+Every bench solves with KLU (`.option klu` with pivtol 1e-10 and pivrel 1e-2), which factors the extracted regulator's matrix about four times faster than ngspice's Sparse. The default pivoting lost the operating point of one mismatch sample of the schematic at ss_cold, which the stricter thresholds find. The transients run with a time-step ceiling of 20 ns (load step and line step) or 50 ns (start-up), the loop bench's kick with a thousand steps over its window, its two AC sweeps at 50 points a decade, and the dc bench's kick from the op's solution without a second op. The load step's bench also holds a source whose corners put a time point every 1 ns for 800 ns after each load edge, because a 10 ns ceiling read the undershoot 4.5% low at sf_hot with 100 pF. Against the benches before these changes, on the schematic at every corner of the commit that made them, the largest changes were 0.67% in undershoot (ff_hot, 10 pF, higher), 0.07% in overshoot, 1.7% in start-up time, 0.11% in phase margin, 0.01% in dropout and 0.06% in the mismatch samples' VOUT. Steps of 20 mV in the dropout sweep moved dropout by 1.7%, so the sweep keeps 10 mV. The ring ratio moved by 12% of a figure of 2e-5, against its limit of 0.5.
 
 | Bench, at ss_cold on one core | Runs | Time a run (s) |
 |---|---|---|
