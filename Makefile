@@ -126,7 +126,7 @@ signoff: all build/ldo/sizing_predictions.tsv
 build/ldo/sizing_predictions.tsv:
 	$(MAKE) check-sizing
 
-unit: check-sizing check-cells check-benches $(NETLISTS)
+unit: check-sizing check-cells check-benches $(NETLISTS) $(LAYOUTS)
 	tclsh tests/all.tcl
 
 test: check-tables unit signoff
