@@ -48,8 +48,8 @@ proc cell_ports {cell} {
     return $ports
 }
 
-# Place a cell with its lower left corner at x y, mirrored left to right if asked
-proc place_cell {cell name x y mirrored} {
+# Read a cell in at the origin, mirrored left to right if asked, and return its size
+proc add_cell {cell name mirrored} {
     if {![file readable [file join $::cells $cell $cell.mag]]} {
         error "cell $cell is not drawn: [file join $::cells $cell $cell.mag] is missing"
     }
@@ -60,10 +60,19 @@ proc place_cell {cell name x y mirrored} {
     select cell $name
     lassign [lmap value [box values] {magic::i2u $value}] left bottom right top
     if {$mirrored} {sideways}
+    select clear
+    set ::placed($name) [list $cell $left $bottom $right $top 0 0 $mirrored]
+    set ::ports($name) [cell_ports $cell]
+    return [list [expr {$right - $left}] [expr {$top - $bottom}]]
+}
+
+# Move a cell's lower left corner to x y
+proc place_cell {name x y} {
+    select cell $name
     move to ${x}um ${y}um
     select clear
+    lassign $::placed($name) cell left bottom right top - - mirrored
     set ::placed($name) [list $cell $left $bottom $right $top $x $y $mirrored]
-    set ::ports($name) [cell_ports $cell]
     puts [format "ldo: %s (%s) at %.2f %.2f, %.2f um x %.2f um%s" $name $cell $x $y \
         [expr {$right - $left}] [expr {$top - $bottom}] [expr {$mirrored ? ", mirrored" : ""}]]
 }
@@ -141,24 +150,50 @@ proc draw {output} {
 
     cumsize::magic::start ldo $output
 
-    # Place the cells
-    place_cell ldo_caps caps 6 10 0
-    place_cell ldo_pass pass 160 10 0
-    place_cell ldo_res res 122 18 0
-    place_cell ldo_core core 121 44 1
-    place_cell ldo_mirrors mirrors 121 70 0
-    place_cell ldo_cgpair cgpair 121 95 0
+    # Read the cells in and place them around the channels
+    foreach {cell name mirrored} {ldo_caps caps 0 ldo_pass pass 0 ldo_res res 0 ldo_core core 1 ldo_mirrors mirrors 0 ldo_cgpair cgpair 0} {
+        lassign [add_cell $cell $name $mirrored] width($name) height($name)
+    }
+    place_cell caps 6 10
+    set caps_right [expr {6 + $width(caps)}]
+    set caps_top [expr {10 + $height(caps)}]
+    set column [expr {$caps_right + 15.17}]
+    place_cell res [expr {$column + 1.0}] 18
+    set core_y [expr {max(10 + $height(pass) + 7.73, 18 + $height(res) + 10.35)}]
+    place_cell core $column $core_y
+    set core_right [expr {$column + $width(core)}]
+    place_cell pass [expr {max($core_right, $column + 1.0 + $width(res)) + 9.51}] 10
+    set mirrors_y [expr {$core_y + $height(core) + 8.11}]
+    place_cell mirrors $column $mirrors_y
+    set mirrors_top [expr {$mirrors_y + $height(mirrors)}]
+    set cgpair_y [expr {$mirrors_top + 11.36}]
+    place_cell cgpair $column $cgpair_y
+    set east [expr {max($column + $width(mirrors), [lindex $::placed(pass) 5] + $width(pass)) + 1.83}]
 
     # Set the outline, the channels and their tracks
-    set right 202.0
-    set top 133.0
     array set left_track {VR 3.5}
-    array set middle_track {SNS 107.5 VGL 108.5 VBC 109.5 SN 110.5 VO1 111.5 N3 112.5 ND 113.5 VIN 118.3 VG 119.6}
-    array set right_track {VR 189 SN 190 VGL 191 VGH 192 NT 193 ST 194 VBN 195 VBP 196 NR 197 VRG 198}
+    foreach {net offset} {SNS 1.67 VGL 2.67 VBC 3.67 SN 4.67 VO1 5.67 N3 6.67 ND 7.67} {
+        set middle_track($net) [expr {$caps_right + $offset}]
+    }
+    set middle_track(VIN) [expr {$column - 2.7}]
+    set middle_track(VG) [expr {$column - 1.4}]
+    set index 0
+    foreach net {VR SN VGL VGH NT ST VBN VBP NR VRG} {
+        set right_track($net) [expr {$east + $index}]
+        incr index
+    }
+    set right [expr {$right_track(VRG) + 4.0}]
     array set bottom_track {VRG 3.5 VOUT 4.7 VO1 5.9 ND 7.1}
-    array set top_track {VR 126.5 SN 127.5 SNS 128.5}
-    array set gap_track {VGH 86 VO1 87 N3 88 VGL 89}
-    array set low_track {ND 35.0 VIN 37.0 NR 39.0 VO1 40.2 VBP 41.2}
+    foreach {net offset} {VR 1.22 SN 2.22 SNS 3.22} {
+        set top_track($net) [expr {max($caps_top, $cgpair_y + $height(cgpair)) + $offset}]
+    }
+    set top [expr {$top_track(SNS) + 4.5}]
+    foreach {net offset} {VGH 2.36 VO1 3.36 N3 4.36 VGL 5.36} {
+        set gap_track($net) [expr {$mirrors_top + $offset}]
+    }
+    foreach {net offset} {ND -9.0 VIN -7.0 NR -5.0 VO1 -3.8 VBP -2.8} {
+        set low_track($net) [expr {$core_y + $offset}]
+    }
     set track_width 0.44
 
     # Ring the block with GND on met1
@@ -205,23 +240,24 @@ proc draw {output} {
     set vg_core [to_track core VG $lane]
     set vg_mirrors [to_track mirrors VG $lane]
     wire metal3 $lane $run_middle $lane $vg_mirrors $track_width
-    set vg_length(metal2) [expr {$vg_pass_left - $caps_edge + 2 * (121.5 - $lane)}]
+    set vg_length(metal2) [expr {$vg_pass_left - $caps_edge + 2 * ($column + 0.5 - $lane)}]
     set vg_length(metal3) [expr {$vg_mirrors - $run_middle}]
 
     # Shield VG with met4 tied to VIN
     set margin 0.5
     rect metal4 [expr {$caps_edge + 0.4}] [expr {$run_bottom - $margin}] [expr {$vg_pass_left + 0.3}] [expr {$run_top + $margin}]
-    rect metal4 [expr {$lane - 0.3 - $margin}] [expr {$run_bottom - $margin}] [expr {121.5 + $margin}] [expr {$vg_mirrors + 0.16 + $margin}]
+    rect metal4 [expr {$lane - 0.3 - $margin}] [expr {$run_bottom - $margin}] [expr {$column + 0.5 + $margin}] [expr {$vg_mirrors + 0.16 + $margin}]
 
     # Bring VIN from the pass array to the pin, the core, the resistors and the mirrors
     lassign [terminal pass VIN] - bus_left bus_bottom bus_right bus_top
-    set spine 153.0
-    rect metal4 [expr {$spine - 1.0}] 30.0 $right $bus_top
+    set spine [expr {$core_right + 2.51}]
+    set plate_bottom [expr {[lindex [terminal pass VIN] 4] - 6.27}]
+    rect metal4 [expr {$spine - 1.0}] $plate_bottom $right $bus_top
     for {set x [expr {$bus_left + 0.6}]} {$x < $bus_right - 0.4} {set x [expr {$x + 1.0}]} {
         rect via3 [expr {$x - 0.16}] [expr {$bus_bottom + 0.3}] [expr {$x + 0.16}] [expr {$bus_top - 0.3}]
     }
     lassign [terminal core VIN] - core_bus_left core_bus_bottom core_bus_right core_bus_top
-    rect metal4 [expr {$spine - 1.0}] 30.0 [expr {$spine + 1.0}] $core_bus_top
+    rect metal4 [expr {$spine - 1.0}] $plate_bottom [expr {$spine + 1.0}] $core_bus_top
     rect metal4 [expr {$core_bus_right - 8.0}] $core_bus_bottom [expr {$spine + 1.0}] $core_bus_top
     for {set x [expr {$core_bus_right - 7.4}]} {$x < $core_bus_right - 0.4} {set x [expr {$x + 1.0}]} {
         rect via3 [expr {$x - 0.16}] [expr {$core_bus_bottom + 0.3}] [expr {$x + 0.16}] [expr {$core_bus_top - 0.3}]
@@ -399,7 +435,7 @@ proc draw {output} {
     wire metal3 $top_x(SNS) $top_track(SNS) $top_x(SNS) [expr {$top - 0.3}] 0.6
 
     # Label the pins
-    pin VIN metal4 [expr {$right - 2.0}] 30.0 $right $bus_top 1
+    pin VIN metal4 [expr {$right - 2.0}] $plate_bottom $right $bus_top 1
     pin VOUT metal3 $out_left 0 $out_right 2.0 2
     pin SNS metal3 [expr {$top_x(SNS) - 0.3}] [expr {$top - 2.0}] [expr {$top_x(SNS) + 0.3}] $top 3
     pin VREF metal2 [expr {$right - 2.0}] [expr {$vref - 0.16}] $right [expr {$vref + 0.16}] 4
