@@ -21,7 +21,7 @@ choose buffer_cr 6.09p
 choose gm3_fraction 0.13
 
 # Slew-enhancement branch: idle current in unit currents, share sourced from VIN
-choose branch_idle 10
+choose branch_idle 14
 choose branch_return 0.5
 choose ccn 3p
 choose cd2 0.3p

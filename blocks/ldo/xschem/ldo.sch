@@ -580,7 +580,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 320 0 0 {name=CM model=cap_mim_m3_1 W=22.
 C {devices/lab_pin.sym} 1120 270 1 0 {name=l103 sig_type=std_logic lab=VO1}
 C {devices/lab_pin.sym} 1120 370 3 0 {name=l104 sig_type=std_logic lab=VOUT}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M5
-W=1.31
+W=1.53
 L=1
 nf=1
 mult=1
@@ -598,7 +598,7 @@ C {devices/lab_pin.sym} 1360 0 0 0 {name=l106 sig_type=std_logic lab=VO1}
 C {devices/lab_pin.sym} 1420 50 3 0 {name=l107 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1440 0 2 0 {name=l108 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 160 0 0 {name=M6
-W=2.39
+W=2.78
 L=0.25
 nf=1
 mult=1
@@ -616,7 +616,7 @@ C {devices/lab_pin.sym} 1360 160 0 0 {name=l110 sig_type=std_logic lab=N6}
 C {devices/lab_pin.sym} 1420 110 1 0 {name=l111 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1440 160 2 0 {name=l112 sig_type=std_logic lab=VIN}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 320 0 0 {name=M7
-W=11.95
+W=13.90
 L=0.25
 nf=5
 mult=1
@@ -720,7 +720,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 320 0 0 {name=CBC model=cap_mim_m3_1 W=15
 C {devices/lab_pin.sym} 1960 270 1 0 {name=l138 sig_type=std_logic lab=VBC}
 C {devices/lab_pin.sym} 1960 370 3 0 {name=l139 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/nfet_01v8.sym} 1960 480 0 0 {name=MCN
-W=20.80
+W=29.10
 L=0.5
 nf=10
 mult=1
@@ -738,9 +738,9 @@ C {devices/lab_pin.sym} 1920 480 0 0 {name=l141 sig_type=std_logic lab=VBC}
 C {devices/lab_pin.sym} 1980 530 3 0 {name=l142 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 2000 480 2 0 {name=l143 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/nfet_01v8.sym} 1960 640 0 0 {name=MSN
-W=20.60
+W=28.84
 L=2
-nf=10
+nf=14
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -756,9 +756,9 @@ C {devices/lab_pin.sym} 1920 640 0 0 {name=l145 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1980 690 3 0 {name=l146 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 2000 640 2 0 {name=l147 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 800 0 0 {name=MPS
-W=24.10
+W=33.74
 L=0.5
-nf=5
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -780,9 +780,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 1120 0 0 {name=CD2 model=cap_mim_m3_1 W=1
 C {devices/lab_pin.sym} 1960 1070 1 0 {name=l154 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 1960 1170 3 0 {name=l155 sig_type=std_logic lab=SNS}
 C {sky130_fd_pr/pfet_01v8.sym} 2240 0 0 0 {name=MP
-W=540.00
+W=560.00
 L=0.15
-nf=108
+nf=112
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
