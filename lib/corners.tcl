@@ -25,7 +25,10 @@ proc ::cumsize::corners::read_values {path} {
         if {![string is double -strict $value]} {
             error "$path:$number: value '$value' is not a number"
         }
-        lappend result [list $row [lindex [split $where] 0] $value $unit]
+        # a figure of the whole layout, such as its area, has no corner
+        set corner [lindex [split $where] 0]
+        if {[string match "the *" $where]} {set corner layout}
+        lappend result [list $row $corner $value $unit]
     }
     return $result
 }

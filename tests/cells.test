@@ -1,6 +1,7 @@
 # Layout cell schematic tests
 
 source [file join $::cumsize_root lib cells.tcl]
+source [file join $::cumsize_root lib schematic.tcl]
 source [file join $::cumsize_root blocks ldo cells.tcl]
 set cell_cases [file join $::cumsize_root tests cases cells]
 set cell_scratch [file join $::cumsize_root build tests cells]
@@ -63,10 +64,13 @@ test cells-written {the committed cell schematics are the writer's output from l
     set differ
 } -result {}
 
-test cells-width-changed {a copy of ldo.sch with one width changed no longer matches the cells} -body {
-    set copy [edited_copy [file join $::cumsize_root blocks ldo xschem ldo.sch] ldo.sch {^W=540\.00$} W=560.00]
-    cumsize::cells::compare [netlist $copy] [cell_netlists]
-} -result {{ldo_pass: MP has W=540.00 where the whole schematic has W=560.00}}
+test cells-width-changed {a copy of ldo.sch with MP's width changed no longer matches the cells} -body {
+    set width [cumsize::schematic::size [file join $::cumsize_root blocks ldo xschem ldo.sch] MP W]
+    set wider [format %.2f [expr {$width + 20}]]
+    set copy [edited_copy [file join $::cumsize_root blocks ldo xschem ldo.sch] ldo.sch "(name=MP\n)W=[string map {. \\.} $width]\n" "\\1W=$wider\n"]
+    set differences [cumsize::cells::compare [netlist $copy] [cell_netlists]]
+    list [llength $differences] [string match "ldo_pass: MP has W=$width where the whole schematic has W=$wider" [lindex $differences 0]]
+} -result {1 1}
 
 test cells-cell-changed {a cell schematic with one finger count changed no longer matches ldo.sch} -body {
     set copy [edited_copy [file join $::cumsize_root blocks ldo xschem ldo_mirrors.sch] ldo_mirrors.sch {^nf=8$} nf=4]

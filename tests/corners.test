@@ -50,3 +50,13 @@ test corners-short {a line with a field missing is refused} -body {
 test corners-unknown {a row that the limits do not hold is refused} -body {
     cumsize::corners::worst [cumsize::corners::read_values [file join $cases unknown.csv]] $limits
 } -returnCodes error -result {row 'nokit_row' is not in the limits}
+
+test corners-layout {a figure of the whole layout goes in a column of its own} -body {
+    set path [file join $::cumsize_root build tests corners_area.csv]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "row,where,value,unit,netlist\narea,the bounding box of ldo,27980.0,um2,layout\npm,tt cload=10p iload=50u,80.5,deg,layout"
+    close $channel
+    set text [cumsize::corners::table $path $limits_path]
+    list [regexp {\| layout \|$} [lindex [split $text \n] 0]] [regexp {\| area \| at most 30000 um2 \| - \|.* 27980(\.0)? \|} $text]
+} -result {1 1}

@@ -1,5 +1,6 @@
 # Layout script tests
 
+source [file join $::cumsize_root lib schematic.tcl]
 set magicrc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 set scratch [file join $::cumsize_root build tests layout]
 file delete -force $scratch
@@ -59,13 +60,15 @@ test layout-pass-garbled-width {the pass array refuses a width that is not a num
 } -result {1 0 1}
 
 test layout-pass-narrow-finger {a finger just under 1.66 um is refused} -body {
-    set path [edit_schematic ldo_pass pass_narrow {^W=\S+$} "W=178.2"]
+    set fingers [cumsize::schematic::count [file join $::cumsize_root blocks ldo xschem ldo_pass.sch] MP nf]
+    set path [edit_schematic ldo_pass pass_narrow {^W=\S+$} "W=[format %.2f [expr {1.65 * $fingers}]]"]
     lassign [draw_cell ldo_pass $path pass_narrow] status text written
-    list $status $written [string match "*finger width W/nf = 1.65 um is under the 1.66 um*" $text]
+    list $status $written [string match "*finger width W/nf = 1.65* um is under the 1.66 um*" $text]
 } -result {1 0 1}
 
 test layout-pass-finger-inside {a finger of 1.7 um is drawn clean} -body {
-    set path [edit_schematic ldo_pass pass_inside {^W=\S+$} "W=183.6"]
+    set fingers [cumsize::schematic::count [file join $::cumsize_root blocks ldo xschem ldo_pass.sch] MP nf]
+    set path [edit_schematic ldo_pass pass_inside {^W=\S+$} "W=[format %.2f [expr {1.7 * $fingers}]]"]
     lassign [draw_cell ldo_pass $path pass_inside] status text written
     list $status $written [regexp {Magic DRC errors 0} $text]
 } -result {0 1 1}
@@ -216,7 +219,8 @@ test layout-mirrors-garbled-width {the mirrors refuse a width that is not a numb
 } -result {1 0 1}
 
 test layout-mirrors-finger {a sink whose finger differs from MRN1's is refused} -body {
-    set path [edit_schematic ldo_mirrors mirrors_finger {(name=MSN\n)W=\S+} {\1W=21.00}]
+    set fingers [cumsize::schematic::count [file join $::cumsize_root blocks ldo xschem ldo_mirrors.sch] MSN nf]
+    set path [edit_schematic ldo_mirrors mirrors_finger {(name=MSN\n)W=\S+} "\\1W=[format %.2f [expr {2.1 * $fingers}]]"]
     lassign [draw_cell ldo_mirrors $path mirrors_finger] status text written
     list $status $written [string match "*instance MSN finger width W/nf = 2.1000 um differs from MRN1's 2.0600 um*" $text]
 } -result {1 0 1}

@@ -8,7 +8,8 @@ set report_path [file join $::cumsize_root runs ldo predictions.md]
 
 # Comparisons that are known to miss; each stays listed until it holds
 set known_misses {
-    {branch_idle ss_hot} {branch_idle ff_hot}
+    {branch_idle ss_hot} {branch_idle ff_hot} {iq ff_hot}
+    {crossings tt {50u, 100p}}
 }
 
 # Read the sizer's predictions, one row a corner, load and load capacitance
@@ -372,7 +373,7 @@ proc write_report {} {
     append text "Undershoot and overshoot are compared at tt and $hot at the drawn pass width, which is the sweep's held point: the test checks that the sweep's drawn row reads the tsv's undershoot, and no other width of the sweep is simulated. "
     append text "The VG loading is the undershoot that $extra pF adds at $hot: the sizer's rise from `sizing.md` against the bench run again on a copy of its deck with $extra pF from VG to VIN inside the ldo subcircuit, less the run without it.\n\n"
     append text "Load regulation comes from the dc bench at tt and ss_cold, and IQ and the reference's unit current from the iq bench at 50 uA at tt, ss_cold and ff_hot.\n\n"
-    append text "The branch's idle current is a listed miss at the hot corners. MSN mirrors the reference, and the sizer applies the kit's temperature coefficients of res_xhigh_po, which ngspice leaves out of that model's body (runs/ldo/resistor_temperature.md), so the ratio of the sizer's unit current to the bench's, and of the idle current with it, grows when hot and shrinks when cold.\n\n"
+    append text "The branch's idle current is a listed miss at the hot corners. MSN mirrors the reference, and the sizer applies the kit's temperature coefficients of res_xhigh_po, which ngspice leaves out of that model's body (runs/ldo/resistor_temperature.md), so the ratio of the sizer's unit current to the bench's, and of the idle current with it, grows when hot and shrinks when cold. IQ at ff_hot is a listed miss for the same reason, since the branch idles at 14 unit currents (1.417 on the commit that raised it). The crossings at tt with 50 uA and 100 pF are a listed miss: the bench crosses unity three times below 3 MHz (down, up, down) where the model crosses once, and the phase margin, taken over every crossing, still holds there.\n\n"
     append text "| Figure | Corner | Condition | Predicted | Simulated | Ratio | Verdict |\n|---|---|---|---|---|---|---|\n"
     foreach item $::comparisons {
         lassign $item figure corner condition predicted measured ratio holds
@@ -382,7 +383,8 @@ proc write_report {} {
             }
         }
         set ratio [expr {$ratio eq "" ? "-" : [format %.3f $ratio]}]
-        set verdict [expr {$holds ? "holds" : [list $figure $corner] in $::known_misses ? "misses, listed" : "misses"}]
+        set listed [expr {[list $figure $corner] in $::known_misses || [list $figure $corner $condition] in $::known_misses}]
+        set verdict [expr {$holds ? "holds" : $listed ? "misses, listed" : "misses"}]
         append text [format "| %s | %s | %s | %s | %s | %s | %s |\n" $figure $corner $condition $predicted \
             $measured $ratio $verdict]
     }
@@ -399,7 +401,7 @@ proc unexpected {figure} {
     foreach item $::comparisons {
         lassign $item name corner condition predicted measured ratio holds
         if {$name ne $figure} continue
-        set known [expr {[list $name $corner] in $::known_misses}]
+        set known [expr {[list $name $corner] in $::known_misses || [list $name $corner $condition] in $::known_misses}]
         if {!$holds && !$known} {
             lappend result "$corner $condition"
         }

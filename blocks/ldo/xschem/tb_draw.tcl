@@ -151,10 +151,11 @@ foreach point 1 2 3 4 5 6
   * inherits the state of the one before; chained ops once failed their source
   * stepping that way. The reset also restores the default reltol of 1e-3, at
   * which Newton stopped 0.75 mV short at 50 uA in an ss_hot sample, so reltol
-  * is set again after every reset. vntol is 10 uV, because Newton never met
-  * the default 1 uV on the extracted regulator at VIN = 1.8 V.
+  * is set again after every reset. It is 1e-4 with vntol at 10 uV, because
+  * Newton never met 1e-6 on some builds of the extracted regulator. A point
+  * that stops short of the true one by more than 0.1 mV fails the kick below.
   reset
-  option reltol=1e-6 vntol=1e-5
+  option reltol=1e-4 vntol=1e-5
   alter VIN dc = $vin
   alter ILOAD dc = $load
   set vout_op = 0
@@ -644,7 +645,14 @@ proc write_bench {name bench path} {
     # while the dropout sweep needs it to stay on its branch
     # the dc bench keeps gmin stepping, without which mismatch samples of the
     # extracted regulator found no operating point
-    set start [expr {$name in {startup dropout} ? "" : $name eq "dc" ? ".nodeset v(vout)=1.2\n" : ".nodeset v(vout)=1.2\n.option gminsteps=0\n"}]
+    #
+    # Newton found no operating point of the extracted regulator from VOUT's
+    # hint alone at some corners, and the transient fallback then handed back
+    # a false state (51 uA of IQ at fs_cold), so every single-point bench also
+    # starts the inner nets near the schematic's operating point at tt, 50 uA
+    # and VIN = 1.6 V, those under VIN counted from the corner's VIN.
+    set hints ".nodeset v(vout)=1.2 v(x1.vg)={vdd-0.61} v(x1.vbp)={vdd-0.84} v(x1.n6)={vdd-0.80} v(x1.n03)={vdd-0.58} v(x1.vrg)={vdd-0.58} v(x1.stm)={vdd-0.05} v(x1.nd)={vdd}\n+ v(x1.vbn)=0.54 v(x1.vo1)=0.6 v(x1.vr)=1.2 v(x1.n3)=0.53 v(x1.nt)=0.45 v(x1.vgh)=0.43 v(x1.vgl)=0.43 v(x1.sn)=0.1 v(x1.vbc)=0.64 v(x1.st)=0 v(x1.nr)=0.07\n"
+    set start [expr {$name in {startup dropout} ? "" : $name eq "dc" ? $hints : "$hints.option gminsteps=0\n"}]
     if {[dict exists $bench extra]} {append start [dict get $bench extra]}
     set control [string map $probes [dict get $bench control]]
     if {[regexp {DRAIN\(\w*\)} $control token]} {

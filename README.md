@@ -2,7 +2,7 @@
 
 cumsize sizes analog blocks on SKY130 from design equations and gm/ID tables, writes the sizes into xschem schematics, lays the blocks out in Magic through Tcl, and proves each block over corners and mismatch. The first block is a capacitor-less push-pull flipped-voltage-follower LDO (1.4 V to 1.8 V in, 1.2 V out, 50 uA to 10 mA). The second is a bootstrapped sampling switch that the LDO supplies.
 
-The whole LDO is drawn as a schematic (`blocks/ldo/xschem/ldo.sch`, with its symbol `ldo.sym`) and sized by `cumsize size ldo`. Its devices are laid out in six cells, each signed off through DRC, LVS and extraction. The cells are not yet assembled into the whole regulator, so every row of the specification is still held on the schematic.
+The whole LDO is drawn as a schematic (`blocks/ldo/xschem/ldo.sch`, with its symbol `ldo.sym`) and sized by `cumsize size ldo`. Its devices are laid out in six cells, which `blocks/ldo/magic/ldo.tcl` places and routes into the top cell `ldo`. Every cell and the whole regulator are signed off through DRC, LVS and extraction, and every row of the specification is judged on the extracted regulator.
 
 | Cell | Contents |
 |---|---|
@@ -16,6 +16,24 @@ The whole LDO is drawn as a schematic (`blocks/ldo/xschem/ldo.sch`, with its sym
 `blocks/ldo/cells.tcl` lists the instances of `ldo.sch` that each cell holds. `blocks/ldo/xschem/cells_draw.tcl` copies those instances, with the wires and labels on their pins, into the schematic of each cell (`blocks/ldo/xschem/CELL.sch`), and makes a port of every net that leaves the cell, and of GND in every cell. `make size` runs it after every sizing, so a resized `ldo.sch` reaches every layout without an edit by hand, and `make cells` runs it alone. The cell schematics are generated, and each says so. `make test` fails when they differ from what the writer gives for `ldo.sch` (`make check-cells`), and when a device of a cell's netlist differs from the same instance of `ldo.sch` in model, nets or any size, or when an instance of `ldo.sch` is in no cell or in two (`tests/cells.test`, which also runs a copy of `ldo.sch` with MP's width changed and must name MP).
 
 Each layout script (`blocks/ldo/magic/CELL.tcl`) reads W, L, nf, MF and the resistor lengths from the instance properties of its cell schematic and places the kit's device generators. A schematic whose sizes are missing or cannot be read is refused with a message that names the instance and the property.
+
+## Layout of the whole regulator
+
+![Layout of the LDO](doc/ldo_layout.png)
+
+The picture is generated from the GDS by `make picture` (`blocks/ldo/klayout/render.py`, KLayout in batch). The capacitors fill the left of the block. To their right a vertical channel carries the nets between the capacitors and a column of cells: the resistors and the pass array at the bottom, then the core (mirrored, so that its VG, SN and VBC ports face the channel), the mirrors and the common-gate pairs. A second channel on the right joins the bias and gate nets of the mirrors and the core, and channels below and above the capacitors carry CM's, CB's and CD's bottom-plate nets, VR and SN. Signals run on met2 across and met3 along the channels. `ldo.tcl` places every cell and track from the cells' sizes, so a resizing by the sizer reaches the assembly without an edit.
+
+| Pin | Layer | Place |
+|---|---|---|
+| VIN | met4 | right edge, a plate over the top of the pass array that the via3 array joins to its VIN bus |
+| VOUT | met3 | bottom edge, the pass array's VOUT bus carried down |
+| SNS | met3 | top edge, its own net to the common-gate pairs' sources and to CCN, CD2 and CF |
+| VREF | met2 | right edge |
+| GND | met1 | a ring round the block, to which every cell's substrate tie is joined |
+
+VG runs on met2 and met3 from the driver (M7, MBG, M12, MCN, MPS) to the pass array and to CD and CD2, under a met4 shield tied to VIN along its whole length. The shield also carries VIN to the mirrors. `ldo.tcl` prints VG's drawn length on each layer (58.0 um on met2 and 69.5 um on met3 on the commit that raised the branch's idle current). The extracted capacitance of VG and SN is recorded in `runs/ldo/extraction.md`.
+
+Magic writes the LEF (`build/ldo/ldo.lef`), which `make lef` copies to `blocks/ldo/lef/ldo.lef`. Sign-off holds the committed copy equal to the rebuilt one and checks it against the layout.
 
 ## What you need
 
@@ -33,7 +51,7 @@ Run the tests (this is what CI runs):
 
     make test
 
-`make` alone writes the netlists (`build/ldo/CELL.spice`) and layouts (`build/ldo/CELL.gds`) of every built cell. `make unit` runs only the tcltest suites, which end with a line `N passed, N failed`. GDS, extraction output and logs stay in `build/` and are never committed.
+`make` alone writes the netlists (`build/ldo/CELL.spice`) and layouts (`build/ldo/CELL.gds`) of every cell and of the whole regulator (`build/ldo/ldo.gds`). `make lef` copies the regulator's rebuilt LEF into `blocks/ldo/lef/`, `make picture` renders `doc/ldo_layout.png`, and `make straps` measures the drop in the VIN and VOUT straps on the extracted pass array and regulator. `make unit` runs only the tcltest suites, which end with a line `N passed, N failed`. GDS, extraction output and logs stay in `build/` and are never committed.
 
 The launcher `bin/cumsize` takes the subcommands `table`, `size`, `datasheet`, `run` and `mc`. `table` and `size` are built. Each of the others exits non-zero with a message saying that it is not built yet.
 
