@@ -49,8 +49,13 @@ proc dc_sample_deck {name} {
 }
 
 # Wrap the current bench around a stand-in for the regulator
+#   A stand-in has only the regulator's ports, so the bench's hints for the
+#   regulator's inner nets are dropped and the hint on VOUT is kept.
 proc dc_stand_in_deck {name} {
-    return "* dc bench on the $name stand-in\n.include cells.spice\n.param vdd=1.4\n[dc_bench_body]\n.end\n"
+    set body [dc_bench_body]
+    regsub -all -line {^\.nodeset v\(vout\)=1\.2 .*$} $body {.nodeset v(vout)=1.2} body
+    regsub -all -line {^\+ v\(x1\..*$\n} $body {} body
+    return "* dc bench on the $name stand-in\n.include cells.spice\n.param vdd=1.4\n$body\n.end\n"
 }
 
 # Run a deck in its own folder beside its cells and return ngspice's output

@@ -289,9 +289,11 @@ test probes-missing-net {the iq bench fails when the regulator has no net VBN to
         error "the run passed without the net VBN: [string range $message end-300 end]"
     }
     set notes [probe_read [file join $::probe_scratch iq.no_vbn ngspice.err]]
-    # KLU names the replica's own node where Sparse named the copied net
-    set floating [regexp -line {^Warning: singular matrix: +check node (x1\.vbn|m\.xmrn1_replica\.\S+)$} $notes line]
-    set failed [regexp -line {^Error: The operating point could not be simulated} $notes]
+    append notes \n [probe_read [file join $::probe_scratch iq.no_vbn output.txt]]
+    # KLU names the replica's own node where Sparse named the copied net, and
+    # with the bench's hint on the inner net VBN it refuses the hint instead
+    set floating [regexp -line {^Warning: (singular matrix: +check node (x1\.vbn|m\.xmrn1_replica\.\S+)|The needed element doesn't exist in the matrix.*\.nodeset)$} $notes line]
+    set failed [regexp -line {^(Error: The operating point could not be simulated|op simulation\(s\) aborted)} $notes]
     if {$floating} {
         puts "  $line"
     }

@@ -144,30 +144,54 @@ The times come from `taskset -c 0 signoff sim signoff/ldo.toml BENCH --corner ss
 
 On the commit that added the slew branch's comparisons, every comparison held except two listed misses: the branch's idle current at ss_hot and ff_hot (1.54 and 1.48), because it mirrors the reference's unit current, which misses there for the reason that `runs/ldo/resistor_temperature.md` gives. On that run the undershoot read 0.83 (tt) and 0.80 (ss_hot) of the bench, the peak pull-down 0.78 to 0.90 and the pull-up 0.74 to 0.86, the 0.1 pF loading 1.18 (13.7 mV predicted, 11.6 mV simulated), GBW 1.22, and the phase margins 1.00 to 1.20.
 
-## Rows on the schematic
+## Rows after extraction
 
-The worst figure of every row at every corner, from the `signoff run signoff/ldo.toml` of `.ci/run` on a clean clone of the commit that added the slew branch's prediction comparisons (`tclsh bin/cumsize corners` prints it after each sign-off run). A dash marks a corner where the row does not run.
+Sign-off judges every row on the netlist that Magic extracts from the whole regulator with resistance and capacitance. The worst figure of every row at every corner, from `signoff run signoff/ldo.toml --only spec` on the commit that starts every bench near the schematic's operating point (`tclsh bin/cumsize corners` prints it after each sign-off run; a dash marks a corner where the row does not run):
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_hot | fs_cold | sf_hot_1v8 | layout |
+|---|---|---|---|---|---|---|---|---|---|---|
+| iq | at most 10 uA | 4.588 | 5.335 | 2.636 | 8.454 | 4.396 | 6.183 | 3.702 | 6.941 | - |
+| dropout | at most 200 mV | 137.6 | 138 | 176 | 113.7 | 136.3 | 135.5 | 133.8 | 135.5 | - |
+| pm | at least 45 deg | 58.56 | 60.78 | 63.26 | 59.33 | 65.21 | 62.61 | 60.03 | 55.53 | - |
+| gain_margin | at least 6 dB | 36.21 | 35.06 | 35.97 | 37.65 | 35.79 | 35.89 | 35.21 | 36.62 | - |
+| stability | at most 0.5 | 0.0001319 | 0.0002031 | 0.01329 | 0.000462 | 0.01619 | 9.853e-5 | 0.0102 | 0.000123 | - |
+| undershoot | at most 200 mV | 156.7 | 195.3 | 163.4 | 182.8 | 128.4 | 192.4 | 131.9 | 188.9 | - |
+| overshoot | at most 200 mV | 147.7 | 170.4 | 144.9 | 153.4 | 116.7 | 163.1 | 126.6 | 165.4 | - |
+| load_regulation | at most 100 uV/mA | 12.9 | 17.63 | 14.82 | 20.31 | 12.1 | 19.51 | 10.81 | 16.22 | - |
+| vout_mc | at most 3 % | - | 0.989 | 0.941 | - | - | - | - | - | - |
+| vout | at most 3 % | 0.03502 | 0.03669 | 0.01054 | 0.09532 | 0.043 | 0.03286 | 0.04421 | 0.07812 | - |
+| startup | at most 100 us | 18.43 | 15.43 | 37.55 | 19.93 | 16.88 | 15.07 | 19.23 | 22.24 | - |
+| psr | at most -40 dB | -36.27 | -34.29 | -32.39 | -39.18 | -38.51 | -36.4 | -36.09 | -37.05 | - |
+| line_regulation | at most 1 mV/V | 1.263 | 1.265 | 1.259 | 1.779 | 1.563 | 1.44 | 1.21 | 1.44 | - |
+| area | at most 30000 um2 | - | - | - | - | - | - | - | - | 27980.0 |
+| line_step | none mV | 282.9 | 290.5 | 292 | 274.8 | 277.9 | 283.6 | 315.2 | 283.6 | - |
+
+Every binding row is met at every corner after extraction. The binding corners are ss_hot for undershoot (195.3 mV with 10 pF) and overshoot (170.4 mV), ss_cold for dropout (176.0 mV) and start-up (37.6 us), ff_hot for IQ (8.45 uA) and load regulation (20.3 uV/mA), sf_hot_1v8 for the phase margin (55.5 deg at 1 mA and 100 pF) and ss_hot for the gain margin (35.1 dB). The area of the whole layout is 27983 um2, under the 30000 um2 stretch row. `psr` and `line_regulation` are stretch rows and miss, `line_step` has no limit, and all three are printed. The open list holds no row of the specification.
+
+The same benches on the schematic, from `signoff run` on a copy of `signoff/ldo.toml` whose `ldo` cell has no layout, on the same commit:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_hot | fs_cold | sf_hot_1v8 |
 |---|---|---|---|---|---|---|---|---|---|
-| iq | at most 10 uA | 4.042 | 4.845 | 2.464 | 7.193 | 3.673 | 5.015 | 3.71 | 5.657 |
-| dropout | at most 200 mV | 120 | 119.9 | 159.5 | 95.13 | 119.5 | 117 | 117.4 | 117 |
-| pm | at least 45 deg | 65.54 | 66.72 | 70.14 | 64.96 | 73.27 | 69.57 | 66.57 | 61.6 |
-| gain_margin | at least 6 dB | 31.33 | 33.79 | 32.32 | 33.29 | 30.87 | 34.49 | 30.11 | 31.99 |
-| stability | at most 0.5 | 0.0001327 | 5.771e-5 | 0.0001628 | 3.739e-5 | 0.0002614 | 6.965e-5 | 0.0002115 | 9.066e-5 |
-| undershoot | at most 200 mV | 143.6 | 179.1 | 143.5 | 169.2 | 119.3 | 182.4 | 115.4 | 178.3 |
-| overshoot | at most 200 mV | 141.9 | 164.5 | 135.3 | 149.3 | 114.6 | 161 | 116.2 | 162.3 |
-| load_regulation | at most 100 uV/mA | 12.62 | 16.5 | 11.91 | 20.05 | 11.89 | 18.7 | 10.41 | 16.07 |
-| vout_mc | at most 3 % | - | 1.229 | 1.157 | - | - | - | - | - |
-| vout | at most 3 % | 0.03891 | 0.03549 | 0.007766 | 0.09285 | 0.04585 | 0.0253 | 0.0565 | 0.07068 |
-| startup | at most 100 us | 17.7 | 13.73 | 29.1 | 19.84 | 16.79 | 13.31 | 18.48 | 22.67 |
-| psr | at most -40 dB | -36.82 | -34.88 | -33.5 | -39.68 | -38.95 | -36.81 | -36.89 | -37.43 |
-| line_regulation | at most 1 mV/V | 1.255 | 1.266 | 1.201 | 1.765 | 1.54 | 1.427 | 1.214 | 1.427 |
-| line_step | none mV | 284.8 | 291.8 | 294.8 | 275.3 | 280.6 | 284.9 | 316.6 | 284.9 |
+| iq | at most 10 uA | 4.588 | 5.527 | 2.812 | 8.135 | 4.136 | 5.689 | 4.214 | 6.4 |
+| dropout | at most 200 mV | 116.7 | 116.4 | 155.7 | 92.27 | 116.4 | 113.6 | 114.1 | 113.6 |
+| pm | at least 45 deg | 57.1 | 58.58 | 61.53 | 57.78 | 63.8 | 60.94 | 57.84 | 54.21 |
+| gain_margin | at least 6 dB | 31.51 | 33.88 | 32.34 | 33.52 | 31.08 | 34.59 | 30.31 | 32.18 |
+| stability | at most 0.5 | 0.0001185 | 0.0001924 | 0.0001878 | 0.0003892 | 0.0002525 | 7.944e-5 | 0.000198 | 0.0003084 |
+| undershoot | at most 200 mV | 136.4 | 169.3 | 139.5 | 161 | 113.7 | 173.2 | 109.1 | 169.5 |
+| overshoot | at most 200 mV | 133.8 | 157.6 | 128.6 | 140.3 | 108.9 | 155 | 109.2 | 153.6 |
+| load_regulation | at most 100 uV/mA | 12.18 | 15.98 | 11.21 | 19.47 | 11.45 | 18.19 | 9.954 | 15.75 |
+| vout_mc | at most 3 % | - | 1.229 | 1.159 | - | - | - | - | - |
+| vout | at most 3 % | 0.0371 | 0.03458 | 0.004662 | 0.09245 | 0.04316 | 0.02547 | 0.05263 | 0.07095 |
+| startup | at most 100 us | 17.43 | 13.68 | 28.88 | 19.82 | 16.32 | 13.12 | 18.12 | 22.68 |
+| psr | at most -40 dB | -36.82 | -34.88 | -33.53 | -39.71 | -38.98 | -36.82 | -36.9 | -37.44 |
+| line_regulation | at most 1 mV/V | 1.252 | 1.262 | 1.193 | 1.761 | 1.54 | 1.425 | 1.209 | 1.425 |
+| line_step | none mV | 284.6 | 291.6 | 294.7 | 275 | 280.5 | 284.6 | 316.4 | 284.6 |
 
-Every binding row is met at every corner on the schematic. The binding corners are sf_hot for undershoot (182.4 mV with 10 pF), ss_hot for overshoot (164.5 mV), ss_cold for dropout (159.5 mV) and start-up (29.1 us), ff_hot for IQ (7.19 uA) and load regulation (20.1 uV/mA), sf_hot_1v8 for the phase margin (61.6 deg at 1 mA and 100 pF) and fs_cold for the gain margin (30.1 dB). `psr` and `line_regulation` are stretch rows and miss. `line_step` has no limit and is printed, 275 mV to 317 mV, worst at fs_cold, because the step moves VIN by 400 mV in 1 us. Every binding row stays in `signoff/pending` until the regulator is laid out. IQ at ff_hot has the least room of the rows that a model change could move: the sizer predicts 10.14 uA there, above the 10 uA limit, because it applies res_xhigh_po's temperature coefficients, which ngspice leaves out. Scaled by the 1.25 that those coefficients added to IQ at ff_hot in `runs/ldo/resistor_temperature.md` (before the branch), the bench's 7.19 uA would become about 9.0 uA. That is an estimate, not a run.
+Extraction adds about 20 mV of dropout at every corner and 15 mV to 26 mV of undershoot, most of both from the diffusion contacts of the pass array, which drop up to 20.7 mV on the source side and 9.9 mV on the drain side at 10 mA (`runs/ldo_pass/straps.md`). At the first sign-off of the whole regulator, with the slew branch idling at 10 unit currents, undershoot missed at ss_hot and sf_hot (204.9 mV at worst), and the branch's idle current was raised to 14 unit currents, which the sizer carried into the layout. `runs/ldo/extraction.md` records the case, the variants tried on the extracted netlist and the extracted capacitance of VG (232.8 fF, of which 104 fF towards the supplies) and SN (200.9 fF).
 
-The mismatch samples of `vout_mc` are summarised after each sign-off run by `tclsh bin/cumsize mcstats`, which prints the mean, σ and the margin in σ to the nearer 3% limit of each corner and load beside the sizer's σ. On the same run σ(VOUT) read 6.2 mV at ss_cold and 6.9 mV at ss_hot against predictions of 6.0 mV and 7.4 mV, with at least 5.0σ of margin.
+IQ at ff_hot has the least room of the rows that a model change could move. The sizer predicts 11.5 uA there, above the 10 uA limit, because it applies res_xhigh_po's temperature coefficients, which ngspice leaves out. Scaled by the 1.25 that those coefficients added to IQ at ff_hot in `runs/ldo/resistor_temperature.md` (before the branch), the extracted 8.45 uA would become about 10.6 uA, over the limit. That is an estimate, not a run, and the raised idle current of the slew branch accounts for about 0.9 uA of it.
+
+The mismatch samples of `vout_mc` are summarised after each sign-off run by `tclsh bin/cumsize mcstats`, which prints the mean, σ and the margin in σ to the nearer 3% limit of each corner and load beside the sizer's σ. On the extracted run above σ(VOUT) read 5.1 mV at ss_cold and 5.8 mV at ss_hot against predictions of 6.0 mV and 7.4 mV, with at least 6.0σ of margin.
 
 The crossings of the specification's ranges are recorded in `runs/ldo/crossings.md`. Every binding row of the loop, load-step and dc benches holds at each of them, and none binds a row more tightly than the eight corners of `signoff/ldo.toml`. sf at 125 C and 1.8 V, which bound the gain margin before the slew branch, stays an eighth corner.
 
