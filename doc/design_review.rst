@@ -547,7 +547,7 @@ that added the branch, where MP is 540 um.
        regulator is laid out.
      - Sizing report, Pass width; ``tests/predict.test`` runs the load-step bench
        with 0.1 pF added on VG; ``runs/ldo/extraction.md`` with the top-level
-       layout (open)
+       layout
    * - S3
      - ss_cold: MCN idles at 0.79 uA and peaks at 15.8 uA at 145 mV of dip
        against the plan's 20 uA within 120 mV; sf_hot with R and C high gives
@@ -567,3 +567,79 @@ that added the branch, where MP is 540 um.
        crossing with its direction, and ``gbw_hz`` is the first downward crossing
        in the loop bench and in the sizer.
      - Sizing report, Loop; ``tests/predict.test`` (margins at tt)
+
+Review of the layout
+--------------------
+
+The plan drew the whole LDO flat in one script, with VG under a met3 shield. The
+regulator is now drawn as six cells that ``blocks/ldo/magic/ldo.tcl`` places and
+routes, VG runs on met2 and on one met3 lane under a met4 shield tied to VIN, and
+the slew branch idles at 14 unit currents after extraction cost 15 mV to 26 mV of
+undershoot. One reviewer, given the requirements, the plan and a description of
+these changes with their extracted figures, worked the cases below by hand. No
+finding was run by the reviewer, and the responses say what the project ran.
+
+.. list-table:: Findings on the layout
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Finding
+     - Case
+     - Severity
+     - Response
+     - Covered by
+   * - L1
+     - ff_hot: the benches read 8.45 uA of IQ on models that leave out
+       res_xhigh_po's temperature coefficients, while the sizer, which applies
+       them, predicts 11.5 uA against the 10 uA limit. At 1.41 the prediction
+       check would not flag the gap, and the cold corners run about 15% below
+       their true bias.
+     - High
+     - Open. The comparison at ff_hot now misses at 1.42 and is listed, and the
+       README gives the estimate of about 10.6 uA with the coefficients. The
+       benches do not yet carry the coefficients, so the iq row holds on
+       ngspice's models only.
+     - ``signoff/pending`` (study:predictions); ``runs/ldo/predictions.md``;
+       ``runs/ldo/resistor_temperature.md``
+   * - L2
+     - VG's met2 run under the met4 shield is crossed by the met3 tracks of VO1
+       and ND, and VG's met3 lane has met3 neighbours (the VIN track), which a
+       shield above does not screen. 39 fF of VG's extracted wiring goes to nets
+       other than the supplies and ND.
+     - High for the layout check of a later step
+     - Open. ``runs/ldo/netcap.tcl`` prints VG's capacitance to each net, and the
+       layout check must cover VG's met3 shapes and any net between VG and its
+       shield.
+     - ``check:layout`` in ``signoff/pending``
+   * - L3
+     - VG enters CD and CD2 on their met4 top plates inside ``ldo_caps``, where
+       no met4 shield can pass, so the shield covers VG from the edge of that
+       cell on. Magic's 84 aF/um2 between the plates may also count part of
+       what the MIM model's perimeter term already holds.
+     - Medium
+     - The exception is named in ``runs/ldo/extraction.md``. The double count
+       is not measured.
+     - ``check:layout`` in ``signoff/pending``
+   * - L4
+     - Cells clean alone do not prove the top cell clean.
+     - Medium
+     - Holds: sign-off runs DRC, LVS against ``ldo.sch`` (43 devices and 5
+       ports) and extraction on the flattened top cell, and every bench runs on
+       that netlist.
+     - ``signoff run signoff/ldo.toml``
+   * - L5
+     - Undershoot keeps 4.7 mV at ss_hot with 10 pF, about 47 fF on VG. A
+       second column of licons on each diffusion stripe would halve the pass
+       array's contact loss without adding gate capacitance.
+     - Medium
+     - Open. The kit's generator draws one column, and a second one is not
+       tried yet.
+     - ``runs/ldo/extraction.md``
+   * - L6
+     - The shield also carries VIN to the mirrors, so cutting the shield fails
+       LVS as well, and a test that cuts it no longer shows the layout check
+       catching a floating shield that LVS passes.
+     - Low
+     - Open. The shield_removed fault must cut a shield branch that feeds
+       nothing, or the mirrors must be fed apart from the shield.
+     - ``fault:shield_removed`` in ``signoff/pending``

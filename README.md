@@ -201,21 +201,23 @@ ngspice leaves the kit's temperature coefficients out of res_xhigh_po, so RREF a
 
 | Cell | Devices and sizes | Area (um2) | DRC | LVS | Wiring capacitance (fF) |
 |---|---|---|---|---|---|
-| `ldo_pass` | MP, W = 540 um, L = 0.15 um, 108 fingers in 3 rows of 36 | 694.8 | no violation | 1 device and 4 ports match | 256.5 |
+| `ldo_pass` | MP, W = 560 um, L = 0.15 um, 112 fingers in 4 rows of 28 | 743.2 | no violation | 1 device and 4 ports match | 268.0 |
 | `ldo_cgpair` | MHa, MHb, MLa, MLb, each W = 16.32 um, L = 0.5 um, 4 fingers, in rows ABBAABBA with a dummy at each end | 269.3 | no violation | 4 devices and 7 ports match | 87.4 |
-| `ldo_mirrors` | 15 devices in units of 2.06 um at L = 2 um (30 units on VBN), 1.94 um at L = 1 um (4 units on N3) and 4.82 um at L = 0.5 um (8 units on VBP), MRN1 at the centre of MRN2's eight | 916.1 | no violation | 15 devices and 14 ports match | 140.9 |
-| `ldo_core` | 13 devices, M03/M04 in one row A BB AA BB A with dummies, M01/M02 (L = 10 um) stacked between dummies, MS2 and MS4 at L = 20 um | 527.6 | no violation | 13 devices and 13 ports match | 140.8 |
+| `ldo_mirrors` | 15 devices in units of 2.06 um at L = 2 um (34 units on VBN), 1.94 um at L = 1 um (4 units on N3) and 4.82 um at L = 0.5 um (10 units on VBP), MRN1 at the centre of MRN2's eight | 1032.4 | no violation | 15 devices and 14 ports match | 160.1 |
+| `ldo_core` | 13 devices, M03/M04 in one row A BB AA BB A with dummies, M01/M02 (L = 10 um) stacked between dummies, MS2 and MS4 at L = 20 um | 539.1 | no violation | 13 devices and 13 ports match | 144.9 |
 | `ldo_caps` | 8 capacitors in 16 units of cap_mim_m3_1, 16.5 pF in all | 11508 | no violation | 8 devices and 11 ports match | 889.0 |
 | `ldo_res` | RREF (73.44 um, a snake of 8 segments, drawn 73.47 um) between two dummy strips, RD (9 um) | 164.5 | no violation | 2 devices and 4 ports match | 3.3 |
-| `ldo` | the whole regulator, schematic only | not assembled | not run | not run | not run |
+| `ldo` | the whole regulator, 210.4 um x 133 um | 27983 | no violation | 43 devices and 5 ports match | 1816.6 |
 
-The cell figures come from `signoff run signoff/ldo.toml` on the commit that drew every cell. DRC covers the kit's KLayout deck and Magic's full rules, without density and antenna rules. `ldo_caps` and `ldo_res` are extracted with capacitance only (`parasitics = "c"`), because Magic's resistance extraction can fail on cells without transistors, and the other cells with resistance too. The wiring capacitance of `ldo_caps` includes the coupling that Magic counts between met4 and met3 inside each MIM, about 4% of each capacitor.
+The figures come from `signoff run signoff/ldo.toml --only drc,lvs,pex,lef,rebuilt` on the commit that drops the inner-net hints from the dc bench's stand-ins, and the LEF check passed there (5 pins, size 210.4 um by 133 um, no metal outside a pin or an obstruction). DRC covers the kit's KLayout deck and Magic's full rules, without density and antenna rules. `ldo_caps` and `ldo_res` are extracted with capacitance only (`parasitics = "c"`), because Magic's resistance extraction can fail on cells without transistors, and the other cells and the whole regulator with resistance too. The wiring capacitance of `ldo_caps` includes the coupling that Magic counts between met4 and met3 inside each MIM, about 4% of each capacitor.
 
-The cells take 14080 um2 together, 47% of the 30000 um2 stretch row of the whole regulator. The plan's budget gave the pass device about 1500 um2, CM and CB about 12500 um2, the resistors about 500 um2 and the core with its routing about 6500 um2. `ldo_caps` holds every capacitor in 11508 um2, so the top level has about 15900 um2 for routing and the gate shield before it reaches the stretch row. The cells alone fail the kit's met3 and met4 density rules (0.21 and 0.28 of clear area against at least 0.4 in `ldo_caps`, run outside CI with `density = true`), which can only be met by the block that contains them.
+The cells take 14257 um2 together, and the assembled regulator 27983 um2, under the 30000 um2 stretch row. The plan's budget gave the pass device about 1500 um2, CM and CB about 12500 um2, the resistors about 500 um2 and the core with its routing about 6500 um2. `ldo_caps` holds every capacitor in 11508 um2, and the channels, rings and the gate shield take the 13726 um2 between the cells. `ldo_caps` fails the kit's met3 and met4 density rules on its own (0.21 and 0.28 of clear area against at least 0.4, run outside CI with `density = true`). The density rules were not run on the whole regulator, and a block that contains it must meet them.
 
 RREF's drawn length is 0.03 um over the schematic's, because the generator draws segment lengths in 0.01 um steps, and it reads 420.03 kohm in ngspice at tt against 419.86 kohm on the schematic (0.04% more). RD reads 52.00 kohm on both. By hand, with the kit's 2000 ohm per square and 588 ohm at each head, RREF is 420.4 kohm and RD 52.02 kohm.
 
-The verdict is `SIGNOFF OPEN`, because the whole LDO is not assembled yet, so every binding row is held on the schematic only. The drop in the pass array's straps at 10 mA is 1.26 mV on VIN and 1.27 mV on VOUT against 5 mV (`runs/ldo_pass/straps.md`). A whole CI run (`.ci/run` on a clean clone with an empty HOME) took 13 s on the commit that added `ldo_cgpair`, 100 s on the commit that added the sizer, 276 s on the commit that added the mismatch statistics (the specification check took 146 s of it, while other runs shared the machine), 214 s on the commit that kept sf_hot_1v8 as a corner (77 s of specification check and 21 s of faults), and 556 s held to two cores (`taskset -c 0,1 .ci/run`) on the commit that rewrote the rows with the slew branch (346 s of specification check and 46 s of faults).
+The straps of the whole regulator drop 4.81 mV on VIN and 1.45 mV on VOUT at 10 mA against 5 mV each, and those of the pass array alone 1.69 mV and 1.94 mV (`runs/ldo_pass/straps.md`, from `make straps` on the commit that raised the branch's idle current).
+
+@CI_TIMES@
 
 ## Files
 
@@ -229,4 +231,4 @@ The verdict is `SIGNOFF OPEN`, because the whole LDO is not assembled yet, so ev
 | `tests/` | tcltest suites, their inputs (`cases/`, the gm/ID tables among them) and planted faults (`faults/`) |
 | `doc/design_review.rst` | the design review of the plan and the cases that cover each finding |
 | `doc/ldo_topology.md`, `doc/ldo_sizing.md` | the LDO as drawn, and the sizer's report (generated) |
-| `runs/` | short reports of recorded runs: the topology study, the prediction check, the pass array's straps with their script |
+| `runs/` | short reports of recorded runs: the topology study, the prediction check, the straps and the net capacitance after extraction with their scripts |

@@ -13,7 +13,7 @@ The wiring capacitance of the two nets that set the load step, from `tclsh runs/
 
 Most of VG's figure to ND and SN's to SNS lies inside CD and CCN. Magic counts the met4 top plate over the met3 bottom plate of every MIM at 84.03 aF/um2 of area and 70.52 aF/um of edge (the kit's extraction rules), about 4% of each capacitor. By hand, CD's two squares of 22.17 um give 82.6 fF of area and 12.5 fF of edge, 95.1 fF against the 89.6 fF extracted (0.94), and CCN's two squares of 27.20 um give 124.3 fF and 15.3 fF, 139.6 fF against 134.9 fF (0.97). Those parts add to the capacitors and do not load VG or SN towards a supply.
 
-What loads VG towards the supplies is about 104 fF (VIN, GND and VOUT). The met4 shield over VG's route accounts for about 15 fF of the 61 fF to VIN by hand (the met3 lane of 0.44 um over 69.5 um under met4 at 84.03 aF/um2 and 70.52 aF/um of edge, and the met2 run of 1.4 um over 54 um under met4 at 20.33 aF/um2); the rest lies inside the pass array and the core, where the gate fingers run beside the VIN source straps. The plan's sensitivity of about 10 mV of undershoot for every 0.1 pF on VG puts about 10 mV of the rise below on that load. SN's 27 fF to GND is 1% of CCN and moves nothing that the benches read.
+What loads VG towards the supplies is about 104 fF (VIN, GND and VOUT). Inside `ldo_caps` VG lies on the met4 top plates of CD and CD2, where no met4 shield can pass, so the shield covers VG from the edge of that cell on. The met4 shield over VG's route accounts for about 15 fF of the 61 fF to VIN by hand (the met3 lane of 0.44 um over 69.5 um under met4 at 84.03 aF/um2 and 70.52 aF/um of edge, and the met2 run of 1.4 um over 54 um under met4 at 20.33 aF/um2); the rest lies inside the pass array and the core, where the gate fingers run beside the VIN source straps. The plan's sensitivity of about 10 mV of undershoot for every 0.1 pF on VG puts about 10 mV of the rise below on that load. SN's 27 fF to GND is 1% of CCN and moves nothing that the benches read.
 
 ## Undershoot: the one row that missed
 
