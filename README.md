@@ -217,7 +217,7 @@ RREF's drawn length is 0.03 um over the schematic's, because the generator draws
 
 The straps of the whole regulator drop 4.81 mV on VIN and 1.45 mV on VOUT at 10 mA against 5 mV each, and those of the pass array alone 1.69 mV and 1.94 mV (`runs/ldo_pass/straps.md`, from `make straps` on the commit that raised the branch's idle current).
 
-`.ci/run` on a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 .ci/run`), took 2209 s on the commit that drops the inner-net hints from the dc bench's stand-ins, against the 60 minutes that CI may take. Sign-off of `signoff/ldo.toml` ended `SIGNOFF PASS ldo` there, with 8 checks passed, and `signoff/bootsw.toml` stays `SIGNOFF OPEN` because the switch is not built. Its groups took 2027 s for the specification (every bench at eight corners on the extracted regulator, 60 mismatch samples among them), 52 s for the faults, 19 s for extraction, 18 s for DRC, 11 s for LVS and 1 s for the LEF, and the unit tests with the build took most of the remaining 100 s. The same specification check took 729 s on six cores of a separate clean clone of that commit. The first two-core run on the extracted regulator, before the loop's sweep was thinned and the dc bench's repeated points were dropped, took 2734 s of specification check and 2947 s in all (commit "Build the layouts before the unit tests"). Earlier whole CI runs took 13 s on the commit that added `ldo_cgpair`, 100 s on the commit that added the sizer, 556 s held to two cores on the commit that rewrote the rows with the slew branch, and 690 s held to two cores on the commit that recorded every cell's area (before the top level).
+`.ci/run` on a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 .ci/run`), took 2209 s on the commit that drops the inner-net hints from the dc bench's stand-ins, against the 60 minutes that CI may take. Sign-off of `signoff/ldo.toml` ended `SIGNOFF PASS ldo` there, with 8 checks passed, and `signoff/bootsw.toml` stays `SIGNOFF OPEN` because the switch is not built. Its groups took 2027 s for the specification (every bench at eight corners on the extracted regulator, 60 mismatch samples among them), 52 s for the faults, 19 s for extraction, 18 s for DRC, 11 s for LVS and 1 s for the LEF, as sign-off printed them. The same specification check took 729 s on six cores of a separate clean clone of that commit. The first two-core run on the extracted regulator, before the loop's sweep was thinned and the dc bench's repeated points were dropped, took 2734 s of specification check and 2947 s in all (commit "Build the layouts before the unit tests"). Earlier whole CI runs took 13 s on the commit that added `ldo_cgpair`, 100 s on the commit that added the sizer, 556 s held to two cores on the commit that rewrote the rows with the slew branch, and 690 s held to two cores on the commit that recorded every cell's area (before the top level).
 
 ## Files
 
