@@ -36,6 +36,22 @@ proc ::cumsize::magic::place {cell instance x y} {
     identify $instance
 }
 
+# Return the bounding box of a list of rectangles
+proc ::cumsize::magic::extent {rects} {
+    if {[llength $rects] == 0} {
+        error "no rectangles to measure"
+    }
+    lassign [lindex $rects 0] left bottom right top
+    foreach r $rects {
+        lassign $r x1 y1 x2 y2
+        set left [expr {min($left, $x1)}]
+        set bottom [expr {min($bottom, $y1)}]
+        set right [expr {max($right, $x2)}]
+        set top [expr {max($top, $y2)}]
+    }
+    return [list $left $bottom $right $top]
+}
+
 # Read the rectangles of one layer from a cell's saved .mag file, in um
 proc ::cumsize::magic::shapes {cell layer} {
     writeall force $cell

@@ -4,19 +4,7 @@ set root [file normalize [file join [file dirname [info script]] .. .. ..]]
 source [file join $root lib schematic.tcl]
 source [file join $root lib magic.tcl]
 interp alias {} rect {} ::cumsize::magic::rect
-
-# Return the bounding box of a list of rectangles
-proc extent {rects} {
-    lassign [lindex $rects 0] left bottom right top
-    foreach r $rects {
-        lassign $r x1 y1 x2 y2
-        set left [expr {min($left, $x1)}]
-        set bottom [expr {min($bottom, $y1)}]
-        set right [expr {max($right, $x2)}]
-        set top [expr {max($top, $y2)}]
-    }
-    return [list $left $bottom $right $top]
-}
+interp alias {} extent {} ::cumsize::magic::extent
 
 # Return the centre of a box
 proc centre_x {box} {

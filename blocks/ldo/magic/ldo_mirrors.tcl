@@ -4,22 +4,7 @@ set root [file normalize [file join [file dirname [info script]] .. .. ..]]
 source [file join $root lib schematic.tcl]
 source [file join $root lib magic.tcl]
 interp alias {} rect {} ::cumsize::magic::rect
-
-# Return the bounding box of a list of rectangles
-proc extent {rects} {
-    if {[llength $rects] == 0} {
-        error "no rectangles to measure"
-    }
-    lassign [lindex $rects 0] left bottom right top
-    foreach r $rects {
-        lassign $r x1 y1 x2 y2
-        set left [expr {min($left, $x1)}]
-        set bottom [expr {min($bottom, $y1)}]
-        set right [expr {max($right, $x2)}]
-        set top [expr {max($top, $y2)}]
-    }
-    return [list $left $bottom $right $top]
-}
+interp alias {} extent {} ::cumsize::magic::extent
 
 # Measure a one-finger device: diffusion, contact columns and gate pad
 proc measure {cell diffusion contact} {
