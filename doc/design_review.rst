@@ -595,11 +595,11 @@ finding was run by the reviewer, and the responses say what the project ran.
        check would not flag the gap, and the cold corners run about 15% below
        their true bias.
      - High
-     - Open. The comparison at ff_hot now misses at 1.42 and is listed, and the
-       README gives the estimate of about 10.6 uA with the coefficients. The
-       benches do not yet carry the coefficients, so the iq row holds on
-       ngspice's models only.
-     - ``signoff/pending`` (study:predictions); ``runs/ldo/predictions.md``;
+     - Met by the coefficient repair below. The bench iq_tc scales the resistor
+       bodies to the coefficients, and its row holds IQ to 10 uA at every corner
+       after extraction (7.93 uA at ff_hot on the commit that drew the repair).
+       The sizer predicts 9.70 uA there.
+     - The row iq_tc of ``signoff/ldo.toml``; ``runs/ldo/iq_repair.md``;
        ``runs/ldo/resistor_temperature.md``
    * - L2
      - VG's met2 run under the met4 shield is crossed by the met3 tracks of VO1
@@ -632,9 +632,10 @@ finding was run by the reviewer, and the responses say what the project ran.
        second column of licons on each diffusion stripe would halve the pass
        array's contact loss without adding gate capacitance.
      - Medium
-     - Open. The kit's generator draws one column, and a second one is not
-       tried yet.
-     - ``runs/ldo/extraction.md``
+     - Not drawn. The kit's generator draws one column. The coefficient repair
+       won the margin in the circuit instead, and undershoot at ss_hot with
+       10 pF keeps 18.4 mV on the flat bench, 5.0 times its mismatch σ.
+     - ``runs/ldo/iq_repair.md``; ``runs/ldo/undershoot_mc.md``
    * - L6
      - The shield also carries VIN to the mirrors, so cutting the shield fails
        LVS as well, and a test that cuts it no longer shows the layout check
@@ -643,3 +644,64 @@ finding was run by the reviewer, and the responses say what the project ran.
      - Open. The shield_removed fault must cut a shield branch that feeds
        nothing, or the mirrors must be fed apart from the shield.
      - ``fault:shield_removed`` in ``signoff/pending``
+
+Review of the coefficient repair
+--------------------------------
+
+ngspice leaves res_xhigh_po's temperature coefficients out of every bench, and
+with them the regulator read 10.59 uA of IQ at ff_hot after extraction. One
+reviewer, given the requirements and the plan of the repair, the layout check,
+the faults, the datasheet and characterisation paths and the measured CI budget,
+worked the cases below by hand from the project's recorded runs and ran nothing.
+The repair cut MBG to one unit current, let MPS return one unit current instead of
+half of the branch's, raised CCN to 3.6 pF, CD2 to 0.5 pF and the branch to 15
+unit currents, and drew the reference's pMOS mirror at L = 2 um
+(``runs/ldo/iq_repair.md``). The reference keeps its topology, so no further
+review was held. T3 and T4 concern steps that are not built yet.
+
+.. list-table:: Findings on the coefficient repair
+   :header-rows: 1
+   :widths: 6 30 12 30 22
+
+   * - Finding
+     - Case
+     - Severity
+     - Response
+     - Covered by
+   * - T1
+     - ff_hot with the coefficients after extraction reads about 10.6 uA. A
+       branch unit costs about 0.28 uA there, and each is worth about 2.9 mV of
+       undershoot at ss_hot, so cutting three units puts the flat bench near
+       204 mV at ss_hot and 201 mV at sf_hot.
+     - High
+     - Met. The cut came from MBG (six units) and MPS, and the branch grew by one
+       unit. With the coefficients IQ reads 7.93 uA at ff_hot after extraction,
+       the flat undershoot 181.6 mV at ss_hot and 178.1 mV at sf_hot, and the
+       least phase margin at sf_hot_1v8 61.5 deg (62.8 deg flat), all in one run
+       of each candidate.
+     - ``runs/ldo/iq_repair.md``; the rows iq_tc (every corner), pm_tc
+       (sf_hot_1v8, ff_hot) and undershoot_tc (ss_hot, sf_hot) of
+       ``signoff/ldo.toml`` in CI
+   * - T2
+     - Extraction makes the benches about 5.4 times costlier than on the
+       schematic, so every bench at every corner with the coefficients adds about
+       29 minutes on two cores.
+     - High
+     - Met. CI holds the coefficient rows named under T1, and the other rows with
+       the coefficients run outside CI from ``signoff/ldo_coefficients.toml``. The
+       extracted regulator's resistors were located by cell and net first.
+     - The two-core CI time in ``README.md``, Sign-off results;
+       ``runs/ldo/extraction.md`` (``runs/ldo/resistor_sites.py``);
+       ``runs/ldo/resistor_temperature.md``
+   * - T3
+     - A patched M12 fails the pm row at 50 uA or 1 mA whatever it does at
+       10 mA, so a resizing can lose the 10 mA failure unseen.
+     - Medium
+     - Open until the faults are built.
+     - ``fault:gm3_high`` in ``signoff/pending``
+   * - T4
+     - With CACE absent, a comparison of two paths is a silent skip, and CACE's
+       own extraction differs from sign-off's by more than 5%.
+     - Medium
+     - Open until the characterisation paths are built.
+     - ``cumsize:datasheet`` and ``cumsize:run`` in ``signoff/pending``

@@ -18,13 +18,14 @@ choose rd_length 9
 choose cf 0.524p
 choose buffer_cc 2.07p
 choose buffer_cr 6.09p
-choose gm3_fraction 0.13
+choose gm3_fraction 0.12
 
 # Slew-enhancement branch: idle current in unit currents, share sourced from VIN
-choose branch_idle 14
-choose branch_return 0.5
-choose ccn 3p
-choose cd2 0.3p
+choose branch_idle 15
+# Return one unit current of the fifteen through MPS, so that the idle pull-down costs no more IQ than it must
+choose branch_return 0.0667
+choose ccn 3.6p
+choose cd2 0.5p
 choose cbc 0.5p
 
 # Output
@@ -34,8 +35,9 @@ choose vref 1.2
 set nbias {-type nfet -L 2 -gmid 22.4}
 device MRN1 {*}$nbias -current 1
 device MRN2 -type nfet -L 2 -mirror MRN1 -ratio 8 -current 1
-device MRP2 -type pfet -L 0.5 -gmid 17.4 -current 1
-device MRP1 -type pfet -L 0.5 -mirror MRP2 -ratio 1
+# Hold MRP2 and its copies at L = 2 um, because their Vt mismatch set most of the undershoot's spread
+device MRP2 -type pfet -L 2 -gmid 17.4 -current 1
+device MRP1 -type pfet -L 2 -mirror MRP2 -ratio 1
 device MS1 -type nfet -L 1 -width 0.42
 device MS2 -type pfet -L 20 -width 0.42
 device MS4 -type pfet -L 20 -width 0.42
@@ -65,14 +67,14 @@ device M6 -type pfet -L 0.25 -gmid 16.1
 device M7 -type pfet -L 0.25 -mirror M6 -ratio 5
 
 # Gate sinks; M12 follows gm3_fraction
-device MBG -type nfet -L 2 -mirror MRN1 -ratio 7
+device MBG -type nfet -L 2 -mirror MRN1 -ratio 1
 device M12 -type nfet -L 1 -mirror M3
 
 # Slew-enhancement branch; MSN, MPS and MCN follow branch_idle and branch_return
-device MCB1 -type pfet -L 0.5 -mirror MRP2 -ratio 1
+device MCB1 -type pfet -L 2 -mirror MRP2 -ratio 1
 device MCB2 -type nfet -L 4 -width 0.42
 device MSN -type nfet -L 2 -mirror MRN1
-device MPS -type pfet -L 0.5 -mirror MRP2
+device MPS -type pfet -L 2 -mirror MRP2
 device MCN -type nfet -L 0.5 -gmid 23.2 -nf 10
 
 # Pass device

@@ -208,8 +208,8 @@ C {devices/lab_pin.sym} 0 270 1 0 {name=l14 sig_type=std_logic lab=NR}
 C {devices/lab_pin.sym} 0 370 3 0 {name=l15 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} -40 320 0 0 {name=l16 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/pfet_01v8.sym} 0 480 0 0 {name=MRP1
-W=4.82
-L=0.5
+W=4.28
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -226,8 +226,8 @@ C {devices/lab_pin.sym} -40 480 0 0 {name=l18 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 20 430 1 0 {name=l19 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 40 480 2 0 {name=l20 sig_type=std_logic lab=VIN}
 C {sky130_fd_pr/pfet_01v8.sym} 0 640 0 0 {name=MRP2
-W=4.82
-L=0.5
+W=4.28
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -580,7 +580,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1120 320 0 0 {name=CM model=cap_mim_m3_1 W=22.
 C {devices/lab_pin.sym} 1120 270 1 0 {name=l103 sig_type=std_logic lab=VO1}
 C {devices/lab_pin.sym} 1120 370 3 0 {name=l104 sig_type=std_logic lab=VOUT}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M5
-W=1.53
+W=1.62
 L=1
 nf=1
 mult=1
@@ -598,7 +598,7 @@ C {devices/lab_pin.sym} 1360 0 0 0 {name=l106 sig_type=std_logic lab=VO1}
 C {devices/lab_pin.sym} 1420 50 3 0 {name=l107 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 1440 0 2 0 {name=l108 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 160 0 0 {name=M6
-W=2.78
+W=2.94
 L=0.25
 nf=1
 mult=1
@@ -616,7 +616,7 @@ C {devices/lab_pin.sym} 1360 160 0 0 {name=l110 sig_type=std_logic lab=N6}
 C {devices/lab_pin.sym} 1420 110 1 0 {name=l111 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1440 160 2 0 {name=l112 sig_type=std_logic lab=VIN}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 320 0 0 {name=M7
-W=13.90
+W=14.70
 L=0.25
 nf=5
 mult=1
@@ -634,9 +634,9 @@ C {devices/lab_pin.sym} 1360 320 0 0 {name=l114 sig_type=std_logic lab=N6}
 C {devices/lab_pin.sym} 1420 270 1 0 {name=l115 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1440 320 2 0 {name=l116 sig_type=std_logic lab=VIN}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 0 0 0 {name=MBG
-W=14.42
+W=2.06
 L=2
-nf=7
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -681,8 +681,8 @@ C {devices/lab_pin.sym} 1680 430 1 0 {name=l127 sig_type=std_logic lab=ND}
 C {devices/lab_pin.sym} 1680 530 3 0 {name=l128 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1640 480 0 0 {name=l129 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 0 0 0 {name=MCB1
-W=4.82
-L=0.5
+W=4.28
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -720,7 +720,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 320 0 0 {name=CBC model=cap_mim_m3_1 W=15
 C {devices/lab_pin.sym} 1960 270 1 0 {name=l138 sig_type=std_logic lab=VBC}
 C {devices/lab_pin.sym} 1960 370 3 0 {name=l139 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/nfet_01v8.sym} 1960 480 0 0 {name=MCN
-W=29.10
+W=31.10
 L=0.5
 nf=10
 mult=1
@@ -738,9 +738,9 @@ C {devices/lab_pin.sym} 1920 480 0 0 {name=l141 sig_type=std_logic lab=VBC}
 C {devices/lab_pin.sym} 1980 530 3 0 {name=l142 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 2000 480 2 0 {name=l143 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/nfet_01v8.sym} 1960 640 0 0 {name=MSN
-W=28.84
+W=30.90
 L=2
-nf=14
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -756,9 +756,9 @@ C {devices/lab_pin.sym} 1920 640 0 0 {name=l145 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1980 690 3 0 {name=l146 sig_type=std_logic lab=GND}
 C {devices/lab_pin.sym} 2000 640 2 0 {name=l147 sig_type=std_logic lab=GND}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 800 0 0 {name=MPS
-W=33.74
-L=0.5
-nf=7
+W=4.28
+L=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -773,16 +773,16 @@ C {devices/lab_pin.sym} 1980 850 3 0 {name=l148 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 1920 800 0 0 {name=l149 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1980 750 1 0 {name=l150 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 2000 800 2 0 {name=l151 sig_type=std_logic lab=VIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 960 0 0 {name=CCN model=cap_mim_m3_1 W=27.20 L=27.20 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 960 0 0 {name=CCN model=cap_mim_m3_1 W=29.81 L=29.81 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1960 910 1 0 {name=l152 sig_type=std_logic lab=SN}
 C {devices/lab_pin.sym} 1960 1010 3 0 {name=l153 sig_type=std_logic lab=SNS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 1120 0 0 {name=CD2 model=cap_mim_m3_1 W=12.06 L=12.06 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 1120 0 0 {name=CD2 model=cap_mim_m3_1 W=15.62 L=15.62 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1960 1070 1 0 {name=l154 sig_type=std_logic lab=VG}
 C {devices/lab_pin.sym} 1960 1170 3 0 {name=l155 sig_type=std_logic lab=SNS}
 C {sky130_fd_pr/pfet_01v8.sym} 2240 0 0 0 {name=MP
-W=560.00
+W=500.00
 L=0.15
-nf=112
+nf=100
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

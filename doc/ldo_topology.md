@@ -6,16 +6,16 @@ The regulator in `blocks/ldo/xschem/ldo.sch` follows the plan's push-pull FVF st
 
 | Group | Devices | Connection |
 |---|---|---|
-| Current reference | MRN1, MRN2, RREF, MRP1, MRP2 | beta multiplier on res_xhigh_po; MRN2 is eight fingers of MRN1 with RREF in its source; unit current 165 nA at tt by the sizer and 137 nA in the iq bench (`runs/ldo/predictions.md`) |
+| Current reference | MRN1, MRN2, RREF, MRP1, MRP2 | beta multiplier on res_xhigh_po; MRN2 is eight fingers of MRN1 with RREF in its source; MRP1 and MRP2 (and their copies MCB1 and MPS) are drawn at L = 2 um, because at L = 0.5 um their Vt mismatch set most of the undershoot's spread (`runs/ldo/undershoot_mc.md`); unit current 165 nA at tt by the sizer and 137 nA in the iq bench (`runs/ldo/predictions.md`) |
 | Start-up | MS1 to MS4 | MS2 and MS4 (pfet, L = 20 um, gates on VBN) pull ST high while the reference is off, MS1 then pulls VBP down; MS3 holds ST low once VBN rises |
 | VREF buffer | MBR, M01, M02, M03, M04, MR, CB, CR | two-stage amplifier in unity gain: nMOS pair M01 (VREF) and M02 (VR), pMOS mirror M03 and M04, output pMOS MR from VIN to VR, CB from VRG to VR as its Miller capacitor, CR from VR to GND |
 | GmH | MBH, MHa, MHb | MHa is a diode from VR to VGH with sink MBH; MHb has its source on SNS and its gate on VGH and sources iH into VO1 |
 | GmL | MBL, MLa, MLb, CF | MLa is a diode from SNS to VGL with sink MBL; MLb has its source on VR and its gate on VGL and sources iL into the diode M3; CF (about 0.5 pF) from SNS to VGL makes VGL follow a fast step of SNS |
 | First stage | M3, M4, CM | M4 mirrors iL out of VO1, so VO1 rises with VOUT through both iH and iL; CM is the Miller capacitor from VOUT to VO1 |
 | Second stage | M5, M6, M7 | non-inverting: M5 (gate VO1) draws through the diode M6, and M7 sources five times that current into VG |
-| Gate sinks | MBG, M12 | MBG is a bias sink on VG; M12 mirrors iL from M3, so a falling VOUT pulls VG down through it (gm3) |
+| Gate sinks | MBG, M12 | MBG is a bias sink of one unit current on VG; M12 mirrors iL from M3, so a falling VOUT pulls VG down through it (gm3) |
 | Gate damping | CD, RD | series CD (about 2 pF) and RD (about 66 kohm) from VG to VIN, with RD on the VIN side |
-| Slew branch | MCB1, MCB2, CBC, MCN, MSN, MPS, CCN, CD2 | MCN is a common-gate nMOS from VG to SN with its gate on VBC, which the diode MCB2 (L = 4 um) holds from one unit current of MCB1 behind CBC; MSN sinks ten unit currents from SN and MPS returns half of them into VG from VIN; CCN (about 3 pF) couples SNS onto SN and CD2 (about 0.3 pF) leads from SNS to VG |
+| Slew branch | MCB1, MCB2, CBC, MCN, MSN, MPS, CCN, CD2 | MCN is a common-gate nMOS from VG to SN with its gate on VBC, which the diode MCB2 (L = 4 um) holds from one unit current of MCB1 behind CBC; MSN sinks fifteen unit currents from SN and MPS returns one of them into VG from VIN; CCN (about 3.6 pF) couples SNS onto SN and CD2 (about 0.5 pF) leads from SNS to VG |
 | Pass device | MP | pfet_01v8, L = 0.15 um, in fingers of 5 um |
 
 A fast fall of VOUT pulls SN down through CCN, which raises the VGS of MCN, and MCN then pulls VG down within nanoseconds, far faster than the loop. At DC CCN blocks, so the branch adds no transconductance to the loop, and gm3 stays that of M12. SN idles near 0.1 V, set by VBC less the VGS of MCN.
@@ -34,7 +34,7 @@ VOUT regulates to VR, which the buffer holds at VREF. The loop is broken for the
 
 | Damping of the local loop | Least phase margin (deg) | Worst undershoot (mV) |
 |---|---|---|
-| CD2, 0.3 pF from SNS to VG (drawn) | 61.6 (sf_hot_1v8, 1 mA, 100 pF) | 182.4 (sf_hot, 10 pF) |
+| CD2, 0.3 pF from SNS to VG (drawn when the branch was added; 0.5 pF now) | 61.6 (sf_hot_1v8, 1 mA, 100 pF) | 182.4 (sf_hot, 10 pF) |
 | none | 10.7 (sf_hot_1v8, 1 mA, 10 pF) | 184.1 (sf_hot, 10 pF) |
 | about 20 kohm in series with CCN, no CD2 | -2.2 (sf_hot_1v8, 1 mA, 10 pF) | 455.7 (sf_hot_1v8, 10 pF) |
 | about 100 kohm in series with CCN, no CD2 | -9.6 (sf_hot_1v8, 1 mA, 10 pF) | 484.8 (sf_hot_1v8, 10 pF) |
