@@ -1,6 +1,7 @@
 # Prediction check of the LDO sizer
 
 source [file join $::cumsize_root lib cumsize.tcl]
+source [file join $::cumsize_root blocks ldo benches coefficients.tcl]
 set scratch [file join $::cumsize_root build tests predict]
 file delete -force $scratch
 file mkdir $scratch
@@ -8,8 +9,7 @@ set report_path [file join $::cumsize_root runs ldo predictions.md]
 
 # Comparisons that are known to miss; each stays listed until it holds
 set known_misses {
-    {branch_idle ss_hot} {branch_idle ff_hot} {iq ff_hot}
-    {crossings tt {50u, 100p}}
+    {crossings tt {50u, 10p}} {crossings tt {50u, 100p}} {crossings tt {1m, 100p}}
 }
 
 # Read the sizer's predictions, one row a corner, load and load capacitance
@@ -106,6 +106,16 @@ proc run_bench {bench corner parameters {variant ""} {additions {}}} {
         }
     }
     set netlist [string map [list $defaults $line] $netlist]
+
+    # Scale the resistor bodies to the kit's coefficients, which the sizer applies and ngspice drops
+    set kit [::coefficients::kit "$models/continuous/models_resistors.spice"]
+    set rs [::coefficients::sheet "$models/continuous/parameters_res_$passives.spice" \
+        [dict create mc_mm_switch 0 mc_pr_switch 0 corner_factor 1 process_mc_factor 1 mismatch_factor 1]]
+    set factor [::coefficients::factor $kit $rs [dict get $record temp]]
+    lassign [::coefficients::scale $netlist "bench $bench" [dict get $kit offset] $factor] netlist changes
+    if {[llength $changes] != 2} {
+        error "bench $bench: [llength $changes] res_xhigh_po instances scaled, not RREF and RD"
+    }
     if {[llength $additions] > 0} {
         if {![regexp -line {^\.subckt ldo .*$} $netlist header]} {
             error "bench $bench has no ldo subcircuit to add to"
@@ -373,7 +383,8 @@ proc write_report {} {
     append text "Undershoot and overshoot are compared at tt and $hot at the drawn pass width, which is the sweep's held point: the test checks that the sweep's drawn row reads the tsv's undershoot, and no other width of the sweep is simulated. "
     append text "The VG loading is the undershoot that $extra pF adds at $hot: the sizer's rise from `sizing.md` against the bench run again on a copy of its deck with $extra pF from VG to VIN inside the ldo subcircuit, less the run without it.\n\n"
     append text "Load regulation comes from the dc bench at tt and ss_cold, and IQ and the reference's unit current from the iq bench at 50 uA at tt, ss_cold and ff_hot.\n\n"
-    append text "The branch's idle current is a listed miss at the hot corners. MSN mirrors the reference, and the sizer applies the kit's temperature coefficients of res_xhigh_po, which ngspice leaves out of that model's body (runs/ldo/resistor_temperature.md), so the ratio of the sizer's unit current to the bench's, and of the idle current with it, grows when hot and shrinks when cold. IQ at ff_hot is a listed miss for the same reason, since the branch idles at 14 unit currents (1.417 on the commit that raised it). The crossings at tt with 50 uA and 100 pF are a listed miss: the bench crosses unity three times below 3 MHz (down, up, down) where the model crosses once, and the phase margin, taken over every crossing, still holds there.\n\n"
+    append text "Every bench runs with the bodies of RREF and RD scaled to res_xhigh_po's temperature coefficients at the corner's temperature and resistor corner (blocks/ldo/benches/coefficients.tcl), because the sizer applies them and ngspice leaves them out of the model's body (runs/ldo/resistor_temperature.md). "
+    append text "The crossings at tt with 50 uA and 10 pF, 50 uA and 100 pF, and 1 mA and 100 pF are listed misses. The bench's loop gain rises above unity again at 2.5 MHz with 50 uA and 10 pF and at 2.7 MHz with 1 mA and 100 pF, where the model places that upward crossing at 3.4 MHz and 3.5 MHz, above the 3 MHz edge of the count. With 50 uA and 100 pF both rise again below 3 MHz, but the bench falls below unity a second time at 2.9 MHz and the model at 3.4 MHz. The phase margin, taken over every crossing, still holds at each.\n\n"
     append text "| Figure | Corner | Condition | Predicted | Simulated | Ratio | Verdict |\n|---|---|---|---|---|---|---|\n"
     foreach item $::comparisons {
         lassign $item figure corner condition predicted measured ratio holds

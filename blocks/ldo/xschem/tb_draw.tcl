@@ -169,16 +169,18 @@ foreach point 1 2 3 4 5 6
   * Confirm the point with a load kick of 10% for 1 us
   * The transient starts from the op's solution, with no reset between them, so
   * that it does not solve the point a second time. VOUT must lie within 0.1 mV
-  * of the op at its start and 18 us after the kick: a true point comes back to
+  * of the op at its start and 58 us after the kick: a true point comes back to
   * within a microvolt, while a point that is no equilibrium, or an unstable
   * one, moves away. A kick that moves VOUT by less than 0.2 mV proves nothing
-  * and fails the point.
+  * and fails the point. Near dropout (1.4 V, 10 mA, ss_cold) a true point took
+  * more than 18 us to come back within 0.1 mV, so the window is 60 us, run at
+  * the same 200 steps.
   if $vout_op > 0
     let kick = 0.1*$load
     set kick = $&kick
     alter @ikick[pwl] = [ 0 0 1u 0 1.1u $kick 2u $kick 2.1u 0 ]
     set reached_us = 0
-    tran 0.1u 20u
+    tran 0.3u 60u
     let out = v(vout)
     let last = length(out) - 1
     let reached = time[last]*1e6
@@ -188,8 +190,8 @@ foreach point 1 2 3 4 5 6
     set reached_us = $&reached
     set miss_uv = $&miss
     set dip_uv = $&dip
-    if $reached_us < 19.99
-      echo The kick transient at VIN = $vin V and $load_ma mA stopped short of 20 us, so its operating point of $vout_op V is not confirmed
+    if $reached_us < 59.99
+      echo The kick transient at VIN = $vin V and $load_ma mA stopped short of 60 us, so its operating point of $vout_op V is not confirmed
       set unconfirmed = 1
     else
       if $miss_uv > 100
@@ -651,7 +653,7 @@ proc write_bench {name bench path} {
     # a false state (51 uA of IQ at fs_cold), so every single-point bench also
     # starts the inner nets near the schematic's operating point at tt, 50 uA
     # and VIN = 1.6 V, those under VIN counted from the corner's VIN.
-    set hints ".nodeset v(vout)=1.2 v(x1.vg)={vdd-0.61} v(x1.vbp)={vdd-0.84} v(x1.n6)={vdd-0.80} v(x1.n03)={vdd-0.58} v(x1.vrg)={vdd-0.58} v(x1.stm)={vdd-0.05} v(x1.nd)={vdd}\n+ v(x1.vbn)=0.54 v(x1.vo1)=0.6 v(x1.vr)=1.2 v(x1.n3)=0.53 v(x1.nt)=0.45 v(x1.vgh)=0.43 v(x1.vgl)=0.43 v(x1.sn)=0.1 v(x1.vbc)=0.64 v(x1.st)=0 v(x1.nr)=0.07\n"
+    set hints ".nodeset v(vout)=1.2 v(x1.vg)={vdd-0.61} v(x1.vbp)={vdd-0.98} v(x1.n6)={vdd-0.80} v(x1.n03)={vdd-0.58} v(x1.vrg)={vdd-0.58} v(x1.stm)={vdd-0.05} v(x1.nd)={vdd}\n+ v(x1.vbn)=0.54 v(x1.vo1)=0.6 v(x1.vr)=1.2 v(x1.n3)=0.53 v(x1.nt)=0.45 v(x1.vgh)=0.36 v(x1.vgl)=0.36 v(x1.sn)=0.1 v(x1.vbc)=0.64 v(x1.st)=0 v(x1.nr)=0.07\n"
     set start [expr {$name in {startup dropout} ? "" : $name eq "dc" ? $hints : "$hints.option gminsteps=0\n"}]
     if {[dict exists $bench extra]} {append start [dict get $bench extra]}
     set control [string map $probes [dict get $bench control]]

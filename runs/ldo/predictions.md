@@ -8,72 +8,72 @@ The load-step bench runs at 10 pF, the load capacitance of the sizer's pass-widt
 
 Load regulation comes from the dc bench at tt and ss_cold, and IQ and the reference's unit current from the iq bench at 50 uA at tt, ss_cold and ff_hot.
 
-The branch's idle current is a listed miss at the hot corners. MSN mirrors the reference, and the sizer applies the kit's temperature coefficients of res_xhigh_po, which ngspice leaves out of that model's body (runs/ldo/resistor_temperature.md), so the ratio of the sizer's unit current to the bench's, and of the idle current with it, grows when hot and shrinks when cold. IQ at ff_hot is a listed miss for the same reason, since the branch idles at 14 unit currents (1.417 on the commit that raised it). The crossings at tt with 50 uA and 100 pF are a listed miss: the bench crosses unity three times below 3 MHz (down, up, down) where the model crosses once, and the phase margin, taken over every crossing, still holds there.
+Every bench runs with the bodies of RREF and RD scaled to res_xhigh_po's temperature coefficients at the corner's temperature and resistor corner (blocks/ldo/benches/coefficients.tcl), because the sizer applies them and ngspice leaves them out of the model's body (runs/ldo/resistor_temperature.md). The crossings at tt with 50 uA and 10 pF, 50 uA and 100 pF, and 1 mA and 100 pF are listed misses. The bench's loop gain rises above unity again at 2.5 MHz with 50 uA and 10 pF and at 2.7 MHz with 1 mA and 100 pF, where the model places that upward crossing at 3.4 MHz and 3.5 MHz, above the 3 MHz edge of the count. With 50 uA and 100 pF both rise again below 3 MHz, but the bench falls below unity a second time at 2.9 MHz and the model at 3.4 MHz. The phase margin, taken over every crossing, still holds at each.
 
 | Figure | Corner | Condition | Predicted | Simulated | Ratio | Verdict |
 |---|---|---|---|---|---|---|
-| gbw_hz | tt | 50u, 10p | 3.67e+05 | 3.028e+05 | 1.212 | holds |
-| pm_deg | tt | 50u, 10p | 66.03 | 61.48 | 1.074 | holds |
-| gain_margin_db | tt | 50u, 10p | 49.52 | 43.07 | 1.15 | holds |
-| crossings | tt | 50u, 10p | 1 down, 0 up | 1 down, 0 up | - | holds |
-| pair_w0 | tt | 50u, 10p | 7.354e+05 | 6.073e+05 | 1.211 | holds |
-| pair_q | tt | 50u, 10p | 0.5632 | 0.5565 | 1.012 | holds |
-| zero_w0 | tt | 50u, 10p | 7.321e+05 | 6.065e+05 | 1.207 | holds |
-| gbw_hz | tt | 50u, 100p | 3.79e+05 | 3.117e+05 | 1.216 | holds |
-| pm_deg | tt | 50u, 100p | 105 | 105.1 | 0.999 | holds |
-| gain_margin_db | tt | 50u, 100p | 69.43 | 62.68 | 1.108 | holds |
-| crossings | tt | 50u, 100p | 1 down, 0 up | 2 down, 1 up | - | misses, listed |
-| pair_w0 | tt | 50u, 100p | 7.354e+05 | 6.09e+05 | 1.207 | holds |
-| pair_q | tt | 50u, 100p | 0.5632 | 0.5551 | 1.015 | holds |
-| zero_w0 | tt | 50u, 100p | 7.321e+05 | 6.073e+05 | 1.205 | holds |
-| gbw_hz | tt | 1m, 10p | 3.647e+05 | 3e+05 | 1.215 | holds |
-| pm_deg | tt | 1m, 10p | 103 | 89.42 | 1.151 | holds |
-| gain_margin_db | tt | 1m, 10p | 41.11 | 39.74 | 1.034 | holds |
+| gbw_hz | tt | 50u, 10p | 3.581e+05 | 2.848e+05 | 1.257 | holds |
+| pm_deg | tt | 50u, 10p | 69.51 | 65.75 | 1.057 | holds |
+| gain_margin_db | tt | 50u, 10p | 47.83 | 41.38 | 1.156 | holds |
+| crossings | tt | 50u, 10p | 1 down, 0 up | 1 down, 1 up | - | misses, listed |
+| pair_w0 | tt | 50u, 10p | 7.354e+05 | 5.866e+05 | 1.254 | holds |
+| pair_q | tt | 50u, 10p | 0.5632 | 0.5592 | 1.007 | holds |
+| zero_w0 | tt | 50u, 10p | 7.328e+05 | 5.866e+05 | 1.249 | holds |
+| gbw_hz | tt | 50u, 100p | 3.694e+05 | 2.925e+05 | 1.263 | holds |
+| pm_deg | tt | 50u, 100p | 105.8 | 105.3 | 1.005 | holds |
+| gain_margin_db | tt | 50u, 100p | 67.74 | 60.95 | 1.111 | holds |
+| crossings | tt | 50u, 100p | 1 down, 1 up | 2 down, 1 up | - | misses, listed |
+| pair_w0 | tt | 50u, 100p | 7.354e+05 | 5.885e+05 | 1.25 | holds |
+| pair_q | tt | 50u, 100p | 0.5632 | 0.5575 | 1.01 | holds |
+| zero_w0 | tt | 50u, 100p | 7.328e+05 | 5.876e+05 | 1.247 | holds |
+| gbw_hz | tt | 1m, 10p | 3.566e+05 | 2.812e+05 | 1.268 | holds |
+| pm_deg | tt | 1m, 10p | 101.8 | 95.26 | 1.068 | holds |
+| gain_margin_db | tt | 1m, 10p | 38.54 | 37.27 | 1.034 | holds |
 | crossings | tt | 1m, 10p | 1 down, 0 up | 1 down, 0 up | - | holds |
-| pair_w0 | tt | 1m, 10p | 7.354e+05 | 6.096e+05 | 1.206 | holds |
-| pair_q | tt | 1m, 10p | 0.5632 | 0.5547 | 1.015 | holds |
-| zero_w0 | tt | 1m, 10p | 7.322e+05 | 6.078e+05 | 1.205 | holds |
-| gbw_hz | tt | 1m, 100p | 3.653e+05 | 3.005e+05 | 1.216 | holds |
-| pm_deg | tt | 1m, 100p | 67.88 | 56.5 | 1.201 | holds |
-| gain_margin_db | tt | 1m, 100p | 61 | 59.34 | 1.028 | holds |
-| crossings | tt | 1m, 100p | 1 down, 0 up | 1 down, 0 up | - | holds |
-| pair_w0 | tt | 1m, 100p | 7.354e+05 | 6.071e+05 | 1.211 | holds |
-| pair_q | tt | 1m, 100p | 0.5632 | 0.5568 | 1.011 | holds |
-| zero_w0 | tt | 1m, 100p | 7.322e+05 | 6.065e+05 | 1.207 | holds |
-| gbw_hz | tt | 10m, 10p | 3.626e+05 | 2.977e+05 | 1.218 | holds |
-| pm_deg | tt | 10m, 10p | 106.3 | 105.6 | 1.006 | holds |
-| gain_margin_db | tt | 10m, 10p | 30.05 | 31.79 | 0.945 | holds |
+| pair_w0 | tt | 1m, 10p | 7.354e+05 | 5.894e+05 | 1.248 | holds |
+| pair_q | tt | 1m, 10p | 0.5632 | 0.5581 | 1.009 | holds |
+| zero_w0 | tt | 1m, 10p | 7.328e+05 | 5.882e+05 | 1.246 | holds |
+| gbw_hz | tt | 1m, 100p | 3.572e+05 | 2.816e+05 | 1.268 | holds |
+| pm_deg | tt | 1m, 100p | 73.18 | 65.05 | 1.125 | holds |
+| gain_margin_db | tt | 1m, 100p | 58.44 | 56.83 | 1.028 | holds |
+| crossings | tt | 1m, 100p | 1 down, 0 up | 1 down, 1 up | - | misses, listed |
+| pair_w0 | tt | 1m, 100p | 7.354e+05 | 5.862e+05 | 1.254 | holds |
+| pair_q | tt | 1m, 100p | 0.5632 | 0.5609 | 1.004 | holds |
+| zero_w0 | tt | 1m, 100p | 7.328e+05 | 5.865e+05 | 1.249 | holds |
+| gbw_hz | tt | 10m, 10p | 3.557e+05 | 2.8e+05 | 1.27 | holds |
+| pm_deg | tt | 10m, 10p | 106.5 | 105.8 | 1.006 | holds |
+| gain_margin_db | tt | 10m, 10p | 27.54 | 29.1 | 0.946 | holds |
 | crossings | tt | 10m, 10p | 1 down, 0 up | 1 down, 0 up | - | holds |
-| pair_w0 | tt | 10m, 10p | 7.354e+05 | 6.096e+05 | 1.206 | holds |
-| pair_q | tt | 10m, 10p | 0.5632 | 0.5546 | 1.015 | holds |
-| zero_w0 | tt | 10m, 10p | 7.323e+05 | 6.08e+05 | 1.204 | holds |
-| gbw_hz | tt | 10m, 100p | 3.627e+05 | 2.979e+05 | 1.218 | holds |
-| pm_deg | tt | 10m, 100p | 92.99 | 78.92 | 1.178 | holds |
-| gain_margin_db | tt | 10m, 100p | 49.94 | 51.37 | 0.972 | holds |
+| pair_w0 | tt | 10m, 10p | 7.354e+05 | 5.894e+05 | 1.248 | holds |
+| pair_q | tt | 10m, 10p | 0.5632 | 0.558 | 1.009 | holds |
+| zero_w0 | tt | 10m, 10p | 7.328e+05 | 5.883e+05 | 1.246 | holds |
+| gbw_hz | tt | 10m, 100p | 3.558e+05 | 2.801e+05 | 1.27 | holds |
+| pm_deg | tt | 10m, 100p | 95.4 | 88.48 | 1.078 | holds |
+| gain_margin_db | tt | 10m, 100p | 47.43 | 48.64 | 0.975 | holds |
 | crossings | tt | 10m, 100p | 1 down, 0 up | 1 down, 0 up | - | holds |
-| pair_w0 | tt | 10m, 100p | 7.354e+05 | 6.097e+05 | 1.206 | holds |
-| pair_q | tt | 10m, 100p | 0.5632 | 0.5546 | 1.015 | holds |
-| zero_w0 | tt | 10m, 100p | 7.323e+05 | 6.081e+05 | 1.204 | holds |
-| load_regulation | tt | 50 uA to 10 mA | 12.9 | 12.34 | 1.046 | holds |
-| load_regulation | ss_cold | 50 uA to 10 mA | 15.6 | 11.8 | 1.322 | holds |
-| branch_idle | tt | 10 pF | 2.086 | 1.728 | 1.207 | holds |
-| gate_pull_down | tt | 10 pF | 19.93 | 22.5 | 0.886 | holds |
-| gate_pull_up | tt | 10 pF | 15.46 | 18.14 | 0.852 | holds |
-| undershoot | tt | 10 pF, W = 560 um | 113.2 | 138.2 | 0.819 | holds |
-| overshoot | tt | 10 pF, W = 560 um | 115.2 | 134.9 | 0.854 | holds |
-| branch_idle | ss_cold | 10 pF | 1.14 | 1.105 | 1.032 | holds |
-| gate_pull_down | ss_cold | 10 pF | 14.44 | 18.15 | 0.796 | holds |
-| gate_pull_up | ss_cold | 10 pF | 11.76 | 15.7 | 0.749 | holds |
-| branch_idle | ss_hot | 10 pF | 3.285 | 2.138 | 1.536 | misses, listed |
-| gate_pull_down | ss_hot | 10 pF | 26.08 | 28.73 | 0.908 | holds |
-| gate_pull_up | ss_hot | 10 pF | 17.86 | 20.74 | 0.862 | holds |
-| undershoot | ss_hot | 10 pF, W = 560 um | 133.9 | 171.8 | 0.779 | holds |
-| overshoot | ss_hot | 10 pF, W = 560 um | 130.1 | 158.8 | 0.819 | holds |
-| branch_idle | ff_hot | 10 pF | 4.353 | 2.941 | 1.48 | misses, listed |
-| vg_loading | ss_hot | 0.1 pF on VG, 10 pF | 12.9 | 10.76 | 1.199 | holds |
-| iq | tt | 50 uA | 5.557 | 4.588 | 1.211 | holds |
-| unit_current | tt | 50 uA | 165 | 137.3 | 1.202 | holds |
-| iq | ss_cold | 50 uA | 2.83 | 2.812 | 1.006 | holds |
-| unit_current | ss_cold | 50 uA | 94.79 | 87.05 | 1.089 | holds |
-| iq | ff_hot | 50 uA | 11.54 | 8.142 | 1.417 | misses, listed |
-| unit_current | ff_hot | 50 uA | 324.4 | 231.9 | 1.399 | holds |
+| pair_w0 | tt | 10m, 100p | 7.354e+05 | 5.896e+05 | 1.247 | holds |
+| pair_q | tt | 10m, 100p | 0.5632 | 0.5579 | 1.009 | holds |
+| zero_w0 | tt | 10m, 100p | 7.328e+05 | 5.884e+05 | 1.245 | holds |
+| load_regulation | tt | 50 uA to 10 mA | 10.67 | 9.847 | 1.083 | holds |
+| load_regulation | ss_cold | 50 uA to 10 mA | 10.65 | 10.49 | 1.015 | holds |
+| branch_idle | tt | 10 pF | 2.233 | 1.77 | 1.262 | holds |
+| gate_pull_down | tt | 10 pF | 20.3 | 21.71 | 0.935 | holds |
+| gate_pull_up | tt | 10 pF | 17.08 | 19.39 | 0.881 | holds |
+| undershoot | tt | 10 pF, W = 500 um | 110.1 | 133.5 | 0.825 | holds |
+| overshoot | tt | 10 pF, W = 500 um | 118.1 | 136 | 0.868 | holds |
+| branch_idle | ss_cold | 10 pF | 1.197 | 1.007 | 1.188 | holds |
+| gate_pull_down | ss_cold | 10 pF | 14.04 | 16.53 | 0.85 | holds |
+| gate_pull_up | ss_cold | 10 pF | 13.09 | 16.5 | 0.793 | holds |
+| branch_idle | ss_hot | 10 pF | 3.517 | 2.866 | 1.227 | holds |
+| gate_pull_down | ss_hot | 10 pF | 27.45 | 29.87 | 0.919 | holds |
+| gate_pull_up | ss_hot | 10 pF | 19.86 | 24.91 | 0.797 | holds |
+| undershoot | ss_hot | 10 pF, W = 500 um | 132.3 | 153.5 | 0.862 | holds |
+| overshoot | ss_hot | 10 pF, W = 500 um | 133.6 | 153 | 0.873 | holds |
+| branch_idle | ff_hot | 10 pF | 4.655 | 3.555 | 1.31 | holds |
+| vg_loading | ss_hot | 0.1 pF on VG, 10 pF | 11.2 | 9.344 | 1.199 | holds |
+| iq | tt | 50 uA | 4.65 | 3.671 | 1.267 | holds |
+| unit_current | tt | 50 uA | 165 | 131.2 | 1.258 | holds |
+| iq | ss_cold | 50 uA | 2.38 | 2.008 | 1.185 | holds |
+| unit_current | ss_cold | 50 uA | 94.79 | 74.17 | 1.278 | holds |
+| iq | ff_hot | 50 uA | 9.702 | 7.661 | 1.266 | holds |
+| unit_current | ff_hot | 50 uA | 324.4 | 261.1 | 1.243 | holds |
