@@ -56,8 +56,16 @@ proc ::cumsize::corners::worst {values limits} {
 }
 
 # Markdown table: one line a row, one column a corner
-proc ::cumsize::corners::table {path limits_path} {
+#
+# The rows of the project's own configuration follow those of the limits.
+proc ::cumsize::corners::table {path limits_path {config_path ""}} {
     set limits [::cumsize::toml::read $limits_path]
+    if {$config_path ne ""} {
+        set config [::cumsize::toml::read $config_path]
+        if {[dict exists $config spec]} {
+            dict set limits spec [concat [dict get $limits spec] [dict get $config spec]]
+        }
+    }
     set corners [lmap corner [dict get $limits corner] {dict get $corner name}]
     set values [read_values $path]
     set worst [worst $values $limits]

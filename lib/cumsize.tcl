@@ -115,7 +115,8 @@ proc ::cumsize::mcstats {args} {
 proc ::cumsize::corners {args} {
     set values [expr {[llength $args] > 0 ? [lindex $args 0] : [file join $::cumsize::root build signoff ldo spec values.csv]}]
     set limits [file join $::cumsize::root signoff ldo.limits.toml]
-    if {[catch {::cumsize::corners::table $values $limits} message]} {
+    set config [file join $::cumsize::root signoff ldo.toml]
+    if {[catch {::cumsize::corners::table $values $limits $config} message]} {
         puts stderr "cumsize corners: $message"
         return 1
     }

@@ -51,6 +51,17 @@ test corners-unknown {a row that the limits do not hold is refused} -body {
     cumsize::corners::worst [cumsize::corners::read_values [file join $cases unknown.csv]] $limits
 } -returnCodes error -result {row 'nokit_row' is not in the limits}
 
+test corners-project {the project's own rows follow the limits' rows, each by the sense of its own limit, the greater IQ first and the lesser margin last} -body {
+    set text [cumsize::corners::table [file join $cases project.csv] $limits_path [file join $cases config.toml]]
+    puts $text
+    list [regexp {\| iq \| at most 10 uA \| 3.2 \|} $text] [regexp {\| iq_tc \| at most 10 uA \| 3.7 \| - \| - \| 8.1 \|} $text] \
+        [regexp {\| pm_tc \| at least 45 deg \| - \| - \| - \| 63.9 \|} $text] [regexp {iq \|.*\n.*iq_tc \|.*\n.*pm_tc \|} $text]
+} -result {1 1 1 1}
+
+test corners-project-missing {a project row without the configuration that holds it is refused} -body {
+    cumsize::corners::table [file join $cases project.csv] $limits_path
+} -returnCodes error -result {row 'iq_tc' is not in the limits}
+
 test corners-layout {a figure of the whole layout goes in a column of its own} -body {
     set path [file join $::cumsize_root build tests corners_area.csv]
     file mkdir [file dirname $path]
