@@ -643,8 +643,12 @@ proc write_bench {name bench path} {
     lappend lines "C {devices/code_shown.sym} 300 -300 0 0 {name=MEASURE only_toplevel=false value=0}"
     # start the operating point near regulation; dynamic gmin stepping drives
     # the voltage term of the res_xhigh_po model out of range ("out of range
-    # for ^") on the way to the same point, so the single-point benches skip it,
-    # while the dropout sweep needs it to stay on its branch
+    # for ^") on the way to the same point, so the single-point benches take
+    # ten steps of spice3 gmin stepping instead (gminsteps=10), while the
+    # dropout sweep needs the dynamic one to stay on its branch. Without any
+    # gmin stepping, source stepping failed on the extracted regulator with the
+    # resistor coefficients at ss_cold and 10 mA, and the transient fallback
+    # handed the psr bench a false state that read +11.8 dB.
     # the dc bench keeps gmin stepping, without which mismatch samples of the
     # extracted regulator found no operating point
     #
@@ -654,7 +658,7 @@ proc write_bench {name bench path} {
     # starts the inner nets near the schematic's operating point at tt, 50 uA
     # and VIN = 1.6 V, those under VIN counted from the corner's VIN.
     set hints ".nodeset v(vout)=1.2 v(x1.vg)={vdd-0.61} v(x1.vbp)={vdd-0.98} v(x1.n6)={vdd-0.80} v(x1.n03)={vdd-0.58} v(x1.vrg)={vdd-0.58} v(x1.stm)={vdd-0.05} v(x1.nd)={vdd}\n+ v(x1.vbn)=0.54 v(x1.vo1)=0.6 v(x1.vr)=1.2 v(x1.n3)=0.53 v(x1.nt)=0.45 v(x1.vgh)=0.36 v(x1.vgl)=0.36 v(x1.sn)=0.1 v(x1.vbc)=0.64 v(x1.st)=0 v(x1.nr)=0.07\n"
-    set start [expr {$name in {startup dropout} ? "" : $name eq "dc" ? $hints : "$hints.option gminsteps=0\n"}]
+    set start [expr {$name in {startup dropout} ? "" : $name eq "dc" ? $hints : "$hints.option gminsteps=10\n"}]
     if {[dict exists $bench extra]} {append start [dict get $bench extra]}
     set control [string map $probes [dict get $bench control]]
     if {[regexp {DRAIN\(\w*\)} $control token]} {
