@@ -261,8 +261,8 @@ dict set benches dropout devices [concat $common {
 }]
 dict set benches dropout control {set num_threads=1
 
-* Sweep VIN down from 1.8 V
-dc VIN 1.8 1.0 -0.01
+* Sweep VIN down from 1.8 V to 1.2 V, which reads any dropout above 12 mV
+dc VIN 1.8 1.2 -0.01
 let sweep_vin = v(vin)
 let sweep_vout = v(vout)
 let points = length(sweep_vin)
@@ -641,14 +641,13 @@ proc write_bench {name bench path} {
 
     # parameters and measurements
     lappend lines "C {devices/code_shown.sym} 300 -300 0 0 {name=MEASURE only_toplevel=false value=0}"
-    # start the operating point near regulation; dynamic gmin stepping drives
-    # the voltage term of the res_xhigh_po model out of range ("out of range
-    # for ^") on the way to the same point, so the single-point benches take
-    # ten steps of spice3 gmin stepping instead (gminsteps=10), while the
-    # dropout sweep needs the dynamic one to stay on its branch. Without any
-    # gmin stepping, source stepping failed on the extracted regulator with the
-    # resistor coefficients at ss_cold and 10 mA, and the transient fallback
-    # handed the psr bench a false state that read +11.8 dB.
+    # start the operating point near regulation, with ngspice's own dynamic
+    # gmin stepping where Newton fails. Without gmin stepping, source stepping
+    # failed on the extracted regulator at fs_cold (iq) and with the resistor
+    # coefficients at ss_cold and 10 mA (psr), and the transient fallback
+    # handed back false states (-28.9 uA of IQ, +11.8 dB of PSR); ten steps of
+    # spice3 gmin stepping failed at fs_cold too, where the dynamic stepping
+    # found the point that Newton finds from closer hints.
     # the dc bench keeps gmin stepping, without which mismatch samples of the
     # extracted regulator found no operating point
     #
@@ -656,9 +655,11 @@ proc write_bench {name bench path} {
     # hint alone at some corners, and the transient fallback then handed back
     # a false state (51 uA of IQ at fs_cold), so every single-point bench also
     # starts the inner nets near the schematic's operating point at tt, 50 uA
-    # and VIN = 1.6 V, those under VIN counted from the corner's VIN.
+    # and VIN = 1.6 V, those under VIN counted from the corner's VIN. VGH and
+    # VGL start at 0.36 V, between their 0.43 V at tt and 0.29 V at ff_cold,
+    # because Newton found no point at ff_cold from 0.43 V.
     set hints ".nodeset v(vout)=1.2 v(x1.vg)={vdd-0.61} v(x1.vbp)={vdd-0.98} v(x1.n6)={vdd-0.80} v(x1.n03)={vdd-0.58} v(x1.vrg)={vdd-0.58} v(x1.stm)={vdd-0.05} v(x1.nd)={vdd}\n+ v(x1.vbn)=0.54 v(x1.vo1)=0.6 v(x1.vr)=1.2 v(x1.n3)=0.53 v(x1.nt)=0.45 v(x1.vgh)=0.36 v(x1.vgl)=0.36 v(x1.sn)=0.1 v(x1.vbc)=0.64 v(x1.st)=0 v(x1.nr)=0.07\n"
-    set start [expr {$name in {startup dropout} ? "" : $name eq "dc" ? $hints : "$hints.option gminsteps=10\n"}]
+    set start [expr {$name in {startup dropout} ? "" : $hints}]
     if {[dict exists $bench extra]} {append start [dict get $bench extra]}
     set control [string map $probes [dict get $bench control]]
     if {[regexp {DRAIN\(\w*\)} $control token]} {
