@@ -679,17 +679,20 @@ review was held. T3 and T4 concern steps that are not built yet.
        the flat undershoot 181.6 mV at ss_hot and 178.1 mV at sf_hot, and the
        least phase margin at sf_hot_1v8 61.5 deg (62.8 deg flat), all in one run
        of each candidate.
-     - ``runs/ldo/iq_repair.md``; the rows iq_tc (every corner), pm_tc
-       (sf_hot_1v8, ff_hot) and undershoot_tc (ss_hot, sf_hot) of
-       ``signoff/ldo.toml`` in CI
+     - ``runs/ldo/iq_repair.md``; the rows iq_tc (every corner) and pm_tc
+       (sf_hot_1v8) of ``signoff/ldo.toml`` in CI; undershoot with the
+       coefficients at every corner in ``runs/ldo/resistor_temperature.md``
    * - T2
      - Extraction makes the benches about 5.4 times costlier than on the
        schematic, so every bench at every corner with the coefficients adds about
        29 minutes on two cores.
      - High
-     - Met. CI holds the coefficient rows named under T1, and the other rows with
-       the coefficients run outside CI from ``signoff/ldo_coefficients.toml``. The
-       extracted regulator's resistors were located by cell and net first.
+     - Met. CI holds the coefficient rows named under T1. A two-core CI run that
+       also held pm_tc at ff_hot and undershoot_tc at ss_hot and sf_hot took
+       3579 s, so those moved out with the other rows with the coefficients,
+       which run from ``signoff/ldo_coefficients.toml``, and CI then took
+       2673 s (commit 18906ec). The extracted regulator's resistors were
+       located by cell and net first.
      - The two-core CI time in ``README.md``, Sign-off results;
        ``runs/ldo/extraction.md`` (``runs/ldo/resistor_sites.py``);
        ``runs/ldo/resistor_temperature.md``

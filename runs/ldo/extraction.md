@@ -11,7 +11,7 @@ The wiring capacitance of the two nets that set the load step, from `tclsh runs/
 | VG | 232.8 | 89.6 | | 61.0 | 27.0 | 16.1 | 39.1 |
 | SN | 200.9 | | 134.9 | | 27.2 | | 38.8 |
 
-On the commit that drew the coefficient repair, with MP at 500 um, CCN at 3.6 pF and CD2 at 0.5 pF, the same script read 211.3 fF on VG (89.5 fF to ND, 46.5 fF to VIN, 23.4 fF to SNS and 22.3 fF to GND) and 228.3 fF on SN (161.0 fF to SNS, 29.6 fF to GND). The rest of this section describes the earlier commit.
+On commit edfd43a, which drew the coefficient repair, with MP at 500 um, CCN at 3.6 pF and CD2 at 0.5 pF, the same script read 211.3 fF on VG (89.5 fF to ND, 46.5 fF to VIN, 23.4 fF to SNS and 22.3 fF to GND) and 228.3 fF on SN (161.0 fF to SNS, 29.6 fF to GND). The rest of this section describes the earlier commit.
 
 Most of VG's figure to ND and SN's to SNS lies inside CD and CCN. Magic counts the met4 top plate over the met3 bottom plate of every MIM at 84.03 aF/um2 of area and 70.52 aF/um of edge (the kit's extraction rules), about 4% of each capacitor. By hand, CD's two squares of 22.17 um give 82.6 fF of area and 12.5 fF of edge, 95.1 fF against the 89.6 fF extracted (0.94), and CCN's two squares of 27.20 um give 124.3 fF and 15.3 fF, 139.6 fF against 134.9 fF (0.97). Those parts add to the capacitors and do not load VG or SN towards a supply.
 
@@ -48,7 +48,7 @@ The branch's idle current moves undershoot most for the least area. At 14 unit c
 
 ## Where the resistors lie
 
-`$PYTHON_EXE runs/ldo/resistor_sites.py build/ldo/ldo.gds build/signoff/ldo.extract.ldo/cells/ldo/rc/flat.res.ext build/extracted/ldo.spice` places every resistor of the extracted netlist, and every resist line of Magic's resistance extraction before its reduction, in the cell whose placed outline holds its nodes. It reads Magic's node positions in the unit that the `.res.ext` file states (5 nm here) and refuses a node outside the top cell. On the commit that drew the coefficient repair:
+`$PYTHON_EXE runs/ldo/resistor_sites.py build/ldo/ldo.gds build/signoff/ldo.extract.ldo/cells/ldo/rc/flat.res.ext build/extracted/ldo.spice` places every resistor of the extracted netlist, and every resist line of Magic's resistance extraction before its reduction, in the cell whose placed outline holds its nodes. It reads Magic's node positions in the unit that the `.res.ext` file states (5 nm here) and refuses a node outside the top cell. On commit edfd43a, which drew the coefficient repair:
 
 | Site | Resistors | VIN | GND | VOUT | VG | Other nets | Before reduction |
 |---|---|---|---|---|---|---|---|
@@ -61,6 +61,6 @@ The branch's idle current moves undershoot most for the least area. At 14 unit c
 | top level | 122 | 46 | 60 | 0 | 11 | 5 | 49 |
 | total | 10075 | 4422 | 4066 | 284 | 361 | 942 | 40112 |
 
-Four in five resistors lie on the supplies, VIN in the core and the pass array and GND in every cell. The capacitor plates give most of the lines before reduction (13066 of them on GND inside `ldo_caps`), but Magic reduces them to a few hundred. The signal nets hold fewer than one resistor in ten.
+The total agrees with the 10075 resistors that sign-off's extraction check counted in the same netlist. Four in five resistors lie on the supplies, VIN in the core and the pass array and GND in every cell. The capacitor plates give most of the lines before reduction (13066 of them on GND inside `ldo_caps`), but Magic reduces them to a few hundred. The signal nets hold fewer than one resistor in ten.
 
 The count after reduction moves with small changes of the layout. On commit 956ab82 the same script read 7865 resistors (ldo_core 3271, ldo_pass 2105, ldo_mirrors 1615, ldo_cgpair 405, ldo_res 255, the top level 142 and ldo_caps 72), and on two candidates of the repair that differ from the drawn design by one or two branch units 8482 and 9796 (`runs/ldo/iq_repair.md`, c6 and c7), mostly in the GND of `ldo_caps` and the VIN of `ldo_pass`. Before reduction all four read between 40112 and 40896 lines.

@@ -29,6 +29,6 @@ Each candidate was a copy of commit 956ab82 with only `spec/ldo_1v2.tcl` changed
 | c7 | 16 | 2 | 180.32 | 176.86 | 61.52 / 60.25 | 6.86 / 8.63 | 10.53 |
 | drawn | 15 | 2 | 181.57 | 178.10 | 62.81 / 61.53 | 6.30 / 7.93 | 9.70 |
 
-c1 to c3 returned one unit through MPS by `branch_return 0.0715` and c4 to c7 too. c6 and c7 round M12 up to three fingers, which adds 0.8 uA to the sizer's IQ at ff_hot and puts it over the limit, so the drawn design is c5 with `branch_return` at exactly one fifteenth and `gm3_fraction` at 0.12, which keeps M12 at two fingers. M5 to M7 came out 1% narrower than in c5. The last row comes from the same commands on the commit that draws it.
+c1 to c3 returned one unit through MPS by `branch_return 0.0715` and c4 to c7 too. c6 and c7 round M12 up to three fingers, which adds 0.8 uA to the sizer's IQ at ff_hot and puts it over the limit, so the drawn design is c5 with `branch_return` at exactly one fifteenth and `gm3_fraction` at 0.12, which keeps M12 at two fingers. M5 to M7 came out 1% narrower than in c5. The last row comes from the same commands on commit edfd43a, which draws it.
 
 The least phase margin at sf_hot_1v8 with the coefficients read 61.5 deg, against the review's estimate of about 51 deg. The flat bench's least margin there is 1.3 deg higher.

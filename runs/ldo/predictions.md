@@ -52,7 +52,7 @@ Every bench runs with the bodies of RREF and RD scaled to res_xhigh_po's tempera
 | gain_margin_db | tt | 10m, 100p | 47.43 | 48.64 | 0.975 | holds |
 | crossings | tt | 10m, 100p | 1 down, 0 up | 1 down, 0 up | - | holds |
 | pair_w0 | tt | 10m, 100p | 7.354e+05 | 5.896e+05 | 1.247 | holds |
-| pair_q | tt | 10m, 100p | 0.5632 | 0.5579 | 1.009 | holds |
+| pair_q | tt | 10m, 100p | 0.5632 | 0.558 | 1.009 | holds |
 | zero_w0 | tt | 10m, 100p | 7.328e+05 | 5.884e+05 | 1.245 | holds |
 | load_regulation | tt | 50 uA to 10 mA | 10.67 | 9.847 | 1.083 | holds |
 | load_regulation | ss_cold | 50 uA to 10 mA | 10.65 | 10.49 | 1.015 | holds |

@@ -16,26 +16,56 @@ At 25 C the sizer and ngspice agree to the ohm; at -40 C and 125 C ngspice reads
 
 In the iq bench RREF is V(NR) over the drain current of MRN2. On the commit that added this page it read 622.7 kohm at ss_cold (sizer 735.8 kohm) and 460.2 kohm at ff_hot (sizer 365.9 kohm), from a copy of `build/signoff/ldo.sim.iq/spec/iq/CORNER_iload_50u/run.sp` with that ratio printed.
 
-## What the sizer's predictions show
+## The benches with the coefficients
 
-`tests/predict.test` compares the sizer's unit current and IQ with the iq bench at 50 uA (`runs/ldo/predictions.md`). On the commit that added this page the ratios were 1.20 and 1.20 at tt, 1.09 and 1.06 at ss_cold, and 1.40 and 1.37 at ff_hot. The spread over temperature follows the resistor. The 1.2 at tt, where the coefficients hardly act, is not explained yet; the back-gate effect on MRN2, whose source sits on NR while the tables are swept with the source on the bulk, is one candidate, not checked.
+`blocks/ldo/benches/coefficients.tcl BENCH` runs a bench of `signoff/ldo.toml` with the body length of every res_xhigh_po instance scaled by 1 + tc1·ΔT + tc2·ΔT², taken with the corner's sheet resistance and temperature, so that ngspice's flat body reads the resistance that the kit's coefficients give (README, Resistor temperature coefficients). The factors that it printed on the run below:
 
-## The rows with the intended coefficients
+| Corner | Temperature | Resistor corner | rs (ohm/sq) | Body factor |
+|---|---|---|---|---|
+| tt | 27 C | nom | 2000 | 0.99507 |
+| ss_hot | 125 C | high | 2300 | 0.76500 |
+| ss_cold | -40 C | high | 2300 | 1.18171 |
+| ff_hot | 125 C | low | 1700 | 0.79500 |
+| ff_cold | -40 C | low | 1700 | 1.16221 |
+| sf_hot | 125 C | nom | 2000 | 0.78000 |
+| fs_cold | -40 C | nom | 2000 | 1.17196 |
+| sf_hot_1v8 | 125 C | nom | 2000 | 0.78000 |
 
-To see how the rows move when the resistors carry the coefficients, the sized schematic was copied and RREF and RD were lengthened or shortened so that ngspice's flat resistance equals the sizer's resistance at each corner: at ss_cold RREF 86.773 um and RD 10.624 um, at ss_hot 56.191 um and 6.894 um, at ff_hot 58.391 um and 7.161 um. In each copy `signoff sim signoff/ldo.toml BENCH --corner CORNER --schematic` ran iq, dropout, loop, loadstep, startup and dc, outside CI, on the commit that added this page. The committed figures are those of `README.md`, Rows on the schematic.
+`tests/coefficients.test` holds the scaled RREF at ff_hot to a hand calculation from the kit's model within 1% (365913 ohm both), and shows that the scaled resistance leaves the flat one by the factor at ff_hot and ss_cold while it meets it at tt.
 
-| Row | Limit | ss_cold, committed | ss_cold, coefficients | ss_hot, committed | ss_hot, coefficients | ff_hot, committed | ff_hot, coefficients |
-|---|---|---|---|---|---|---|---|
-| iq (uA) | at most 10 | 1.517 | 1.280 | 2.997 | 3.903 | 4.606 | 5.740 |
-| dropout (mV) | at most 200 | 165.8 | 165.8 | 126.3 | 126.3 | 100.4 | 100.4 |
-| pm (deg) | at least 45 | 96.16 | 96.33 | 91.08 | 90.78 | 90.76 | 71.87 |
-| gain_margin (dB) | at least 6 | 11.96 | 11.62 | 11.29 | 11.89 | 8.736 | 8.832 |
-| undershoot (mV) | at most 200 | 304.1 | 315.7 | 387.3 | 370.8 | 353.9 | 333.8 |
-| overshoot (mV) | at most 200 | 146.6 | 150.9 | 174.9 | 169.0 | 168.8 | 160.1 |
-| load_regulation (uV/mA) | at most 100 | 14.07 | 13.07 | 18.09 | 18.09 | 22.11 | 23.12 |
-| vout_mc (%) | at most 3 | 1.154 | 1.141 | 1.228 | 1.268 | - | 1.342 |
-| startup (us) | at most 100 | 30.41 | 33.64 | 16.31 | 15.32 | 19.2 | 17.24 |
+## Rows with the coefficients after extraction
 
-Every binding row that the committed schematic meets is met with the coefficients too; undershoot still misses. The largest moves are IQ at ff_hot (4.61 uA to 5.74 uA) and the least phase margin at ff_hot (90.8 deg to 71.9 deg, at 50 uA with 100 pF). The dc bench's mismatch samples at ff_hot ran only in the copy, because sign-off draws them at ss_hot and ss_cold. sf_hot, fs_cold, ff_cold, tt and sf_hot_1v8 were not run with the coefficients.
+Every row of `signoff/ldo_coefficients.toml` (which includes `signoff/ldo.toml`) at every corner on the extracted regulator of commit edfd43a, which drew the coefficient repair, from
 
-Sign-off's corners run with the flat resistors, so they do not show these moves. Nothing in `signoff/pending` changes: the rows above are judged by sign-off as it runs, and none of them turns from met to missed here.
+    signoff sim signoff/ldo_coefficients.toml iq_tc loop_tc loadstep_tc dc_tc dropout_tc linestep_tc psr_tc startup_tc --corner CORNER -j 2
+
+run outside CI. Each figure is the worst of the row at that corner, as the run's `row` line printed it. The same rows without the coefficients are those of README, Rows after extraction, from the CI run of commit 18906ec, whose benches differ from these only where Newton fails.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_hot | fs_cold | sf_hot_1v8 |
+|---|---|---|---|---|---|---|---|---|---|
+| iq_tc | at most 10 uA | 3.67 | 5.61 | 1.891 | 7.934 | 2.919 | 6.365 | 2.451 | 6.736 |
+| dropout_tc | at most 200 mV | 147 | 148 | 186.3 | 121.9 | 144.8 | 145.3 | 142.7 | 145.3 |
+| pm_all_tc | at least 45 deg | 65.99 | 64.81 | 69.95 | 63.91 | 71.76 | 67.1 | 67.87 | 61.53 |
+| gain_margin_tc | at least 6 dB | 34.4 | 32.78 | 33.76 | 35.6 | 33.7 | 33.51 | 33.25 | 34.77 |
+| stability_tc | at most 0.5 | 0.0001804 | 6.76e-05 | 0.0001249 | 3.326e-05 | 0.0006481 | 0.0001025 | 0.0002256 | 0.0001163 |
+| undershoot_all_tc | at most 200 mV | 150.1 | 171.5 | 160.8 | 162.5 | 131.2 | 168.9 | 139.6 | 167.4 |
+| overshoot_tc | at most 200 mV | 146.5 | 163.5 | 147.5 | 146.1 | 122.7 | 154.9 | 132.6 | 156.9 |
+| load_regulation_tc | at most 100 uV/mA | 10.25 | 14.35 | 16.01 | 16.74 | 9.806 | 16.03 | 8.615 | 13.26 |
+| vout_mc_tc | at most 3 % | 1.34 | 1.329 | 1.3 | 1.397 | 1.327 | 1.327 | 1.332 | 1.379 |
+| vout_tc | at most 3 % | 0.0332 | 0.03245 | 0.009408 | 0.09172 | 0.04072 | 0.02848 | 0.04145 | 0.07532 |
+| startup_tc | at most 100 us | 18.73 | 14.63 | 40.93 | 18.88 | 18.98 | 14.07 | 21.18 | 20.82 |
+| psr_tc | at most -40 dB | -35.99 | -35.41 | -30.04 | -39.73 | -37.18 | -37.38 | -34.69 | -37.78 |
+| line_regulation_tc | at most 1 mV/V | 1.182 | 1.296 | 1.216 | 1.808 | 1.401 | 1.472 | 1.084 | 1.474 |
+| line_step_tc | none | 286.8 | 291.8 | 297 | 275.3 | 322.2 | 284.4 | 305.5 | 284.4 |
+
+Every binding row is met at every corner with the coefficients, and `psr` and `line_regulation` miss as they do without them (stretch rows). Against the flat rows of the same commit, the coefficients raise the unit current when hot and lower it when cold. IQ at ff_hot rises from 6.30 uA to 7.93 uA, 2.07 uA under the limit, and falls at ss_cold from 2.26 uA to 1.89 uA. The slew branch idles higher when hot, so undershoot at ss_hot falls from 183.8 mV to 171.5 mV, and the least phase margin at sf_hot_1v8 falls from 62.8 deg to 61.5 deg. Start-up at ss_cold slows from 30.9 us to 40.9 us, and dropout moves by 0.1 mV at most.
+
+The benches ran with the decks of commit 81795b0, which moved the start hints to the repaired reference. There, Newton and source stepping failed at ss_cold in four loop runs and in the psr run at 10 mA, and at ff_cold in two loop runs, and the transient fallback gave the psr run a false state that read +11.8 dB. Commit 65789dd let the single-point benches take spice3 gmin stepping first, and the table holds the runs of loop_tc, psr_tc and linestep_tc at ss_cold and of iq_tc, loop_tc and loadstep_tc at ff_cold made again with it (psr at ss_cold -30.04 dB, the least margins within 0.2 deg of the first runs). gmin stepping acts only where Newton fails, and no run at the other corners fell back to a transient op. Commit 18906ec replaced the spice3 stepping with ngspice's dynamic gmin stepping, which CI now runs, and the rows of this page were not run again with it.
+
+The dc bench draws 30 mismatch samples for `vout_mc_tc` at every corner of this file, where sign-off draws them at ss_hot and ss_cold only.
+
+## Earlier runs
+
+On commit 956ab82, before the repair, the same bench read 10.59 uA of IQ at ff_hot after extraction with the coefficients, above the 10 uA limit, against 8.45 uA without them. The repair and its candidates are recorded in `runs/ldo/iq_repair.md`.
+
+The first look at the coefficients, on the commit that added this page, resized RREF and RD by hand in copies of the schematic and ran the benches at ss_cold, ss_hot and ff_hot. It found the same direction of every move, with IQ at ff_hot rising from 4.61 uA to 5.74 uA and its least phase margin falling from 90.8 deg to 71.9 deg, on a regulator without the slew branch. Those figures describe that regulator only.

@@ -30,7 +30,7 @@ The root sum of squares fell to 3.14 mV. The three reference devices still lead 
 
 ## Samples after extraction
 
-`signoff sim signoff/ldo.toml loadstep --corner C --at cload=10p --samples 30 --seed 4242 -j 4` on the extracted regulator of the commit that drew MRP at L = 2 um, outside CI. The mean, σ and worst sample below were computed from each sample's `undershoot_mv` in its `run.log`, and σ agrees with the one that `signoff sim` printed.
+`signoff sim signoff/ldo.toml loadstep --corner C --at cload=10p --samples 30 --seed 4242 -j 4` on the extracted regulator of commit edfd43a, which drew MRP at L = 2 um, outside CI. The mean, σ and worst sample below were computed from each sample's `undershoot_mv` in its `run.log`, and σ agrees with the one that `signoff sim` printed.
 
 | Corner | Nominal (mV) | Mean (mV) | σ (mV) | Least (mV) | Greatest (mV) | Worst sample | Nominal + 3σ (mV) |
 |---|---|---|---|---|---|---|---|
@@ -38,3 +38,5 @@ The root sum of squares fell to 3.14 mV. The three reference devices still lead 
 | sf_hot | 178.10 | 177.47 | 3.44 | 169.67 | 185.41 | 42420028 | 188.42 |
 
 The nominal figure lies 5.0σ below 200 mV at ss_hot and 6.4σ below at sf_hot, and no sample exceeds 191.2 mV. σ fell from 7.8 mV to 3.7 mV, near the 3.14 mV that the root sum of squares of the schematic's one-at-a-time shifts gives. Four of the thirty samples at ss_hot lie above 185 mV, and the worst is the same sample at both corners.
+
+With 100 pF the nominal undershoot after extraction reads 183.8 mV at ss_hot and 180.4 mV at sf_hot (README, Rows after extraction). Its spread with 100 pF was not sampled; at the σ of 10 pF it would lie 4.4σ below the limit.
