@@ -108,11 +108,10 @@ proc run_bench {bench corner parameters {variant ""} {additions {}}} {
     set netlist [string map [list $defaults $line] $netlist]
 
     # Scale the resistor bodies to the kit's coefficients, which the sizer applies and ngspice drops
-    set kit [::coefficients::kit "$models/continuous/models_resistors.spice"]
-    set rs [::coefficients::sheet "$models/continuous/parameters_res_$passives.spice" \
-        [dict create mc_mm_switch 0 mc_pr_switch 0 corner_factor 1 process_mc_factor 1 mismatch_factor 1]]
-    set factor [::coefficients::factor $kit $rs [dict get $record temp]]
-    lassign [::coefficients::scale $netlist "bench $bench" [dict get $kit offset] $factor] netlist changes
+    lassign [::coefficients::apply $netlist "bench $bench" "$models/continuous/models_resistors.spice" \
+        "$models/continuous/parameters_res_$passives.spice" \
+        [dict create mc_mm_switch 0 mc_pr_switch 0 corner_factor 1 process_mc_factor 1 mismatch_factor 1] \
+        [dict get $record temp]] netlist changes
     if {[llength $changes] != 2} {
         error "bench $bench: [llength $changes] res_xhigh_po instances scaled, not RREF and RD"
     }
@@ -384,7 +383,7 @@ proc write_report {} {
     append text "The VG loading is the undershoot that $extra pF adds at $hot: the sizer's rise from `sizing.md` against the bench run again on a copy of its deck with $extra pF from VG to VIN inside the ldo subcircuit, less the run without it.\n\n"
     append text "Load regulation comes from the dc bench at tt and ss_cold, and IQ and the reference's unit current from the iq bench at 50 uA at tt, ss_cold and ff_hot.\n\n"
     append text "Every bench runs with the bodies of RREF and RD scaled to res_xhigh_po's temperature coefficients at the corner's temperature and resistor corner (blocks/ldo/benches/coefficients.tcl), because the sizer applies them and ngspice leaves them out of the model's body (runs/ldo/resistor_temperature.md). "
-    append text "The crossings at tt with 50 uA and 10 pF, 50 uA and 100 pF, and 1 mA and 100 pF are listed misses. The bench's loop gain rises above unity again at 2.5 MHz with 50 uA and 10 pF and at 2.7 MHz with 1 mA and 100 pF, where the model places that upward crossing at 3.4 MHz and 3.5 MHz, above the 3 MHz edge of the count. With 50 uA and 100 pF both rise again below 3 MHz, but the bench falls below unity a second time at 2.9 MHz and the model at 3.4 MHz. The phase margin, taken over every crossing, still holds at each.\n\n"
+    append text "The crossings at tt with 50 uA and 10 pF, 50 uA and 100 pF, and 1 mA and 100 pF are listed misses. The bench's loop gain rises above unity again at 2.5 MHz with 50 uA and 10 pF and at 2.7 MHz with 1 mA and 100 pF, where the model places that upward crossing at 3.4 MHz and 3.5 MHz, above the 3 MHz edge of the count. With 50 uA and 100 pF both rise again below 3 MHz, but the bench falls below unity a second time at 2.9 MHz and the model at 3.4 MHz. These frequencies come from the run of this check on the commit that listed the three misses. The phase margin, taken over every crossing, still holds at each.\n\n"
     append text "| Figure | Corner | Condition | Predicted | Simulated | Ratio | Verdict |\n|---|---|---|---|---|---|---|\n"
     foreach item $::comparisons {
         lassign $item figure corner condition predicted measured ratio holds

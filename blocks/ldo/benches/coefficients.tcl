@@ -385,6 +385,15 @@ proc ::coefficients::simulate {folder deck log temperature} {
     return $figures
 }
 
+# Scale a netlist's bodies for a corner, returning the text, the changes, rs and the factor
+proc ::coefficients::apply {text path models parameters params temperature} {
+    set kit [kit $models]
+    set rs [sheet $parameters $params]
+    set factor [factor $kit $rs $temperature]
+    lassign [scale $text $path [dict get $kit offset] $factor] scaled changes
+    return [list $scaled $changes $rs $factor]
+}
+
 # Run one bench at the corner in the environment
 proc ::coefficients::run {bench deck} {
     variable resistor
@@ -409,15 +418,12 @@ proc ::coefficients::run {bench deck} {
     if {abs([dict get $header temp] - $temperature) > 1e-9} {
         error "$header_path: .temp [dict get $header temp], but SIGNOFF_TEMP is $temperature"
     }
-    set kit [kit [dict get $header models]]
-    set rs [sheet [dict get $header parameters] [dict get $header params]]
-    set factor [factor $kit $rs $temperature]
-    set offset [dict get $kit offset]
+    set netlist_path [file normalize $::env(SIGNOFF_NETLIST)]
+    lassign [apply [slurp $netlist_path netlist] $netlist_path [dict get $header models] \
+        [dict get $header parameters] [dict get $header params] $temperature] scaled changes rs factor
     puts "coefficients: $bench at $corner, $temperature C, rs $rs ohm/sq from [file tail [dict get $header parameters]], body factor [format %.5f $factor]"
 
-    # Scale the resistors of the netlist
-    set netlist_path [file normalize $::env(SIGNOFF_NETLIST)]
-    lassign [scale [slurp $netlist_path netlist] $netlist_path $offset $factor] scaled changes
+    # Report the scaled resistors of the netlist
     foreach change $changes {
         lassign $change instance cell length new
         puts "coefficients: $instance $cell l $length to $new, f [format %.5f $factor]"

@@ -647,9 +647,9 @@ proc write_bench {name bench path} {
     # coefficients at ss_cold and 10 mA (psr), and the transient fallback
     # handed back false states (-28.9 uA of IQ, +11.8 dB of PSR); ten steps of
     # spice3 gmin stepping failed at fs_cold too, where the dynamic stepping
-    # found the point that Newton finds from closer hints.
-    # the dc bench keeps gmin stepping, without which mismatch samples of the
-    # extracted regulator found no operating point
+    # found the point that Newton finds from closer hints. The dc bench needs
+    # gmin stepping too: without it mismatch samples of the extracted
+    # regulator found no operating point.
     #
     # Newton found no operating point of the extracted regulator from VOUT's
     # hint alone at some corners, and the transient fallback then handed back

@@ -8,7 +8,7 @@ The load-step bench runs at 10 pF, the load capacitance of the sizer's pass-widt
 
 Load regulation comes from the dc bench at tt and ss_cold, and IQ and the reference's unit current from the iq bench at 50 uA at tt, ss_cold and ff_hot.
 
-Every bench runs with the bodies of RREF and RD scaled to res_xhigh_po's temperature coefficients at the corner's temperature and resistor corner (blocks/ldo/benches/coefficients.tcl), because the sizer applies them and ngspice leaves them out of the model's body (runs/ldo/resistor_temperature.md). The crossings at tt with 50 uA and 10 pF, 50 uA and 100 pF, and 1 mA and 100 pF are listed misses. The bench's loop gain rises above unity again at 2.5 MHz with 50 uA and 10 pF and at 2.7 MHz with 1 mA and 100 pF, where the model places that upward crossing at 3.4 MHz and 3.5 MHz, above the 3 MHz edge of the count. With 50 uA and 100 pF both rise again below 3 MHz, but the bench falls below unity a second time at 2.9 MHz and the model at 3.4 MHz. The phase margin, taken over every crossing, still holds at each.
+Every bench runs with the bodies of RREF and RD scaled to res_xhigh_po's temperature coefficients at the corner's temperature and resistor corner (blocks/ldo/benches/coefficients.tcl), because the sizer applies them and ngspice leaves them out of the model's body (runs/ldo/resistor_temperature.md). The crossings at tt with 50 uA and 10 pF, 50 uA and 100 pF, and 1 mA and 100 pF are listed misses. The bench's loop gain rises above unity again at 2.5 MHz with 50 uA and 10 pF and at 2.7 MHz with 1 mA and 100 pF, where the model places that upward crossing at 3.4 MHz and 3.5 MHz, above the 3 MHz edge of the count. With 50 uA and 100 pF both rise again below 3 MHz, but the bench falls below unity a second time at 2.9 MHz and the model at 3.4 MHz. These frequencies come from the run of this check on the commit that listed the three misses. The phase margin, taken over every crossing, still holds at each.
 
 | Figure | Corner | Condition | Predicted | Simulated | Ratio | Verdict |
 |---|---|---|---|---|---|---|
