@@ -18,7 +18,7 @@ TABLE_DEVICES := sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8
 TABLE_CORNERS := tt ss_hot ss_cold ff_hot ff_cold sf_hot fs_cold
 TABLE_LENGTHS := 0.15 0.25 0.5 1 2 4 10
 
-.PHONY: all netlists layout lef picture tables check-tables size check-sizing cells check-cells straps benches check-benches signoff test unit clean
+.PHONY: all netlists layout lef picture tables check-tables size check-sizing cells check-cells straps benches check-benches check-layout signoff test unit clean
 
 all: netlists layout
 
@@ -53,7 +53,8 @@ check-benches: build/ldo/ldo.spice
 # Draw each cell from its sized schematic
 build/ldo/%.gds: blocks/ldo/magic/%.tcl blocks/ldo/xschem/%.sch $(LIBRARY)
 	@mkdir -p $(@D)
-	$(MAGIC) $< </dev/null > build/ldo/$*.magic.log 2>&1 || { cat build/ldo/$*.magic.log; exit 1; }
+	CUMSIZE_SCHEMATIC=blocks/ldo/xschem/$*.sch CUMSIZE_CELLS=build/ldo/magic CUMSIZE_LAYOUT=$@ \
+	    $(MAGIC) $< </dev/null > build/ldo/$*.magic.log 2>&1 || { cat build/ldo/$*.magic.log; exit 1; }
 	@grep '^$*:' build/ldo/$*.magic.log
 
 # Assemble the whole regulator from the drawn cells; Magic writes its LEF beside it
@@ -126,7 +127,13 @@ signoff: all build/ldo/sizing_predictions.tsv
 build/ldo/sizing_predictions.tsv:
 	$(MAKE) check-sizing
 
+# Check the drawn regulator for what extraction cannot see: VG's shield, the pass array's rings
+#   It reads the built layout as it is, so that a fault's copy is judged on what its build made.
+check-layout:
+	$(PYTHON_EXE) blocks/ldo/klayout/layout_check.py build/ldo/ldo.gds blocks/ldo/xschem/ldo.sch build/ldo/ldo.magic.log
+
 unit: check-sizing check-cells check-benches $(NETLISTS) $(LAYOUTS)
+	$(MAKE) check-layout
 	tclsh tests/all.tcl
 
 test: check-tables unit signoff

@@ -157,7 +157,8 @@ First review
        prints those counts.
      - The check's tests on copies with the label removed, the pass cell renamed, a
        ring cut, the shield cut, an empty top cell and a truncated file, each of
-       which must fail (6)
+       which must fail (6): ``tests/layout_check.test``, whose copies
+       ``tests/layout_check_plant.py`` makes
    * - DR8
      - tt, 10 mA, 100 pF, gmp = 99 mS, C2 = 1.85 pF. Equation (1) predicts 120 deg
        at gm3 = 0.6·gm2 and under 45 deg only near 10·gm2, because gmp is 69 times
@@ -311,14 +312,16 @@ R3. A floating shield passes the layout check
    A floating met3 shape of legal width and spacing breaks no DRC rule, and LVS
    compares devices, of which the shield has none. The shield then stops holding
    VG's coupling to VIN while every check passes.
-:Result: Held, by reasoning only. The layout check does not exist, and no netlist
-   run can show what a layout check tests. The case follows from the check's
-   planned tests as listed above.
+:Result: Held, by reasoning only, when it was raised. The layout check that was
+   then built traces every met4 shape over VG to the VIN pin, and its test copy
+   with the shield's via3 removed fails with the shield's net named.
 :Severity: Silent pass of the layout check. The planned shield_removed fault
    leaves the shield out entirely, so coverage catches it, but a floating shield
    is not caught.
 :Fix: A connectivity trace of the shield in the layout check (rule below).
-:Covered by: The layout check and its tests (6), and the shield_removed fault (7).
+:Covered by: The layout check and its tests (6), and the shield_removed fault (7):
+   ``make check-layout``, the ``shield_via`` copy in ``tests/layout_check.test``
+   and the ``shield_removed`` fault in ``signoff/ldo.toml``.
 
 Rules for the build
 ~~~~~~~~~~~~~~~~~~~
@@ -347,10 +350,11 @@ Each part must follow its rule when it is built. The listed rows stay in
        ff_hot both at 10 MS/s and with the clock stopped.
      - ``bootsw:spec:vgs_track``, ``bootsw:spec:stress``
    * - R3
-     - The layout check traces every met3 shape that covers VG to the net labelled
-       VIN through drawn vias and metal, and counts only met3 on VIN as shield. A
-       test copy with the shield's VIN connection removed must fail.
-     - ``check:layout``, ``fault:shield_removed``
+     - The layout check traces every shield shape that covers VG to the net labelled
+       VIN through drawn vias and metal, and counts only metal on VIN as shield. A
+       test copy with the shield's VIN connection removed must fail. The shield is
+       met4 as drawn, not the met3 of the plan.
+     - None: met by ``make check-layout`` and ``tests/layout_check.test``
 
 Third review
 ------------
@@ -607,19 +611,26 @@ finding was run by the reviewer, and the responses say what the project ran.
        shield above does not screen. 39 fF of VG's extracted wiring goes to nets
        other than the supplies and ND.
      - High for the layout check of a later step
-     - Open. ``runs/ldo/netcap.tcl`` prints VG's capacitance to each net, and the
-       layout check must cover VG's met3 shapes and any net between VG and its
-       shield.
-     - ``check:layout`` in ``signoff/pending``
+     - Met by the layout check. It covers VG's met2 and met3 shapes, lists each
+       met3 shape of another net between VG's met2 and the shield with its
+       overlap, and fails on a net outside its list of allowed crossings (VIN, VO1
+       and ND). The README gives each allowed crossing's coupling from
+       ``runs/ldo/netcap.tcl``. The met3 neighbours beside VG's lane are not
+       screened by a shield above, and the check does not list them; their
+       coupling stands in the same netcap table.
+     - ``make check-layout`` (``blocks/ldo/klayout/layout_check.py``) and its
+       ``crossing`` copy in ``tests/layout_check.test``
    * - L3
      - VG enters CD and CD2 on their met4 top plates inside ``ldo_caps``, where
        no met4 shield can pass, so the shield covers VG from the edge of that
        cell on. Magic's 84 aF/um2 between the plates may also count part of
        what the MIM model's perimeter term already holds.
      - Medium
-     - The exception is named in ``runs/ldo/extraction.md``. The double count
-       is not measured.
-     - ``check:layout`` in ``signoff/pending``
+     - The layout check names the exception itself, the instance of ``ldo_caps``
+       with its extent, which it prints, and holds met4 on VIN over every other VG
+       shape on met2 and met3. The shield now also covers VG's own met2 and met3 in
+       the pass cell, the core and the mirrors. The double count is not measured.
+     - ``make check-layout``; ``tests/layout_check.test``
    * - L4
      - Cells clean alone do not prove the top cell clean.
      - Medium
@@ -641,9 +652,14 @@ finding was run by the reviewer, and the responses say what the project ran.
        LVS as well, and a test that cuts it no longer shows the layout check
        catching a floating shield that LVS passes.
      - Low
-     - Open. The shield_removed fault must cut a shield branch that feeds
-       nothing, or the mirrors must be fed apart from the shield.
-     - ``fault:shield_removed`` in ``signoff/pending``
+     - Met. The mirrors now take VIN from the core's VIN bus on a met3 track of
+       their own, and the shield's only tie to VIN is its via3 row on that bus.
+       The shield_removed fault leaves the shield and that tie out: the copy
+       passed sign-off's DRC (7 of 7) and LVS (8 of 8) with
+       ``signoff run signoff/ldo.toml --only drc,lvs``, and the layout check
+       fails it (``runs/ldo/shield_removed.md``).
+     - The ``shield_removed`` fault in ``signoff/ldo.toml``; the ``shield_via``
+       copy in ``tests/layout_check.test``
 
 Review of the coefficient repair
 --------------------------------

@@ -167,14 +167,26 @@ proc ::cumsize::magic::start {cell output} {
     box 0 0 0 0
 }
 
+# Return the value of one of cumsize's environment variables, or the default when unset
+#   An empty value is refused, because it names no file.
+proc ::cumsize::magic::setting {name default} {
+    if {![info exists ::env($name)]} {
+        return $default
+    }
+    if {[string trim $::env($name)] eq ""} {
+        error "$name is set in the environment but empty; unset it or give a path"
+    }
+    return [file normalize $::env($name)]
+}
+
 # Draw a cell from its schematic, and exit 1 on any error
-#   SCHEMATIC and OUTPUT in the environment replace the default paths
+#   CUMSIZE_SCHEMATIC and CUMSIZE_LAYOUT in the environment replace the default paths
 proc ::cumsize::magic::main {root block cell draw} {
-    set schematic [file join $root blocks $block xschem $cell.sch]
-    set output [file join $root build $block $cell.gds]
-    if {[info exists ::env(SCHEMATIC)]} {set schematic $::env(SCHEMATIC)}
-    if {[info exists ::env(OUTPUT)]} {set output [file normalize $::env(OUTPUT)]}
-    if {[catch {$draw $schematic $output} message]} {
+    if {[catch {
+        set schematic [setting CUMSIZE_SCHEMATIC [file join $root blocks $block xschem $cell.sch]]
+        set output [setting CUMSIZE_LAYOUT [file join $root build $block $cell.gds]]
+        $draw $schematic $output
+    } message]} {
         puts stderr "$cell: $message"
         exit 1
     }

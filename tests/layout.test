@@ -29,14 +29,14 @@ proc draw_cell {cell schematic name} {
     set output [file join $::scratch $name.gds]
     file delete -force $output
     set script [file join $::cumsize_root blocks ldo magic $cell.tcl]
-    set ::env(SCHEMATIC) $schematic
-    set ::env(OUTPUT) $output
+    set ::env(CUMSIZE_SCHEMATIC) $schematic
+    set ::env(CUMSIZE_LAYOUT) $output
     set status 0
     if {[catch {exec magic -dnull -noconsole -rcfile $::magicrc $script <@ [open /dev/null] 2>@1} text options]} {
         set code [dict get $options -errorcode]
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
     }
-    unset ::env(SCHEMATIC) ::env(OUTPUT)
+    unset ::env(CUMSIZE_SCHEMATIC) ::env(CUMSIZE_LAYOUT)
     return [list $status $text [file exists $output]]
 }
 
@@ -44,6 +44,28 @@ test layout-pass-drawn {the pass array is drawn from its schematic} -body {
     lassign [draw_cell ldo_pass [file join $::cumsize_root blocks ldo xschem ldo_pass.sch] pass_drawn] status text written
     list $status $written [regexp {Magic DRC errors 0} $text]
 } -result {0 1 1}
+
+test layout-foreign-variables {SCHEMATIC and OUTPUT set empty by another tool leave the drawing alone} -body {
+    set ::env(SCHEMATIC) ""
+    set ::env(OUTPUT) ""
+    set result [draw_cell ldo_pass [file join $::cumsize_root blocks ldo xschem ldo_pass.sch] pass_foreign]
+    unset ::env(SCHEMATIC) ::env(OUTPUT)
+    lassign $result status text written
+    list $status $written
+} -result {0 1}
+
+test layout-empty-setting {an empty CUMSIZE_SCHEMATIC is refused by name} -body {
+    set output [file join $::scratch pass_empty.gds]
+    file delete -force $output
+    set ::env(CUMSIZE_SCHEMATIC) ""
+    set ::env(CUMSIZE_LAYOUT) $output
+    set status 0
+    if {[catch {exec magic -dnull -noconsole -rcfile $::magicrc [file join $::cumsize_root blocks ldo magic ldo_pass.tcl] <@ [open /dev/null] 2>@1} text options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    unset ::env(CUMSIZE_SCHEMATIC) ::env(CUMSIZE_LAYOUT)
+    list $status [file exists $output] [string match "*CUMSIZE_SCHEMATIC is set in the environment but empty*" $text]
+} -result {1 0 1}
 
 foreach property {W L nf} {
     test layout-pass-missing-$property "the pass array refuses a schematic without $property" -body {
@@ -235,14 +257,14 @@ test layout-mirrors-length {a mirror copy whose length differs from its referenc
 proc draw_top {cells name} {
     set output [file join $::scratch $name.gds]
     file delete -force $output
-    set ::env(CELLS) $cells
-    set ::env(OUTPUT) $output
+    set ::env(CUMSIZE_CELLS) $cells
+    set ::env(CUMSIZE_LAYOUT) $output
     set status 0
     if {[catch {exec magic -dnull -noconsole -rcfile $::magicrc [file join $::cumsize_root blocks ldo magic ldo.tcl] <@ [open /dev/null] 2>@1} text options]} {
         set code [dict get $options -errorcode]
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
     }
-    unset ::env(CELLS) ::env(OUTPUT)
+    unset ::env(CUMSIZE_CELLS) ::env(CUMSIZE_LAYOUT)
     return [list $status $text [file exists $output]]
 }
 

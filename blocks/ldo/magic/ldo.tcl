@@ -77,13 +77,9 @@ proc place_cell {name x y} {
         [expr {$right - $left}] [expr {$top - $bottom}] [expr {$mirrored ? ", mirrored" : ""}]]
 }
 
-# Return the placed rectangle of a cell's port {layer x1 y1 x2 y2}
-proc terminal {name net {which 0}} {
+# Map a rectangle in a placed cell's own um to the top cell
+proc placed_rect {name x1 y1 x2 y2} {
     lassign $::placed($name) cell left bottom right top x y mirrored
-    if {![dict exists $::ports($name) $net]} {
-        error "cell $cell has no port $net"
-    }
-    lassign [lindex [dict get $::ports($name) $net] $which] layer x1 y1 x2 y2
     if {$mirrored} {
         set ax1 [expr {$x + $right - $x2}]
         set ax2 [expr {$x + $right - $x1}]
@@ -91,7 +87,80 @@ proc terminal {name net {which 0}} {
         set ax1 [expr {$x + $x1 - $left}]
         set ax2 [expr {$x + $x2 - $left}]
     }
-    return [list $layer $ax1 [expr {$y + $y1 - $bottom}] $ax2 [expr {$y + $y2 - $bottom}]]
+    return [list $ax1 [expr {$y + $y1 - $bottom}] $ax2 [expr {$y + $y2 - $bottom}]]
+}
+
+# Return the placed rectangle of a cell's port {layer x1 y1 x2 y2}
+proc terminal {name net {which 0}} {
+    lassign $::placed($name) cell
+    if {![dict exists $::ports($name) $net]} {
+        error "cell $cell has no port $net"
+    }
+    lassign [lindex [dict get $::ports($name) $net] $which] layer x1 y1 x2 y2
+    return [list $layer {*}[placed_rect $name $x1 $y1 $x2 $y2]]
+}
+
+# Return the placed bounding box of a net's own met2 and met3 paint in a cell
+#   Starts from the net's port and follows met2, met3 and the vias on them in the
+#   cell's .mag file; paint reached only through met1 or the cell's devices is not
+#   followed, and the layout check finds any of it that the shield then misses.
+proc net_extent {name net} {
+    lassign $::placed($name) cell
+    set path [file join $::cells $cell $cell.mag]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set scale 0.01
+    if {[regexp {magscale (\d+) (\d+)} $text -> numerator denominator]} {
+        set scale [expr {0.01 * $numerator / $denominator}]
+    }
+    array set planes {metal2 {2} via1 {2} via2 {2 3} metal3 {3} via3 {3}}
+    set items {}
+    set type ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> type]} continue
+        if {[info exists planes($type)] && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            lappend items [list $planes($type) [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    set found {}
+    foreach port [dict get $::ports($name) $net] {
+        lassign $port layer px1 py1 px2 py2
+        if {$layer ni {metal2 metal3}} continue
+        set plane [string index $layer end]
+        for {set i 0} {$i < [llength $items]} {incr i} {
+            lassign [lindex $items $i] kinds x1 y1 x2 y2
+            if {$plane in $kinds && $x1 <= $px2 && $px1 <= $x2 && $y1 <= $py2 && $py1 <= $y2} {
+                lappend found $i
+            }
+        }
+    }
+    if {[llength $found] == 0} {
+        error "cell $cell has no met2 or met3 paint under its port $net"
+    }
+    set found [lsort -unique -integer $found]
+    set queue $found
+    while {[llength $queue] > 0} {
+        set next {}
+        foreach i $queue {
+            lassign [lindex $items $i] kinds ax1 ay1 ax2 ay2
+            for {set j 0} {$j < [llength $items]} {incr j} {
+                if {$j in $found} continue
+                lassign [lindex $items $j] other bx1 by1 bx2 by2
+                if {$bx1 > $ax2 || $ax1 > $bx2 || $by1 > $ay2 || $ay1 > $by2} continue
+                foreach plane $kinds {
+                    if {$plane in $other} {
+                        lappend found $j
+                        lappend next $j
+                        break
+                    }
+                }
+            }
+        }
+        set queue $next
+    }
+    set rects [lmap i $found {lrange [lindex $items $i] 1 4}]
+    return [placed_rect $name {*}[cumsize::magic::extent $rects]]
 }
 
 # Return the middle of a port's rectangle
@@ -175,7 +244,7 @@ proc draw {output} {
     foreach {net offset} {SNS 1.67 VGL 2.67 VBC 3.67 SN 4.67 VO1 5.67 N3 6.67 ND 7.67} {
         set middle_track($net) [expr {$caps_right + $offset}]
     }
-    set middle_track(VIN) [expr {$column - 2.7}]
+    set middle_track(VIN) [expr {$column - 0.6}]
     set middle_track(VG) [expr {$column - 1.4}]
     set index 0
     foreach net {VR SN VGL VGH NT ST VBN VBP NR VRG} {
@@ -243,10 +312,17 @@ proc draw {output} {
     set vg_length(metal2) [expr {$vg_pass_left - $caps_edge + 2 * ($column + 0.5 - $lane)}]
     set vg_length(metal3) [expr {$vg_mirrors - $run_middle}]
 
-    # Shield VG with met4 tied to VIN
+    # Shield VG with met4 tied to VIN: over the run, over the lane, and over VG's own
+    # met2 and met3 in the pass cell, the core and the mirrors; inside ldo_caps VG is
+    # on the met4 top plates of CD and CD2, where no shield can pass
     set margin 0.5
-    rect metal4 [expr {$caps_edge + 0.4}] [expr {$run_bottom - $margin}] [expr {$vg_pass_left + 0.3}] [expr {$run_top + $margin}]
+    rect metal4 [expr {$caps_edge - 0.3}] [expr {$run_bottom - $margin}] [expr {$vg_pass_left + 0.3}] [expr {$run_top + $margin}]
     rect metal4 [expr {$lane - 0.3 - $margin}] [expr {$run_bottom - $margin}] [expr {$column + 0.5 + $margin}] [expr {$vg_mirrors + 0.16 + $margin}]
+    foreach name {pass core mirrors} {
+        lassign [net_extent $name VG] x1 y1 x2 y2
+        rect metal4 [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
+        puts [format "ldo: shield over VG in %s from %.2f %.2f to %.2f %.2f" $name $x1 $y1 $x2 $y2]
+    }
 
     # Bring VIN from the pass array to the pin, the core, the resistors and the mirrors
     lassign [terminal pass VIN] - bus_left bus_bottom bus_right bus_top
@@ -270,13 +346,14 @@ proc draw {output} {
     via via2 $x $low_track(VIN)
     wire metal2 $x $low_track(VIN) $spine $low_track(VIN) 0.32
     stack metal2 metal4 $spine $low_track(VIN)
-    set vin_mirrors [to_track mirrors VIN $middle_track(VIN)]
-    set tie [expr {$vg_mirrors - 2.0}]
-    wire metal3 $middle_track(VIN) $tie $middle_track(VIN) $vin_mirrors $track_width
-    rect metal4 [expr {$middle_track(VIN) - 0.3}] [expr {$tie - 0.3}] [expr {$lane + 0.5}] [expr {$tie + 0.3}]
-    via via3 $middle_track(VIN) $tie
 
-    # Join the shield to the core's VIN bus, so that the shield also feeds the mirrors
+    # Feed the mirrors from the core's VIN bus on a met3 track of their own, apart from the shield
+    set vin_mirrors [to_track mirrors VIN $middle_track(VIN)]
+    set core_bus_middle [expr {($core_bus_bottom + $core_bus_top) / 2.0}]
+    wire metal3 $middle_track(VIN) $core_bus_middle $middle_track(VIN) $vin_mirrors $track_width
+    rect metal3 [expr {$middle_track(VIN) - $track_width / 2.0}] $core_bus_bottom [expr {$core_bus_left + 0.5}] $core_bus_top
+
+    # Join the shield to the core's VIN bus through via3, its only tie to VIN
     rect metal4 [expr {$lane - 0.8}] $core_bus_bottom [expr {$core_bus_left + 4.0}] $core_bus_top
     for {set x [expr {$core_bus_left + 1.0}]} {$x < $core_bus_left + 3.8} {set x [expr {$x + 1.0}]} {
         rect via3 [expr {$x - 0.16}] [expr {$core_bus_bottom + 0.3}] [expr {$x + 0.16}] [expr {$core_bus_top - 0.3}]
@@ -457,12 +534,12 @@ proc draw {output} {
     puts "ldo: wrote $abstract"
 }
 
-# CELLS and OUTPUT in the environment replace the folder of drawn cells and the layout
-set cells [file join $root build ldo magic]
-set output [file join $root build ldo ldo.gds]
-if {[info exists ::env(CELLS)]} {set cells [file normalize $::env(CELLS)]}
-if {[info exists ::env(OUTPUT)]} {set output [file normalize $::env(OUTPUT)]}
-if {[catch {draw $output} message]} {
+# CUMSIZE_CELLS and CUMSIZE_LAYOUT in the environment replace the folder of drawn cells and the layout
+if {[catch {
+    set cells [cumsize::magic::setting CUMSIZE_CELLS [file join $root build ldo magic]]
+    set output [cumsize::magic::setting CUMSIZE_LAYOUT [file join $root build ldo ldo.gds]]
+    draw $output
+} message]} {
     puts stderr "ldo: $message"
     exit 1
 }

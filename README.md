@@ -31,7 +31,31 @@ The picture is generated from the GDS by `make picture` (`blocks/ldo/klayout/ren
 | VREF | met2 | right edge |
 | GND | met1 | a ring round the block, to which every cell's substrate tie is joined |
 
-VG runs on met2 and met3 from the driver (M7, MBG, M12, MCN, MPS) to the pass array and to CD and CD2, under a met4 shield tied to VIN along its whole length. The shield also carries VIN to the mirrors. `ldo.tcl` prints VG's drawn length on each layer (58.0 um on met2 and 63.1 um on met3 on commit edfd43a, which drew the coefficient repair). The extracted capacitance of VG and SN is recorded in `runs/ldo/extraction.md`.
+VG runs on met2 and met3 from the driver (M7, MBG, M12, MCN, MPS) to the pass array and to CD and CD2, under a met4 shield tied to VIN along its whole length. The shield also covers VG's own met2 and met3 inside the pass cell, the core and the mirrors, which `ldo.tcl` finds by following VG's port through met2, met3 and their vias in each cell's `.mag` file. Its only tie to VIN is a row of via3 on the core's VIN bus. The mirrors take VIN from that bus on a met3 track of their own, so the shield feeds no device. `ldo.tcl` prints VG's drawn length on each layer (57.97 um on met2 and 63.08 um on met3 on the commit that added the layout check). The extracted capacitance of VG and SN is recorded in `runs/ldo/extraction.md`.
+
+## Layout check
+
+`make check-layout` runs `blocks/ldo/klayout/layout_check.py` (KLayout's Python, `$PYTHON_EXE`) on `build/ldo/ldo.gds`. It checks what extraction cannot see, and `make test` runs it once the layout is built. It extracts the flattened layout's connectivity from diffusion to met5. Diffusion counts only outside the gates, poly only outside resistor bodies, and via3 on met3 only outside the MIM top plates. Net names come from the labels. From this it proves:
+
+- VG, found from its labels, is exactly one net. Its length in the top cell lies within 5% of what `ldo.tcl` printed: the length of the rectangle with each merged shape's area and perimeter, summed.
+- The pass cell `ldo_pass` holds as many gate fingers as MP's nf in `ldo.sch`. Around them lie a closed n-tap ring on the VIN pin's net and a closed p-tap ring on GND's. A broken ring is reported with its gap's coordinates.
+- met4 on the VIN pin's net covers every VG shape on met2 and met3, outside the pass fingers and outside the one named exception: the instance of `ldo_caps`, where VG is on the met4 top plates of CD and CD2. Each uncovered piece is reported with its coordinates.
+- Every met4 shape over VG is on the VIN pin's net. A shield whose via3 to VIN is missing fails with the net that it is on (second review, R3).
+- Every met3 shape of another net between VG's met2 and the shield is listed with its overlap. A net outside the check's allowed crossings fails.
+
+It exits 1 on any gap, on any count that differs, and on a GDS, schematic or drawing log that it cannot read. `tests/layout_check.test` runs it on the built layout, which passes. It also runs it on copies made by `tests/layout_check_plant.py`, each of which must fail: the VG labels removed, the pass cell renamed, a 1 um cut in the n-tap ring, a 2 um cut in the shield, the shield's via3 removed, a met3 track of a new net across VG under the shield, an empty top cell, and a file cut at half its length. Further copies have MP's nf changed, the drawn length 5.1% off either way (4.9% passes), and the drawing log's length missing or garbled.
+
+On the commit that added it, the check printed the following. VG is one net; 58.91 um on met2 against 57.97 um drawn (1.6%) and 63.64 um on met3 against 63.08 um (0.9%). 100 fingers against nf = 100. The n-tap ring's outer perimeter is 88.50 um, and the p-tap ring's is 98.90 um. By hand, the p-tap ring lies 1.3 um outside the n-tap ring on each side, so its perimeter is 8 x 1.3 = 10.4 um longer, as measured. met4 on VIN covers 210.30 of 210.30 um2 of VG. The allowed crossings were as below. The overlap of a crossing is the track's width times VG's run: 0.44 um x 2.90 um = 1.276 um2 by hand for VO1 and ND, as measured. The test's planted 0.40 um track gives 1.160 um2.
+
+| Allowed crossing | Why it crosses | Overlap (um2) | VG's whole coupling to the net (fF) |
+|---|---|---|---|
+| VIN | the shield's own net: the mirrors' VIN track crosses VG's met2 stub from the mirrors | 0.141 | 49.12 |
+| VO1 | channel track from CM's and CB's plates to the core and the mirrors | 1.276 | 1.14 |
+| ND | channel track from CD's bottom plate to the resistors | 1.276 | 89.46, nearly all of it CD itself, whose plates are VG and ND |
+
+The couplings come from `tclsh runs/ldo/netcap.tcl build/extracted/ldo.spice VG` after `signoff extract signoff/ldo.toml ldo`, on the commit that added the check. They are VG's whole wiring capacitance to each net, of which the crossing is a part. By hand, a crossing of 1.276 um2 at Magic's met3-over-met2 area term is about 0.1 fF. The extracted VG wiring totals 213.38 fF, against 211.3 fF before the shield also covered the pass cell, the core and the mirrors. The 2.6 fF added all goes to VIN. The met3 tracks beside VG's lane are not under it, so the check does not list them. Their coupling is in the same table, at most 1.9 fF to any signal net other than SN (5.52 fF) and SNS (23.43 fF, inside CD2).
+
+The shield_removed fault (`tests/faults/shield_removed.patch`) leaves the shield and its tie out of `ldo.tcl`. That copy passes sign-off's DRC and LVS, and the layout check fails it (`runs/ldo/shield_removed.md`). Sign-off's faults check plants it and runs `make check-layout` on the rebuilt copy.
 
 Magic writes the LEF (`build/ldo/ldo.lef`), which `make lef` copies to `blocks/ldo/lef/ldo.lef`. Sign-off holds the committed copy equal to the rebuilt one and checks it against the layout.
 
@@ -241,10 +265,10 @@ The straps of the whole regulator drop 4.81 mV on VIN and 1.45 mV on VOUT at 10 
 |---|---|
 | `bin/cumsize` | launcher |
 | `lib/` | schematic reader and writer, TOML, limits and spec readers, gm/ID tables, small-signal models, the LDO sizer, the comparison of cells with the whole schematic, Magic drawing helpers, launcher commands |
-| `blocks/ldo/` | the list of layout cells (`cells.tcl`), xschem schematics, symbol and testbenches with their writers (`ldo_draw.tcl`, `cells_draw.tcl`, `tb_draw.tcl`), shared bench measurements (`benches/`), Magic layout scripts |
+| `blocks/ldo/` | the list of layout cells (`cells.tcl`), xschem schematics, symbol and testbenches with their writers (`ldo_draw.tcl`, `cells_draw.tcl`, `tb_draw.tcl`), shared bench measurements (`benches/`), Magic layout scripts, and KLayout's layout check and picture renderer (`klayout/`) |
 | `spec/` | design choices of each block |
 | `signoff/` | sign-off configurations (`ldo_coefficients.toml` holds every row with the resistor coefficients, run outside CI), the locked limits, the open list |
-| `tests/` | tcltest suites, their inputs (`cases/`, the gm/ID tables among them) and planted faults (`faults/`) |
+| `tests/` | tcltest suites, their inputs (`cases/`, the gm/ID tables among them), planted faults (`faults/`) and the script that damages copies of the layout for the layout check's tests (`layout_check_plant.py`) |
 | `doc/design_review.rst` | the design review of the plan and the cases that cover each finding |
 | `doc/ldo_topology.md`, `doc/ldo_sizing.md` | the LDO as drawn, and the sizer's report (generated) |
 | `runs/` | short reports of recorded runs with their scripts: the topology study, the prediction check, the straps, the net capacitance and the resistor sites after extraction (`resistor_sites.py`), the resistor coefficients, the IQ repair's candidates, and undershoot over mismatch with its device ranking (`undershoot_mismatch.tcl`) |
