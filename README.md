@@ -170,29 +170,29 @@ On the commit that added the slew branch's comparisons, every comparison held ex
 
 ## Rows after extraction
 
-Sign-off judges every row on the netlist that Magic extracts from the whole regulator with resistance and capacitance. The worst figure of every row at every corner, from the sign-off run of the two-core CI run of commit 18906ec (`tclsh bin/cumsize corners` prints it after each sign-off run; a dash marks a corner where the row does not run, and the rows ending in `_tc` carry the resistor coefficients):
+Sign-off judges every row on the netlist that Magic extracts from the whole regulator with resistance and capacitance. The worst figure of every row at every corner, from the sign-off run of the two-core CI run of commit 064f998, which added the layout check (`tclsh bin/cumsize corners` prints it after each sign-off run; a dash marks a corner where the row does not run, and the rows ending in `_tc` carry the resistor coefficients):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_hot | fs_cold | sf_hot_1v8 | layout |
 |---|---|---|---|---|---|---|---|---|---|---|
 | iq | at most 10 uA | 3.651 | 4.271 | 2.255 | 6.301 | 3.416 | 4.941 | 2.89 | 5.248 | - |
 | dropout | at most 200 mV | 147 | 148 | 186.3 | 121.9 | 144.8 | 145.2 | 142.7 | 145.2 | - |
-| pm | at least 45 deg | 66.04 | 64.69 | 68.79 | 64.5 | 70.75 | 67.22 | 67.14 | 62.8 | - |
-| gain_margin | at least 6 dB | 34.39 | 32.76 | 33.78 | 35.59 | 33.7 | 33.49 | 33.26 | 34.75 | - |
-| stability | at most 0.5 | 0.0001587 | 6.059e-5 | 0.0001544 | 0.0001092 | 0.001088 | 7.826e-5 | 0.0002332 | 7.914e-5 | - |
-| undershoot | at most 200 mV | 150.3 | 183.8 | 156 | 173.4 | 121.8 | 180.4 | 132.4 | 178.1 | - |
-| overshoot | at most 200 mV | 146.8 | 171.9 | 142.2 | 157.6 | 116.5 | 163.8 | 126.6 | 169.3 | - |
-| load_regulation | at most 100 uV/mA | 10.26 | 14.14 | 16.4 | 16.54 | 9.754 | 15.86 | 8.592 | 13.13 | - |
+| pm | at least 45 deg | 65.83 | 64.49 | 68.6 | 64.28 | 70.55 | 67.03 | 66.95 | 62.57 | - |
+| gain_margin | at least 6 dB | 34.36 | 32.66 | 33.66 | 35.56 | 33.68 | 33.38 | 33.24 | 34.72 | - |
+| stability | at most 0.5 | 0.0001521 | 6.835e-5 | 0.0001811 | 0.0001137 | 0.00105 | 8.085e-5 | 0.0002318 | 9.524e-5 | - |
+| undershoot | at most 200 mV | 150.5 | 184 | 156.2 | 173.7 | 121.9 | 180.7 | 132.5 | 178.4 | - |
+| overshoot | at most 200 mV | 146.9 | 172 | 142.3 | 157.8 | 116.7 | 163.9 | 126.7 | 169.5 | - |
+| load_regulation | at most 100 uV/mA | 10.26 | 14.14 | 16.4 | 16.55 | 9.764 | 15.86 | 8.589 | 13.13 | - |
 | vout_mc | at most 3 % | - | 1.304 | 1.3 | - | - | - | - | - | - |
-| vout | at most 3 % | 0.03321 | 0.03525 | 0.01211 | 0.08952 | 0.04054 | 0.03173 | 0.0415 | 0.07423 | - |
-| startup | at most 100 us | 18.73 | 15.3 | 30.88 | 21.43 | 17.73 | 14.68 | 19.77 | 23.88 | - |
+| vout | at most 3 % | 0.03321 | 0.03525 | 0.01211 | 0.08953 | 0.04055 | 0.03173 | 0.04151 | 0.07422 | - |
+| startup | at most 100 us | 18.73 | 15.38 | 30.72 | 21.43 | 17.68 | 14.68 | 19.77 | 23.82 | - |
 | psr | at most -40 dB | -35.96 | -33.97 | -30.9 | -38.57 | -38.12 | -36.09 | -35.7 | -36.47 | - |
-| line_regulation | at most 1 mV/V | 1.18 | 1.178 | 1.299 | 1.656 | 1.483 | 1.337 | 1.135 | 1.343 | - |
+| line_regulation | at most 1 mV/V | 1.18 | 1.178 | 1.299 | 1.656 | 1.483 | 1.337 | 1.136 | 1.343 | - |
 | area | at most 30000 um2 | - | - | - | - | - | - | - | - | 29390.0 |
 | line_step | none mV | 286.8 | 294.2 | 295.6 | 279.3 | 281.8 | 287.5 | 315.7 | 287.5 | - |
 | iq_tc | at most 10 uA | 3.67 | 5.61 | 1.891 | 7.934 | 2.919 | 6.365 | 2.451 | 6.736 | - |
-| pm_tc | at least 45 deg | - | - | - | - | - | - | - | 61.53 | - |
+| pm_tc | at least 45 deg | - | - | - | - | - | - | - | 61.31 | - |
 
-Every binding row is met at every corner after extraction, and that run ended `SIGNOFF PASS ldo`. The binding corners are ss_hot for undershoot (183.8 mV, with 100 pF) and overshoot (171.9 mV), ss_cold for dropout (186.3 mV) and start-up (30.9 us), ff_hot for IQ (6.30 uA, and 7.93 uA with the coefficients) and load regulation (16.5 uV/mA), sf_hot_1v8 for the phase margin (62.8 deg at 1 mA and 100 pF, 61.5 deg with the coefficients) and ss_hot for the gain margin (32.8 dB). The area of the whole layout is 29393 um2, under the 30000 um2 stretch row. `psr` and `line_regulation` are stretch rows and miss, `line_step` has no limit, and all three are printed. The open list holds no row of the specification.
+Every binding row is met at every corner after extraction, and that run ended `SIGNOFF PASS ldo`. The binding corners are ss_hot for undershoot (184.0 mV, with 100 pF) and overshoot (172.0 mV), ss_cold for dropout (186.3 mV) and start-up (30.7 us), ff_hot for IQ (6.30 uA, and 7.93 uA with the coefficients) and load regulation (16.5 uV/mA), sf_hot_1v8 for the phase margin (62.6 deg at 1 mA and 100 pF, 61.3 deg with the coefficients) and ss_hot for the gain margin (32.7 dB). Against the run of commit 18906ec, before the shield also covered VG in the pass cell, the core and the mirrors, undershoot rose by 0.2 mV and the phase margin fell by 0.2 deg. The area of the whole layout is 29393 um2, under the 30000 um2 stretch row. `psr` and `line_regulation` are stretch rows and miss, `line_step` has no limit, and all three are printed. The open list holds no row of the specification.
 
 On an earlier sign-off run of the repaired regulator the single-point benches took no gmin stepping, and the operating point of the loop bench at fs_cold and ss_cold, of the line-step bench at ff_cold and of the iq bench at fs_cold came from ngspice's transient fallback after Newton and source stepping failed. The fallback handed the iq bench a false state (-28.9 uA), and the line step read 273.4 mV at ff_cold against 281.8 mV from a true point. The benches now let ngspice's dynamic gmin stepping run where Newton fails, and on the run above no bench fell back to a transient op.
 
@@ -215,7 +215,7 @@ The same benches on the schematic, from `signoff run` on a copy of `signoff/ldo.
 | line_regulation | at most 1 mV/V | 1.252 | 1.262 | 1.193 | 1.761 | 1.54 | 1.425 | 1.209 | 1.425 |
 | line_step | none mV | 284.6 | 291.6 | 294.7 | 275 | 280.5 | 284.6 | 316.4 | 284.6 |
 
-Extraction adds about 20 mV of dropout at every corner and 15 mV to 26 mV of undershoot, most of both from the diffusion contacts of the pass array, which drop up to 20.7 mV on the source side and 9.9 mV on the drain side at 10 mA (`runs/ldo_pass/straps.md`). At the first sign-off of the whole regulator, with the slew branch idling at 10 unit currents, undershoot missed at ss_hot and sf_hot (204.9 mV at worst), and the branch's idle current was raised to 14 unit currents, which the sizer carried into the layout. `runs/ldo/extraction.md` records the case, the variants tried on the extracted netlist, the extracted capacitance of VG and SN (211.3 fF and 228.3 fF on commit edfd43a, which drew the coefficient repair) and where the extracted netlist's 10075 resistors lie (four in five on VIN and GND).
+Extraction adds about 20 mV of dropout at every corner and 15 mV to 26 mV of undershoot, most of both from the diffusion contacts of the pass array, which drop up to 20.7 mV on the source side and 9.9 mV on the drain side at 10 mA (`runs/ldo_pass/straps.md`). At the first sign-off of the whole regulator, with the slew branch idling at 10 unit currents, undershoot missed at ss_hot and sf_hot (204.9 mV at worst), and the branch's idle current was raised to 14 unit currents, which the sizer carried into the layout. `runs/ldo/extraction.md` records the case, the variants tried on the extracted netlist, the extracted capacitance of VG and SN (211.3 fF and 228.3 fF on commit edfd43a, which drew the coefficient repair) and where that netlist's 10075 resistors lie (four in five on VIN and GND). Sign-off counted 9692 resistors on commit 064f998, which added the layout check.
 
 The mismatch samples of `vout_mc` are summarised after each sign-off run by `tclsh bin/cumsize mcstats`, which prints the mean, σ and the margin in σ to the nearer 3% limit of each corner and load beside the sizer's σ. On the extracted run above σ(VOUT) read 6.5 mV at ss_cold and 7.1 mV at ss_hot against predictions of 6.0 mV and 7.4 mV, with at least 5.0σ of margin (5.1 mV and 5.8 mV before the coefficient repair).
 
@@ -247,9 +247,9 @@ Undershoot at ss_hot and sf_hot must hold over mismatch as well: its nominal fig
 | `ldo_core` | 13 devices, M03/M04 in one row A BB AA BB A with dummies, M01/M02 (L = 10 um) stacked between dummies, MS2 and MS4 at L = 20 um | 543.8 | no violation | 13 devices and 13 ports match | 146.3 |
 | `ldo_caps` | 8 capacitors in 15 units of cap_mim_m3_1, 17.4 pF in all | 12345 | no violation | 8 devices and 11 ports match | 931.1 |
 | `ldo_res` | RREF (73.44 um, a snake of 8 segments, drawn 73.47 um) between two dummy strips, RD (9 um) | 164.5 | no violation | 2 devices and 4 ports match | 3.3 |
-| `ldo` | the whole regulator, 207.9 um x 141.38 um | 29393 | no violation | 43 devices and 5 ports match | 1802.5 |
+| `ldo` | the whole regulator, 207.9 um x 141.38 um | 29393 | no violation | 43 devices and 5 ports match | 1809.0 |
 
-The figures come from the sign-off run of the two-core CI run of commit 18906ec, and the LEF check passed there (5 pins, size 207.9 um by 141.38 um, no metal outside a pin or an obstruction). DRC covers the kit's KLayout deck and Magic's full rules, without density and antenna rules. `ldo_caps` and `ldo_res` are extracted with capacitance only (`parasitics = "c"`), because Magic's resistance extraction can fail on cells without transistors, and the other cells and the whole regulator with resistance too. The wiring capacitance of `ldo_caps` includes the coupling that Magic counts between met4 and met3 inside each MIM, about 4% of each capacitor.
+The figures come from the sign-off run of the two-core CI run of commit 064f998, and the LEF check passed there (5 pins, size 207.9 um by 141.38 um, no metal outside a pin or an obstruction). DRC covers the kit's KLayout deck and Magic's full rules, without density and antenna rules. `ldo_caps` and `ldo_res` are extracted with capacitance only (`parasitics = "c"`), because Magic's resistance extraction can fail on cells without transistors, and the other cells and the whole regulator with resistance too. The wiring capacitance of `ldo_caps` includes the coupling that Magic counts between met4 and met3 inside each MIM, about 4% of each capacitor.
 
 The cells take 14903 um2 together, and the assembled regulator 29393 um2, under the 30000 um2 stretch row. The plan's budget gave the pass device about 1500 um2, CM and CB about 12500 um2, the resistors about 500 um2 and the core with its routing about 6500 um2. `ldo_caps` holds every capacitor in 12345 um2, and the channels, rings and the gate shield take the 14490 um2 between the cells. `ldo_caps` failed the kit's met3 and met4 density rules on its own before the coefficient repair (0.21 and 0.28 of clear area against at least 0.4, run outside CI with `density = true`), and was not run so since. The density rules were not run on the whole regulator, and a block that contains it must meet them.
 
@@ -257,7 +257,7 @@ RREF's drawn length is 0.03 um over the schematic's, because the generator draws
 
 The straps of the whole regulator drop 4.81 mV on VIN and 1.45 mV on VOUT at 10 mA against 5 mV each, and those of the pass array alone 1.69 mV and 1.94 mV (`runs/ldo_pass/straps.md`, from `make straps` on the commit that raised the branch's idle current).
 
-`.ci/run` on a clean clone with an empty HOME, held to two cores (`taskset -c 0,1 .ci/run`), took 2673 s on commit 18906ec, against the 60 minutes that CI may take. Sign-off of `signoff/ldo.toml` ended `SIGNOFF PASS ldo` there, with 8 checks passed, and `signoff/bootsw.toml` stays `SIGNOFF OPEN` because the switch is not built. Its groups took 2489 s for the specification (every bench at eight corners on the extracted regulator, 60 mismatch samples among them, and the coefficient rows), 44 s for the faults, 25 s for extraction, 20 s for DRC, 16 s for LVS and 1 s for the LEF, as sign-off printed them. The run before it, on commit 65789dd, also held undershoot with the coefficients at ss_hot and sf_hot and the phase margin with them at ff_hot, swept dropout down to 1.0 V, and gave the single-point benches ten steps of spice3 gmin stepping, after which three runs still fell back to a transient op. It took 3579 s, 3390 s of them for the specification, so those rows moved out of CI. Before the repair, on the commit that drops the inner-net hints from the dc bench's stand-ins, whose extracted regulator held about 7870 resistors against 10075 now and which ran no coefficient rows, CI took 2209 s, 2027 s of them for the specification. The first two-core run on the extracted regulator, before the loop's sweep was thinned and the dc bench's repeated points were dropped, took 2734 s of specification check and 2947 s in all (commit "Build the layouts before the unit tests"). Earlier whole CI runs took 13 s on the commit that added `ldo_cgpair`, 100 s on the commit that added the sizer, 556 s held to two cores on the commit that rewrote the rows with the slew branch, and 690 s held to two cores on the commit that recorded every cell's area (before the top level).
+`.ci/run` on a clean clone with an empty HOME, held to two cores (`taskset -c 2,3 .ci/run`), took 2732 s on commit 064f998, which added the layout check, against the 60 minutes that CI may take. The unit tests gave 320 passed, 0 failed. Sign-off of `signoff/ldo.toml` ended `SIGNOFF PASS ldo` there, and `signoff/bootsw.toml` stays `SIGNOFF OPEN` because the switch is not built. Its groups took 2538 s for the specification (every bench at eight corners on the extracted regulator, 60 mismatch samples among them, and the coefficient rows), 39 s for the faults (gm3_refused and shield_removed), 19 s for extraction, 21 s for DRC, 9 s for LVS and 1 s for the LEF, as sign-off printed them. Another CI run held to cores 0 and 1 ran beside it, on the commit before, and took 2742 s. Commit 18906ec took 2673 s, 2489 s of them for the specification. The run before it, on commit 65789dd, also held undershoot with the coefficients at ss_hot and sf_hot and the phase margin with them at ff_hot, swept dropout down to 1.0 V, and gave the single-point benches ten steps of spice3 gmin stepping, after which three runs still fell back to a transient op. It took 3579 s, 3390 s of them for the specification, so those rows moved out of CI. Before the repair, on the commit that drops the inner-net hints from the dc bench's stand-ins, whose extracted regulator held about 7870 resistors against 9692 now and which ran no coefficient rows, CI took 2209 s, 2027 s of them for the specification. The first two-core run on the extracted regulator, before the loop's sweep was thinned and the dc bench's repeated points were dropped, took 2734 s of specification check and 2947 s in all (commit "Build the layouts before the unit tests"). Earlier whole CI runs took 13 s on the commit that added `ldo_cgpair`, 100 s on the commit that added the sizer, 556 s held to two cores on the commit that rewrote the rows with the slew branch, and 690 s held to two cores on the commit that recorded every cell's area (before the top level).
 
 ## Files
 

@@ -61,6 +61,6 @@ The branch's idle current moves undershoot most for the least area. At 14 unit c
 | top level | 122 | 46 | 60 | 0 | 11 | 5 | 49 |
 | total | 10075 | 4422 | 4066 | 284 | 361 | 942 | 40112 |
 
-The total agrees with the 10075 resistors that sign-off's extraction check counted in the same netlist. Four in five resistors lie on the supplies, VIN in the core and the pass array and GND in every cell. The capacitor plates give most of the lines before reduction (13066 of them on GND inside `ldo_caps`), but Magic reduces them to a few hundred. The signal nets hold fewer than one resistor in ten.
+The total agrees with the 10075 resistors that sign-off's extraction check counted in the same netlist. On commit 064f998, which moved the mirrors' VIN track and widened the shield, sign-off counted 9692; the table was not rerun there. Four in five resistors lie on the supplies, VIN in the core and the pass array and GND in every cell. The capacitor plates give most of the lines before reduction (13066 of them on GND inside `ldo_caps`), but Magic reduces them to a few hundred. The signal nets hold fewer than one resistor in ten.
 
 The count after reduction moves with small changes of the layout. On commit 956ab82 the same script read 7865 resistors (ldo_core 3271, ldo_pass 2105, ldo_mirrors 1615, ldo_cgpair 405, ldo_res 255, the top level 142 and ldo_caps 72), and on two candidates of the repair that differ from the drawn design by one or two branch units 8482 and 9796 (`runs/ldo/iq_repair.md`, c6 and c7), mostly in the GND of `ldo_caps` and the VIN of `ldo_pass`. Before reduction all four read between 40112 and 40896 lines.
