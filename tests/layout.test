@@ -55,16 +55,8 @@ test layout-foreign-variables {SCHEMATIC and OUTPUT set empty by another tool le
 } -result {0 1}
 
 test layout-empty-setting {an empty CUMSIZE_SCHEMATIC is refused by name} -body {
-    set output [file join $::scratch pass_empty.gds]
-    file delete -force $output
-    set ::env(CUMSIZE_SCHEMATIC) ""
-    set ::env(CUMSIZE_LAYOUT) $output
-    set status 0
-    if {[catch {exec magic -dnull -noconsole -rcfile $::magicrc [file join $::cumsize_root blocks ldo magic ldo_pass.tcl] <@ [open /dev/null] 2>@1} text options]} {
-        set status [lindex [dict get $options -errorcode] 2]
-    }
-    unset ::env(CUMSIZE_SCHEMATIC) ::env(CUMSIZE_LAYOUT)
-    list $status [file exists $output] [string match "*CUMSIZE_SCHEMATIC is set in the environment but empty*" $text]
+    lassign [draw_cell ldo_pass "" pass_empty] status text written
+    list $status $written [string match "*CUMSIZE_SCHEMATIC is set in the environment but empty*" $text]
 } -result {1 0 1}
 
 foreach property {W L nf} {

@@ -78,12 +78,16 @@ def read_layout(path):
     return layout, top
 
 
-def read_fingers(schematic):
+def read_text(path, what):
     try:
-        with open(schematic) as channel:
-            text = channel.read()
+        with open(path) as channel:
+            return channel.read()
     except OSError as error:
-        raise CheckError(f"{schematic}: cannot read the schematic: {error}")
+        raise CheckError(f"{path}: cannot read the {what}: {error}")
+
+
+def read_fingers(schematic):
+    text = read_text(schematic, "schematic")
     match = re.search(r"\{name=" + PASS_DEVICE + r"\n(.*?)\n\}", text, re.S)
     if not match:
         raise CheckError(f"{schematic}: no instance {PASS_DEVICE}")
@@ -94,11 +98,7 @@ def read_fingers(schematic):
 
 
 def read_drawn_lengths(log):
-    try:
-        with open(log) as channel:
-            text = channel.read()
-    except OSError as error:
-        raise CheckError(f"{log}: cannot read the drawing log: {error}")
+    text = read_text(log, "drawing log")
     lengths = {}
     for layer, value in re.findall(r"^ldo: VG drawn on (\S+) over (\S+) um$", text, re.M):
         try:
@@ -111,10 +111,10 @@ def read_drawn_lengths(log):
     return lengths
 
 
-def centre_line(polygon):
-    # Length of the rectangle with the polygon's area and perimeter
-    area = polygon.area() * 1e-6
-    half = polygon.perimeter() * 1e-3 / 2.0
+def centre_line(polygon, dbu):
+    # Length in um of the rectangle with the polygon's area and perimeter
+    area = polygon.area() * dbu * dbu
+    half = polygon.perimeter() * dbu / 2.0
     root = math.sqrt(max(half * half - 4.0 * area, 0.0))
     return (half + root) / 2.0
 
@@ -227,12 +227,12 @@ def instance_of(top, cell):
     return found[0].bbox()
 
 
-def check_ring(extraction, kind, implant, inside, net_name, failures):
+def check_ring(extraction, gates, kind, implant, inside, net_name, failures):
+    dbu = extraction.layout.dbu
     taps = (extraction.raw["tap"] & extraction.raw[implant] & db.Region(inside)).merged()
     if taps.is_empty():
         failures.append(f"no {kind}-tap ring in the pass cell")
         return None
-    gates = extraction.gates
     hull = gates.bbox()
     ring = None
     for polygon in taps.each():
@@ -247,14 +247,13 @@ def check_ring(extraction, kind, implant, inside, net_name, failures):
         width = max(1, round(2.0 * taps.area() / taps.perimeter()))
         frame = db.Region(extent) - db.Region(extent.enlarged(-width, -width))
         gaps = (frame - taps).merged()
-        dbu = extraction.layout.dbu
         where = "; ".join(box_text(gap.bbox().to_dtype(dbu)) for gap in gaps.each()) or "no gap in its frame"
         failures.append(f"{kind}-tap ring around the pass fingers is not closed: gap at {where} um")
         return None
     net = extraction.net_of_polygon("tap", ring)
     if net is None or net.cluster_id != extraction.top_pin_net(net_name).cluster_id:
         failures.append(f"{kind}-tap ring is on net {extraction.net_name(net) if net else 'none'}, not on the {net_name} pin")
-    perimeter = db.Polygon(list(ring.each_point_hull())).perimeter() * 1e-3
+    perimeter = db.Polygon(list(ring.each_point_hull())).perimeter() * dbu
     print(f"layout check: {kind}-tap ring closed around the fingers, outer perimeter {perimeter:.2f} um, "
           f"on {extraction.net_name(net) if net else 'no net'}")
     return ring
@@ -281,7 +280,7 @@ def check(gds, schematic, log):
     # VG's length in the top cell against what ldo.tcl drew
     for layer, magic_layer in (("met2", "metal2"), ("met3", "metal3")):
         own = (extraction.shapes(vg, layer) & top_region(layout, top, layer)).merged()
-        length = sum(centre_line(polygon) for polygon in own.each())
+        length = sum(centre_line(polygon, dbu) for polygon in own.each())
         expected = drawn[magic_layer]
         error = abs(length - expected) / expected
         print(f"layout check: VG on {layer} in the top cell {length:.2f} um, ldo.tcl drew {expected:.2f} um "
@@ -292,15 +291,15 @@ def check(gds, schematic, log):
 
     # The pass fingers and their rings
     pass_box = instance_of(top, PASS_CELL)
-    extraction.gates = (extraction.raw["poly"] & extraction.raw["diff"] & db.Region(pass_box)).merged()
-    fingers = extraction.gates.count()
+    gates = (extraction.raw["poly"] & extraction.raw["diff"] & db.Region(pass_box)).merged()
+    fingers = gates.count()
     print(f"layout check: {fingers} gate fingers in {PASS_CELL}, {PASS_DEVICE} has nf = {nf}")
     if fingers != nf:
         failures.append(f"{fingers} gate fingers in {PASS_CELL}, but {PASS_DEVICE} has nf = {nf}")
     if fingers > 0:
-        check_ring(extraction, "n", "nsdm", pass_box, "VIN", failures)
-        check_ring(extraction, "p", "psdm", pass_box, "GND", failures)
-        finger_box = extraction.gates.bbox()
+        check_ring(extraction, gates, "n", "nsdm", pass_box, "VIN", failures)
+        check_ring(extraction, gates, "p", "psdm", pass_box, "GND", failures)
+        finger_box = gates.bbox()
     else:
         finger_box = db.Box()
 

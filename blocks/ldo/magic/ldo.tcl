@@ -20,8 +20,8 @@ proc pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-# Read the port labels of a drawn cell, in its own um
-proc cell_ports {cell} {
+# Read a drawn cell's .mag file, and return its text and the um of one of its units
+proc read_mag {cell} {
     set path [file join $::cells $cell $cell.mag]
     if {![file readable $path]} {
         error "cell $cell is not drawn: $path is missing"
@@ -33,6 +33,12 @@ proc cell_ports {cell} {
     if {[regexp {magscale (\d+) (\d+)} $text -> numerator denominator]} {
         set scale [expr {0.01 * $numerator / $denominator}]
     }
+    return [list $text $scale]
+}
+
+# Read the port labels of a drawn cell, in its own um
+proc cell_ports {cell} {
+    lassign [read_mag $cell] text scale
     set ports [dict create]
     foreach line [split $text \n] {
         if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)} $line -> layer x1 y1 x2 y2 name]} {
@@ -43,7 +49,7 @@ proc cell_ports {cell} {
         }
     }
     if {[dict size $ports] == 0} {
-        error "cell $cell has no port labels in $path"
+        error "cell $cell has no port labels in [file join $::cells $cell $cell.mag]"
     }
     return $ports
 }
@@ -106,14 +112,7 @@ proc terminal {name net {which 0}} {
 #   followed, and the layout check finds any of it that the shield then misses.
 proc net_extent {name net} {
     lassign $::placed($name) cell
-    set path [file join $::cells $cell $cell.mag]
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set scale 0.01
-    if {[regexp {magscale (\d+) (\d+)} $text -> numerator denominator]} {
-        set scale [expr {0.01 * $numerator / $denominator}]
-    }
+    lassign [read_mag $cell] text scale
     array set planes {metal2 {2} via1 {2} via2 {2 3} metal3 {3} via3 {3}}
     set items {}
     set type ""

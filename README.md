@@ -31,7 +31,7 @@ The picture is generated from the GDS by `make picture` (`blocks/ldo/klayout/ren
 | VREF | met2 | right edge |
 | GND | met1 | a ring round the block, to which every cell's substrate tie is joined |
 
-VG runs on met2 and met3 from the driver (M7, MBG, M12, MCN, MPS) to the pass array and to CD and CD2, under a met4 shield tied to VIN along its whole length. The shield also covers VG's own met2 and met3 inside the pass cell, the core and the mirrors, which `ldo.tcl` finds by following VG's port through met2, met3 and their vias in each cell's `.mag` file. Its only tie to VIN is a row of via3 on the core's VIN bus. The mirrors take VIN from that bus on a met3 track of their own, so the shield feeds no device. `ldo.tcl` prints VG's drawn length on each layer (57.97 um on met2 and 63.08 um on met3 on the commit that added the layout check). The extracted capacitance of VG and SN is recorded in `runs/ldo/extraction.md`.
+VG runs on met2 and met3 from the driver (M7, MBG, M12, MCN, MPS) to the pass array and to CD and CD2, under a met4 shield tied to VIN along its whole length. The shield also covers VG's own met2 and met3 inside the pass cell, the core and the mirrors, which `ldo.tcl` finds by following VG's port through met2, met3 and their vias in each cell's `.mag` file. Its only tie to VIN is a row of via3 on the core's VIN bus. The mirrors take VIN from that bus on a met3 track of their own, so the shield feeds no device. `ldo.tcl` prints VG's drawn length on each layer (57.97 um on met2 and 63.08 um on met3 on commit 064f998, which added the layout check). The extracted capacitance of VG and SN is recorded in `runs/ldo/extraction.md`.
 
 ## Layout check
 
@@ -45,7 +45,7 @@ VG runs on met2 and met3 from the driver (M7, MBG, M12, MCN, MPS) to the pass ar
 
 It exits 1 on any gap, on any count that differs, and on a GDS, schematic or drawing log that it cannot read. `tests/layout_check.test` runs it on the built layout, which passes. It also runs it on copies made by `tests/layout_check_plant.py`, each of which must fail: the VG labels removed, the pass cell renamed, a 1 um cut in the n-tap ring, a 2 um cut in the shield, the shield's via3 removed, a met3 track of a new net across VG under the shield, an empty top cell, and a file cut at half its length. Further copies have MP's nf changed, the drawn length 5.1% off either way (4.9% passes), and the drawing log's length missing or garbled.
 
-On the commit that added it, the check printed the following. VG is one net; 58.91 um on met2 against 57.97 um drawn (1.6%) and 63.64 um on met3 against 63.08 um (0.9%). 100 fingers against nf = 100. The n-tap ring's outer perimeter is 88.50 um, and the p-tap ring's is 98.90 um. By hand, the p-tap ring lies 1.3 um outside the n-tap ring on each side, so its perimeter is 8 x 1.3 = 10.4 um longer, as measured. met4 on VIN covers 210.30 of 210.30 um2 of VG. The allowed crossings were as below. The overlap of a crossing is the track's width times VG's run: 0.44 um x 2.90 um = 1.276 um2 by hand for VO1 and ND, as measured. The test's planted 0.40 um track gives 1.160 um2.
+On commit 064f998, which added it, the check printed the following in CI. VG is one net; 58.91 um on met2 against 57.97 um drawn (1.6%) and 63.64 um on met3 against 63.08 um (0.9%). 100 fingers against nf = 100. The n-tap ring's outer perimeter is 88.50 um, and the p-tap ring's is 98.90 um. By hand, the p-tap ring lies 1.3 um outside the n-tap ring on each side, so its perimeter is 8 x 1.3 = 10.4 um longer, as measured. met4 on VIN covers 210.30 of 210.30 um2 of VG. The allowed crossings were as below. The overlap of a crossing is the track's width times VG's run: 0.44 um x 2.90 um = 1.276 um2 by hand for VO1 and ND, as measured. The test's planted 0.40 um track gives 1.160 um2.
 
 | Allowed crossing | Why it crosses | Overlap (um2) | VG's whole coupling to the net (fF) |
 |---|---|---|---|
@@ -53,7 +53,7 @@ On the commit that added it, the check printed the following. VG is one net; 58.
 | VO1 | channel track from CM's and CB's plates to the core and the mirrors | 1.276 | 1.14 |
 | ND | channel track from CD's bottom plate to the resistors | 1.276 | 89.46, nearly all of it CD itself, whose plates are VG and ND |
 
-The couplings come from `tclsh runs/ldo/netcap.tcl build/extracted/ldo.spice VG` after `signoff extract signoff/ldo.toml ldo`, on the commit that added the check. They are VG's whole wiring capacitance to each net, of which the crossing is a part. By hand, a crossing of 1.276 um2 at Magic's met3-over-met2 area term is about 0.1 fF. The extracted VG wiring totals 213.38 fF, against 211.3 fF before the shield also covered the pass cell, the core and the mirrors. The 2.6 fF added all goes to VIN. The met3 tracks beside VG's lane are not under it, so the check does not list them. Their coupling is in the same table, at most 1.9 fF to any signal net other than SN (5.52 fF) and SNS (23.43 fF, inside CD2).
+The couplings come from `tclsh runs/ldo/netcap.tcl build/extracted/ldo.spice VG` after `signoff extract signoff/ldo.toml ldo`, on the working tree that became commit 064f998. They are VG's whole wiring capacitance to each net, of which the crossing is a part. By hand, a crossing of 1.276 um2 at Magic's met3-over-met2 area term is about 0.1 fF. The extracted VG wiring totals 213.38 fF, against 211.3 fF on commit edfd43a, before the shield also covered the pass cell, the core and the mirrors. The 2.6 fF added all goes to VIN. The met3 tracks beside VG's lane are not under it, so the check does not list them. Their coupling is in the same table, at most 1.9 fF to any signal net other than SN (5.52 fF) and SNS (23.43 fF, inside CD2).
 
 The shield_removed fault (`tests/faults/shield_removed.patch`) leaves the shield and its tie out of `ldo.tcl`. That copy passes sign-off's DRC and LVS, and the layout check fails it (`runs/ldo/shield_removed.md`). Sign-off's faults check plants it and runs `make check-layout` on the rebuilt copy.
 
@@ -231,7 +231,7 @@ CI runs two rows with the coefficients on the extracted regulator: `iq_tc` at ev
 
 and recorded in `runs/ldo/resistor_temperature.md` after every change of bias, resistor or layout. `tests/coefficients.test` holds the scaled RREF at ff_hot to a hand calculation from the kit's model (365913 ohm in ngspice and by hand on the commit that added this section) and shows that it leaves the flat model by 0.795 at ff_hot and 1.182 at ss_cold while it meets it at tt.
 
-With the coefficients, IQ at ff_hot read 10.59 uA after extraction on the commit that added the bench, above the 10 uA limit. The repair (`runs/ldo/iq_repair.md`) cut MBG from seven unit currents to one, let MPS return one unit current of the branch instead of half of it, raised CCN to 3.6 pF, CD2 to 0.5 pF and the branch's idle current to 15 unit currents, and drew the reference's pMOS mirror at L = 2 um. With the coefficients IQ now reads 7.93 uA at ff_hot after extraction, 21% under the limit, the least phase margin at sf_hot_1v8 61.5 deg and undershoot at ss_hot 171.5 mV (the `_tc` rows of the table above and `runs/ldo/resistor_temperature.md`). The sizer, which applies the coefficients, predicts 9.70 uA at ff_hot, and its report lists every predicted row that exceeds a limit under Predicted misses.
+With the coefficients, IQ at ff_hot read 10.59 uA after extraction on the commit that added the bench, above the 10 uA limit. The repair (`runs/ldo/iq_repair.md`) cut MBG from seven unit currents to one, let MPS return one unit current of the branch instead of half of it, raised CCN to 3.6 pF, CD2 to 0.5 pF and the branch's idle current to 15 unit currents, and drew the reference's pMOS mirror at L = 2 um. With the coefficients IQ read 7.93 uA at ff_hot after extraction, 21% under the limit, and the least phase margin at sf_hot_1v8 61.5 deg, on the CI run of commit 18906ec (61.3 deg on that of 064f998, in the table above), and undershoot at ss_hot 171.5 mV (`runs/ldo/resistor_temperature.md`). The sizer, which applies the coefficients, predicts 9.70 uA at ff_hot, and its report lists every predicted row that exceeds a limit under Predicted misses.
 
 ## Undershoot over mismatch
 

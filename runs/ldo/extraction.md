@@ -11,7 +11,7 @@ The wiring capacitance of the two nets that set the load step, from `tclsh runs/
 | VG | 232.8 | 89.6 | | 61.0 | 27.0 | 16.1 | 39.1 |
 | SN | 200.9 | | 134.9 | | 27.2 | | 38.8 |
 
-On commit edfd43a, which drew the coefficient repair, with MP at 500 um, CCN at 3.6 pF and CD2 at 0.5 pF, the same script read 211.3 fF on VG (89.5 fF to ND, 46.5 fF to VIN, 23.4 fF to SNS and 22.3 fF to GND) and 228.3 fF on SN (161.0 fF to SNS, 29.6 fF to GND). On the commit that added the layout check, whose shield also covers VG inside the pass cell, the core and the mirrors, it read 213.38 fF on VG (89.46 fF to ND, 49.12 fF to VIN, 23.43 fF to SNS and 21.83 fF to GND) and 228.60 fF on SN. The rest of this section describes the earlier commit.
+On commit edfd43a, which drew the coefficient repair, with MP at 500 um, CCN at 3.6 pF and CD2 at 0.5 pF, the same script read 211.3 fF on VG (89.5 fF to ND, 46.5 fF to VIN, 23.4 fF to SNS and 22.3 fF to GND) and 228.3 fF on SN (161.0 fF to SNS, 29.6 fF to GND). On the working tree that became commit 064f998, which added the layout check and whose shield also covers VG inside the pass cell, the core and the mirrors, it read 213.38 fF on VG (89.46 fF to ND, 49.12 fF to VIN, 23.43 fF to SNS and 21.83 fF to GND) and 228.60 fF on SN. The rest of this section describes the earlier commit.
 
 Most of VG's figure to ND and SN's to SNS lies inside CD and CCN. Magic counts the met4 top plate over the met3 bottom plate of every MIM at 84.03 aF/um2 of area and 70.52 aF/um of edge (the kit's extraction rules), about 4% of each capacitor. By hand, CD's two squares of 22.17 um give 82.6 fF of area and 12.5 fF of edge, 95.1 fF against the 89.6 fF extracted (0.94), and CCN's two squares of 27.20 um give 124.3 fF and 15.3 fF, 139.6 fF against 134.9 fF (0.97). Those parts add to the capacitors and do not load VG or SN towards a supply.
 

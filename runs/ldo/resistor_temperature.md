@@ -58,7 +58,7 @@ run outside CI. Each figure is the worst of the row at that corner, as the run's
 | line_regulation_tc | at most 1 mV/V | 1.182 | 1.296 | 1.216 | 1.808 | 1.401 | 1.472 | 1.084 | 1.474 |
 | line_step_tc | none | 286.8 | 291.8 | 297 | 275.3 | 322.2 | 284.4 | 305.5 | 284.4 |
 
-Every binding row is met at every corner with the coefficients, and `psr` and `line_regulation` miss as they do without them (stretch rows). Against the flat rows of README, Rows after extraction (CI run of commit 18906ec), the coefficients raise the unit current when hot and lower it when cold. IQ at ff_hot rises from 6.30 uA to 7.93 uA, 2.07 uA under the limit, and falls at ss_cold from 2.26 uA to 1.89 uA. The slew branch idles higher when hot, so undershoot at ss_hot falls from 183.8 mV to 171.5 mV, and the least phase margin at sf_hot_1v8 falls from 62.8 deg to 61.5 deg. Start-up at ss_cold slows from 30.9 us to 40.9 us, and dropout moves by 0.1 mV at most.
+Every binding row is met at every corner with the coefficients, and `psr` and `line_regulation` miss as they do without them (stretch rows). Against the flat rows of the CI run of commit 18906ec (then in README, Rows after extraction), the coefficients raise the unit current when hot and lower it when cold. IQ at ff_hot rises from 6.30 uA to 7.93 uA, 2.07 uA under the limit, and falls at ss_cold from 2.26 uA to 1.89 uA. The slew branch idles higher when hot, so undershoot at ss_hot falls from 183.8 mV to 171.5 mV, and the least phase margin at sf_hot_1v8 falls from 62.8 deg to 61.5 deg. Start-up at ss_cold slows from 30.9 us to 40.9 us, and dropout moves by 0.1 mV at most.
 
 The benches ran with the decks of commit 81795b0, which moved the start hints to the repaired reference. There, Newton and source stepping failed at ss_cold in four loop runs and in the psr run at 10 mA, and at ff_cold in two loop runs, and the transient fallback gave the psr run a false state that read +11.8 dB. Commit 65789dd let the single-point benches take spice3 gmin stepping first, and the table holds the runs of loop_tc, psr_tc and linestep_tc at ss_cold and of iq_tc, loop_tc and loadstep_tc at ff_cold made again with it (psr at ss_cold -30.04 dB, the least margins within 0.2 deg of the first runs). gmin stepping acts only where Newton fails, and no run at the other corners fell back to a transient op. Commit 18906ec replaced the spice3 stepping with ngspice's dynamic gmin stepping, which CI now runs, and the rows of this page were not run again with it.
 

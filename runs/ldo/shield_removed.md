@@ -1,6 +1,6 @@
 # The shield_removed fault on its own: DRC and LVS pass, the layout check fails
 
-The copy was the working tree of the commit that added the layout check, with `tests/faults/shield_removed.patch` applied (`patch -p1`). The patch leaves out of `blocks/ldo/magic/ldo.tcl` the met4 shield over VG and the via3 row that ties it to the core's VIN bus. `make build/ldo/ldo.gds` then redrew the top cell only, because the cells were up to date.
+The copy was the working tree that became commit 064f998, which added the layout check, with `tests/faults/shield_removed.patch` applied (`patch -p1`). The patch leaves out of `blocks/ldo/magic/ldo.tcl` the met4 shield over VG and the via3 row that ties it to the core's VIN bus. `make build/ldo/ldo.gds` then redrew the top cell only, because the cells were up to date.
 
     signoff run signoff/ldo.toml --only drc,lvs
 

@@ -39,4 +39,4 @@ The root sum of squares fell to 3.14 mV. The three reference devices still lead 
 
 The nominal figure lies 5.0σ below 200 mV at ss_hot and 6.4σ below at sf_hot, and no sample exceeds 191.2 mV. σ fell from 7.8 mV to 3.7 mV, near the 3.14 mV that the root sum of squares of the schematic's one-at-a-time shifts gives. Four of the thirty samples at ss_hot lie above 185 mV, and the worst is the same sample at both corners.
 
-With 100 pF the nominal undershoot after extraction reads 183.8 mV at ss_hot and 180.4 mV at sf_hot (README, Rows after extraction). Its spread with 100 pF was not sampled; at the σ of 10 pF it would lie 4.4σ below the limit.
+With 100 pF the nominal undershoot after extraction read 183.8 mV at ss_hot and 180.4 mV at sf_hot in the sign-off run of the two-core CI run of commit 18906ec. Its spread with 100 pF was not sampled; at the σ of 10 pF it would lie 4.4σ below the limit.
