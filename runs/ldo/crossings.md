@@ -20,7 +20,22 @@ with CORNERS the ten corners below, on the commit that added the branch (loop an
 | fs_hot_1v4 | fs | 1.4 | 125 | typical | 68.0 | 34.6 | 1.2e-04 | 172.2 | 156.4 | 19.1 | 0.046 | 1.24 | 1.526 |
 | fs_hot_1v8 | fs | 1.8 | 125 | typical | 59.9 | 32.3 | 1.5e-04 | 169.1 | 155.7 | 16.8 | 0.094 | 1.30 | 1.526 |
 
-Every binding row of the three benches holds at every crossing. The least phase margin is 59.9 deg at fs_hot_1v8 (1 mA, 100 pF), the greatest undershoot 177.2 mV at ff_hot_rc_high (10 pF). The stretch row `line_regulation` misses at all of them, worst at sf, -40 C. No crossing is added as a corner, because none binds a row more tightly than the eight corners of `signoff/ldo.toml`, where sf_hot reads 182.4 mV of undershoot and sf_hot_1v8 61.6 deg of margin.
+Every binding row of the three benches holds at every crossing. The least phase margin is 59.9 deg at fs_hot_1v8 (1 mA, 100 pF), the greatest undershoot 177.2 mV at ff_hot_rc_high (10 pF). The stretch row `line_regulation` misses at all of them, worst at sf, -40 C.
+
+On the same schematic, crossings bind six rows more tightly than the eight corners of `signoff/ldo.toml`. The eight corners' figures below are the worst of each row in the sign-off run of CI on the commit that added the slew branch's prediction comparisons, as the README of commit b588be3 records them. Between the commit that added the branch and b588be3 only the dc bench (its confirmed operating points, the bench of the dc run above), the sizer's load-step model and documents changed, so the schematic and the loop and load-step benches of both runs are the same.
+
+| Row | Worst at the ten crossings | Worst at the eight corners | Tighter at |
+|---|---|---|---|
+| pm | 59.9 deg (fs_hot_1v8) | 61.6 deg (sf_hot_1v8) | a crossing |
+| gain_margin | 29.3 dB (ff_cold_rc_high) | 30.1 dB (fs_cold) | a crossing |
+| stability (ring ratio) | 2.2e-04 (fs_cold_1v4) | 2.6e-04 (ff_cold) | a corner |
+| undershoot | 177.2 mV (ff_hot_rc_high) | 182.4 mV (sf_hot) | a corner |
+| overshoot | 171.7 mV (ff_hot_rc_high) | 164.5 mV (ss_hot) | a crossing |
+| load_regulation | 22.2 uV/mA (ff_hot_1v4) | 20.1 uV/mA (ff_hot) | a crossing |
+| vout | 0.096 % (sf_cold_1v4) | 0.093 % (ff_hot) | a crossing |
+| vout_mc | 1.27 % (ss_hot_rc_low), the worst of the two ss crossings at 1.4 V, where the row applies; 1.30 % at fs_hot_1v8, outside the row's ss corner | 1.23 % (ss_hot) | a crossing |
+
+No crossing was added as a corner, because every binding row holds at every one of them; the figures above show that the eight corners do not bound every row. The crossings have not been run after extraction. After extraction, load regulation is largest at sf, -40 C and VIN = 1.4 V, above its figure at any of the eight corners and within its limit; this comes from a run outside the project's recorded runs, and its figures are not quoted here.
 
 The first run of the dc bench on this design, before its operating points were confirmed, read line regulation of 19.5 mV/V at fs_cold_1v4 and 12.3% of output error in mismatch sample 10 there. Both were false operating points of the chained `.op` runs (`runs/ldo/dc_points.md`), and the bench now reads 1.21 mV/V and at most 1.14% there.
 
