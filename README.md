@@ -133,7 +133,7 @@ Each testbench is an xschem schematic `blocks/ldo/xschem/tb_NAME.sch` that insta
 | loop | .ac with a Tian probe between VOUT and SNS, 1 Hz to 10 GHz; then a load kick of 10% of iload with 10 ns edges, watched for ten periods of the first downward unity crossing (20 us at least) | `pm_deg` (least over every unity crossing, each printed with its direction), `gain_margin_db` (least over every -180 deg crossing, or the attenuation at 10 GHz where there is none, which the bench says), `ring_ratio`, `gbw_hz` (first downward crossing), `gain_db` |
 | dc | .op at 50 uA and 10 mA, at the corner's VIN and at 1.4 V and 1.8 V, each from a reset and confirmed by a load kick | `vout_error_pct`, `load_reg_uv_ma`, `line_reg_mv_v` |
 | iq | .op at 50 uA | `iq_ua`, `iref_na` (MRN1's replica) |
-| dropout | .dc of VIN from 1.8 V to 1.2 V in 10 mV steps into 1.2 V/iload (120 ohm at 10 mA). `dropout_mv` is VIN − VOUT at the point where VOUT has fallen 1% below its value at VIN = 1.8 V. The 200 mV row depends on that criterion: at ss_cold it is not met when dropout is taken where VOUT is 5% below 1.2 V, or 100 mV below it | `dropout_mv` |
+| dropout | .dc of VIN from 1.8 V to 1.2 V in 10 mV steps into 1.2 V/iload (120 ohm at 10 mA). `dropout_mv` is VIN − VOUT at the point where VOUT has fallen 1% below its value at VIN = 1.8 V. The 200 mV row depends on that criterion: at ss_cold it is not met when dropout is taken where VOUT is 5% below 1.2 V, or 100 mV below it (a run outside the project's recorded runs; the project has not run these criteria) | `dropout_mv` |
 | loadstep | .tran, 50 uA to 10 mA and back, 200 ns edges | `undershoot_mv`, `overshoot_mv`, `settle_us` (within 1%), `gate_pull_down_ua`, `gate_pull_up_ua` (peaks of MBG + M12 + MCN - M7 - MPS, from their replicas), `branch_idle_ua` (MCN's replica before the step) |
 | linestep | .tran, VIN 1.4 V to 1.8 V and back, 1 us edges | `dv_mv` |
 | psr | .ac with the source on VIN | `psr_1k_db`, `psr_100k_db` |
@@ -192,7 +192,7 @@ Sign-off judges every row on the netlist that Magic extracts from the whole regu
 | iq_tc | at most 10 uA | 3.67 | 5.61 | 1.891 | 7.934 | 2.919 | 6.365 | 2.451 | 6.736 | - |
 | pm_tc | at least 45 deg | - | - | - | - | - | - | - | 61.31 | - |
 
-Every binding row is met at every corner after extraction, and that run ended `SIGNOFF PASS ldo`. The binding corners are ss_hot for undershoot (184.0 mV, with 100 pF) and overshoot (172.0 mV), ss_cold for dropout (186.3 mV, taken where VOUT is 1% below its value at 1.8 V) and start-up (30.7 us), ff_hot for IQ (6.30 uA, and 7.93 uA with the coefficients) and, among the eight corners, load regulation (16.5 uV/mA; the crossing at sf, −40 C and VIN = 1.4 V reads more, see below), sf_hot_1v8 for the phase margin (62.6 deg at 1 mA and 100 pF, 61.3 deg with the coefficients) and ss_hot for the gain margin (32.7 dB). Against the run of commit 18906ec, before the shield also covered VG in the pass cell, the core and the mirrors, undershoot rose by 0.2 mV and the phase margin fell by 0.2 deg. The area of the whole layout is 29393 um2, under the 30000 um2 stretch row. `psr` and `line_regulation` are stretch rows and miss, `line_step` has no limit, and all three are printed. The open list holds no row of the specification.
+Every binding row is met at every corner after extraction, and that run ended `SIGNOFF PASS ldo`. The binding corners are ss_hot for undershoot (184.0 mV, with 100 pF) and overshoot (172.0 mV), ss_cold for dropout (186.3 mV, taken where VOUT is 1% below its value at 1.8 V) and start-up (30.7 us), ff_hot for IQ (6.30 uA, and 7.93 uA with the coefficients) and, among the eight corners, load regulation (16.5 uV/mA; see the crossings below), sf_hot_1v8 for the phase margin (62.6 deg at 1 mA and 100 pF, 61.3 deg with the coefficients) and ss_hot for the gain margin (32.7 dB). Against the run of commit 18906ec, before the shield also covered VG in the pass cell, the core and the mirrors, undershoot rose by 0.2 mV and the phase margin fell by 0.2 deg. The area of the whole layout is 29393 um2, under the 30000 um2 stretch row. `psr` and `line_regulation` are stretch rows and miss, `line_step` has no limit, and all three are printed. The open list holds no row of the specification.
 
 On an earlier sign-off run of the repaired regulator the single-point benches took no gmin stepping, and the operating point of the loop bench at fs_cold and ss_cold, of the line-step bench at ff_cold and of the iq bench at fs_cold came from ngspice's transient fallback after Newton and source stepping failed. The fallback handed the iq bench a false state (-28.9 uA), and the line step read 273.4 mV at ff_cold against 281.8 mV from a true point. The benches now let ngspice's dynamic gmin stepping run where Newton fails, and on the run above no bench fell back to a transient op.
 
